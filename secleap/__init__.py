@@ -1,0 +1,1 @@
+"""Synthesis and measurement helpers for the secleap leap-frog filter."""
