@@ -3,45 +3,45 @@
 .subckt ota inp inn outp outn cmc vcm vbp vbpc vbn vbnc vdd vss
 
 * split tail
-xmtp sp vbp vdd vdd sg13_lv_pmos w=60u l=1u ng=12      ; 80 uA, gm/id 10, vdsat 0.19 V at tt (tables)
-xmtn sn vbp vdd vdd sg13_lv_pmos w=60u l=1u ng=12
+xmtp sp vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=24     ; 80 uA, gm/id 13, vdsat 0.16 V at tt (tables)
+xmtn sn vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=24
 
 * input pair, bodies on their own sources
 xm1 fn inp sp sp sg13_lv_pmos w=120u l=0.5u ng=24      ; gm/id 17 at tt, 20 at ss_cold, gm 1.3 mS
 xm2 fp inn sn sn sg13_lv_pmos w=120u l=0.5u ng=24
 
 * degeneration
-xrd sp sn vss rppd w=2u l=25.5u                        ; 3.4 kOhm, G = 1/(R + 2/gm) = 200 uS at tt
-xcd sp sn cap_cmim w=13u l=13u                         ; 0.26 pF lead cancels the fold-node lag at 10 MHz
+xrd sp sn vss rppd w=2u l=24.7u                        ; 3.4 kOhm, G = 1/(R + 2/gm) = 200 uS at tt
+xcd sp sn cap_cmim w=16u l=16u                         ; 0.39 pF lead cancels the fold-node lag at 10 MHz
 
-* fold sinks, a third of each on cmc
-xmsn fn vbn vss vss sg13_lv_nmos w=10u l=1u ng=8       ; 80 uA, 1.25 um fingers as in the bias diode
-xmsp fp vbn vss vss sg13_lv_nmos w=10u l=1u ng=8
-xmcn fn cmc vss vss sg13_lv_nmos w=5u l=1u ng=4        ; 40 uA at balance, four times the cmfb diode
-xmcp fp cmc vss vss sg13_lv_nmos w=5u l=1u ng=4
+* fold sinks, a sixth of each on cmc
+xmsn fn vbn vss vss sg13_lv_nmos w=25u l=1u ng=10      ; 100 uA, gm/id 11, fingers as in the bias diode
+xmsp fp vbn vss vss sg13_lv_nmos w=25u l=1u ng=10
+xmcn fn cmc vss vss sg13_lv_nmos w=5u l=1u ng=2      ; 20 uA at balance, mirrors the cmfb diode
+xmcp fp cmc vss vss sg13_lv_nmos w=5u l=1u ng=2
 
 * nmos cascodes
 xmkn outn vbnc fn vss sg13_lv_nmos w=40u l=0.5u ng=8   ; gm/id 22, vdsat 0.12 V at tt
 xmkp outp vbnc fp vss sg13_lv_nmos w=40u l=0.5u ng=8
 
 * output branch sources and cascodes
-xmpn tn vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5       ; 35 uA, five tail fingers
-xmpp tp vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5
+xmpn tn vbp vdd vdd sg13_lv_pmos w=60u l=1u ng=12      ; 40 uA, twelve tail fingers
+xmpp tp vbp vdd vdd sg13_lv_pmos w=60u l=1u ng=12
 xmqn outn vbpc tn vdd sg13_lv_pmos w=20u l=0.5u ng=4   ; same density as the bias cascode
 xmqp outp vbpc tp vdd sg13_lv_pmos w=20u l=0.5u ng=4
 
 * common-mode sense
 xrcp outp cms vss rhigh w=0.5u l=676u                  ; 2 MOhm, node loss far below G/100
 xrcn outn cms vss rhigh w=0.5u l=676u
-xccp outp cms cap_cmim w=5u l=5u                       ; bypass, keeps the sense pole out of the loop
-xccn outn cms cap_cmim w=5u l=5u
+xccp outp cms cap_cmim w=15u l=15u                     ; 0.35 pF bypass, swamps the amplifier gate
+xccn outn cms cap_cmim w=15u l=15u
 
 * error amplifier
-xmet et vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=3       ; 20 uA, three tail fingers
+xmet et vbp vdd vdd sg13_lv_pmos w=60u l=1u ng=12      ; 40 uA, twelve tail fingers
 xmea ed cms et et sg13_lv_pmos w=20u l=0.5u ng=4
 xmeb cmc vcm et et sg13_lv_pmos w=20u l=0.5u ng=4
-xmda ed ed vss vss sg13_lv_nmos w=1.25u l=1u           ; one sink finger, sets the cmc gain
-xmdb cmc cmc vss vss sg13_lv_nmos w=1.25u l=1u
+xmda ed ed vss vss sg13_lv_nmos w=5u l=1u ng=2       ; low cmc impedance keeps its pole near 1 GHz
+xmdb cmc cmc vss vss sg13_lv_nmos w=5u l=1u ng=2
 
 * wire loads
 xwp outp vss cparasitic c=15f

@@ -1,0 +1,197 @@
+"""Cutoff of the whole filter at every trim code in both bands, and the trimmed wide-band response."""
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from secleap.cutoff import cutoff, gain_at
+from secleap.spice import read_vectors, run
+from secleap.synthesis import butterworth_db
+
+BANDS = {"wide": 0, "narrow": 1}
+TARGETS = {"wide": 10e6, "narrow": 2e6}
+CODES = 16
+NOMINAL = 6
+PASSBAND_EDGE = 7e6
+STOPBAND = 20e6
+CM_LIMIT = 0.06
+CM_NODES = ("xdut.xcore.n2p", "xdut.xcore.n2n", "xdut.xcore.n3p", "xdut.xcore.n4p", "inp", "outp")
+
+DECK = """\
+* trim: ac at every code, both bands
+.include {header}
+.include {netlist}
+.include {root}/cells/integrator.spice
+.include {root}/cells/secleap.spice
+
+* supply and reference
+vsup vdd 0 {{vdd}}
+iref vdd iref 10u
+rref vdd iref 10meg
+
+* differential source
+iin inn inp dc 0 ac 1
+rsp inp 0 200k
+rsn inn 0 200k
+csp inp 0 0.2p
+csn inn 0 0.2p
+
+* band and trim pins
+* Each pin follows vdd through a gain of 0 or 1, so alter sets a code without knowing the corner's supply.
+eband band 0 vdd 0 0
+etrim0 trim0 0 vdd 0 0
+etrim1 trim1 0 vdd 0 0
+etrim2 trim2 0 vdd 0 0
+etrim3 trim3 0 vdd 0 0
+
+xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 secleap
+
+* load, current read in each half
+vlp outp lp 0
+vln outn ln 0
+xrlp lp lm 0 rppd w=2u l=17.5u
+xrln ln lm 0 rppd w=2u l=17.5u
+clp outp 0 0.2p
+cln outn 0 0.2p
+
+* Gmin stepping takes five times as long as source stepping here, and source stepping ramps the
+* supply and reference as at power-up, so it is the only homotopy used.
+.option gminsteps=0
+
+.control
+* loop names must not be node names, or v(band) is read in their place
+let band_index = 0
+while band_index < 2
+  alter eband gain = $&band_index
+  let code_index = 0
+  while code_index < {codes}
+    let bit0 = code_index - 2*floor(code_index/2)
+    let bit1 = floor(code_index/2) - 2*floor(code_index/4)
+    let bit2 = floor(code_index/4) - 2*floor(code_index/8)
+    let bit3 = floor(code_index/8) - 2*floor(code_index/16)
+    alter etrim0 gain = $&bit0
+    alter etrim1 gain = $&bit1
+    alter etrim2 gain = $&bit2
+    alter etrim3 gain = $&bit3
+
+    op
+{levels}
+    echo "{{$&band_index}} {{$&code_index}} {{$&cm_ref}}{echoes}" >> levels.txt
+
+    ac dec 100 10k 100meg
+    let iout = (i(vlp) - i(vln)) / 2
+    wrdata trim_{{$&band_index}}_{{$&code_index}}.dat iout
+    let code_index = code_index + 1
+  end
+  let band_index = band_index + 1
+end
+.endc
+.end
+"""
+
+
+def deck(header, netlist, root):
+    names = ["ref", *(f"node{k}" for k in range(len(CM_NODES)))]
+    nodes = ["xdut.vcm", *CM_NODES]
+    levels = "\n".join(f"    let cm_{name} = v({node})" for name, node in zip(names, nodes))
+    echoes = "".join(f" {{$&cm_{name}}}" for name in names[1:])
+    return DECK.format(header=header, netlist=netlist, root=root, codes=CODES, levels=levels, echoes=echoes)
+
+
+def common_mode_faults(text):
+    """Messages for every operating point whose node levels stray from vcm by more than CM_LIMIT."""
+    faults, seen = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 + len(CM_NODES):
+            raise ValueError(f"operating point line does not parse: {line.strip()!r}")
+        seen += 1
+        band, code = int(float(fields[0])), int(float(fields[1]))
+        reference, levels = float(fields[2]), [float(field) for field in fields[3:]]
+        for node, level in zip(CM_NODES, levels):
+            if not abs(level - reference) <= CM_LIMIT:
+                faults.append(f"band {band} code {code}: v({node}) = {level:.4f} V against vcm = {reference:.4f} V")
+    if seen != 2 * CODES:
+        raise ValueError(f"found {seen} operating points, expected {2 * CODES}")
+    return faults
+
+
+def best_code(cutoffs, target):
+    """Code whose cutoff lies nearest the target, the lower code on a tie."""
+    return int(np.argmin(np.abs(np.asarray(cutoffs, dtype=float) - target)))
+
+
+def step_max_pct(cutoffs):
+    """Largest cutoff change between adjacent codes, in percent of the higher of the two."""
+    cutoffs = np.asarray(cutoffs, dtype=float)
+    pairs = np.stack([cutoffs[:-1], cutoffs[1:]])
+    return float(np.max(np.abs(np.diff(pairs, axis=0)[0]) / pairs.max(axis=0)) * 100)
+
+
+def passband_deviation_db(freq, gain, fc, edge):
+    """Largest distance up to edge from a fourth-order Butterworth at fc, both taken relative to the first point."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(gain)
+    inside = freq <= edge
+    if inside.sum() < 2:
+        raise ValueError(f"sweep holds fewer than two points up to {edge:.4g} Hz")
+    measured = 20 * np.log10(magnitude[inside] / magnitude[0])
+    ideal = butterworth_db(freq[inside], fc) - butterworth_db(freq[0], fc)
+    return float(np.max(np.abs(measured - ideal)))
+
+
+def main():
+    root = Path.cwd().resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    text = deck(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(), root)
+
+    # ngspice takes a .spiceinit in its working folder over the one that loads the kit's OSDI models, and run
+    # writes a thread-only file there when none exists, so the full one is copied in first
+    setup = Path(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if "SPICE_USERINIT_DIR" in os.environ and setup.is_file():
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(setup, folder / ".spiceinit")
+
+    # levels.txt is appended to, so a file left by an earlier run is removed
+    levels = folder / "levels.txt"
+    levels.unlink(missing_ok=True)
+    run(text, folder, "trim")
+
+    faults = common_mode_faults(levels.read_text())
+    if faults:
+        sys.exit("false operating point, " + "; ".join(faults[:4]))
+
+    sweeps, cutoffs = {}, {}
+    for band, index in BANDS.items():
+        for code in range(CODES):
+            freq, gain = read_vectors(folder / f"trim_{index}_{code}.dat", 1, complex_values=True)
+            sweeps[band, code] = (freq, gain[:, 0])
+        cutoffs[band] = [cutoff(*sweeps[band, code]) for code in range(CODES)]
+
+    best = {band: best_code(cutoffs[band], TARGETS[band]) for band in BANDS}
+    freq, gain = sweeps["wide", best["wide"]]
+    fc_wide = cutoffs["wide"][best["wide"]]
+    low = abs(gain[0])
+
+    figures = {
+        "fc_wide_mhz": fc_wide / 1e6,
+        "fc_narrow_mhz": cutoffs["narrow"][best["narrow"]] / 1e6,
+        "fc_wide_untrimmed_mhz": cutoffs["wide"][NOMINAL] / 1e6,
+        "fc_narrow_untrimmed_mhz": cutoffs["narrow"][NOMINAL] / 1e6,
+        "best_code_wide": best["wide"],
+        "best_code_narrow": best["narrow"],
+        "step_max_pct": max(step_max_pct(cutoffs[band]) for band in BANDS),
+        "passband_dev_db": passband_deviation_db(freq, gain, fc_wide, PASSBAND_EDGE),
+        "atten_20mhz_db": 20 * np.log10(low / gain_at(freq, gain, STOPBAND)),
+        "dc_gain_db": 20 * np.log10(low),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
