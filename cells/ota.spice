@@ -11,8 +11,8 @@ xm1 fn inp sp sp sg13_lv_pmos w=120u l=0.5u ng=24      ; gm/id 17 at tt, 20 at s
 xm2 fp inn sn sn sg13_lv_pmos w=120u l=0.5u ng=24
 
 * degeneration
-xrd sp sn vss rppd w=2u l=24.7u                        ; 3.4 kOhm, G = 1/(R + 2/gm) = 200 uS at tt
-xcd sp sn cap_cmim w=16u l=16u                         ; 0.39 pF lead cancels the fold-node lag at 10 MHz
+xrd sp sn vss rppd w=2u l=24.9u                        ; 3.4 kOhm, G = 1/(R + 2/gm) = 200 uS at tt
+xcd sp sn cap_cmim w=12u l=12u                         ; 0.22 pF lead cancels the fold-node lag at 10 MHz
 
 * fold sinks, a sixth of each on cmc
 xmsn fn vbn vss vss sg13_lv_nmos w=25u l=1u ng=10      ; 100 uA, gm/id 11, fingers as in the bias diode

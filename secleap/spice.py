@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -18,10 +19,13 @@ def run(deck_text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck_text)
 
-    # ngspice reads .spiceinit from the working folder, so one thread is set there
-    spiceinit = folder / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\n")
+    # A .spiceinit in the working folder hides the one in SPICE_USERINIT_DIR, which
+    # loads the kit's OSDI models, so that one is copied in after the thread setting.
+    lines = ["set num_threads=1"]
+    user = os.environ.get("SPICE_USERINIT_DIR")
+    if user and (Path(user) / ".spiceinit").is_file():
+        lines.append((Path(user) / ".spiceinit").read_text())
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:

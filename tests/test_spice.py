@@ -108,10 +108,15 @@ def test_run_divider(tmp_path):
     assert spice.values(log)["threads"] == 1
 
 
-def test_run_keeps_own_spiceinit(tmp_path):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ratio_scale=3\n")
-    log = spice.run(DIVIDER.replace("print ratio", "echo \"scale = $ratio_scale\""), tmp_path, "divider")
+def test_run_carries_the_user_spiceinit(tmp_path, monkeypatch):
+    user = tmp_path / "user"
+    user.mkdir()
+    (user / ".spiceinit").write_text("set ratio_scale=3\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(user))
+    deck = DIVIDER.replace("print ratio", "echo \"scale = $ratio_scale\"\necho \"threads = $num_threads\"")
+    log = spice.run(deck, tmp_path / "run", "divider")
     assert spice.values(log)["scale"] == 3
+    assert spice.values(log)["threads"] == 1
 
 
 def test_run_writes_the_wrdata_cases(tmp_path):

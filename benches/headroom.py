@@ -1,0 +1,135 @@
+"""Headroom of every signal-path device at the 15 uA peak swing, from node voltages."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from secleap.spice import read_vectors, run
+
+ROOT = Path.cwd()
+FREQUENCIES = (1e6, 8.7e6, 11.4e6, 17.6e6)
+START = 0.5e-6
+
+# unit, instance path, output nets (p, n)
+UNITS = (
+    ("u1d", "xdut.xcore.xi1.xua", "inp", "inn"),
+    ("u2b", "xdut.xcore.xi1.xub", "inp", "inn"),
+    ("u1f", "xdut.xcore.xi2.xua", "xdut.xcore.n2p", "xdut.xcore.n2n"),
+    ("u3b", "xdut.xcore.xi2.xub", "xdut.xcore.n2p", "xdut.xcore.n2n"),
+    ("u2f", "xdut.xcore.xi3.xua", "xdut.xcore.n3p", "xdut.xcore.n3n"),
+    ("u4b", "xdut.xcore.xi3.xub", "xdut.xcore.n3p", "xdut.xcore.n3n"),
+    ("u3f", "xdut.xcore.xi4.xua", "xdut.xcore.n4p", "xdut.xcore.n4n"),
+    ("u4o", "xdut.xcore.xuo", "outp", "outn"),
+)
+
+# device, reference device in the schematic unit, drain-source voltage from node voltages
+# Each side of the unit: fold f, source s, top t, output o. The pair device on the
+# n side (xm1) drives the p-side fold, as in cells/ota.spice.
+DEVICES = (
+    ("tail", "xmtp.nsg13_lv_pmos", lambda v, s: v["vdd"] - v[f"s{s}"]),
+    ("pair", "xm1.nsg13_lv_pmos", lambda v, s: v[f"s{s}"] - v[f"f{'n' if s == 'p' else 'p'}"]),
+    ("sink", "xmsn.nsg13_lv_nmos", lambda v, s: v[f"f{s}"]),
+    ("cmsink", "xmcn.nsg13_lv_nmos", lambda v, s: v[f"f{s}"]),
+    ("cascode", "xmkn.nsg13_lv_nmos", lambda v, s: v[f"o{s}"] - v[f"f{s}"]),
+    ("top", "xmpn.nsg13_lv_pmos", lambda v, s: v["vdd"] - v[f"t{s}"]),
+    ("topcascode", "xmqn.nsg13_lv_pmos", lambda v, s: v[f"t{s}"] - v[f"o{s}"]),
+)
+
+DECK = """* headroom at {frequency:g} Hz
+.include {header}
+.include {netlist}
+.include {root}/cells/integrator.spice
+.include {root}/cells/secleap.spice
+
+* supply and reference, from the operating point
+vsup vdd 0 {{vdd}}
+iref vdd iref 10u
+rref vdd iref 10meg
+
+* mixer source
+iin inn inp sin(0 15u {frequency:g} {start:g})
+rsp inp 0 200k
+rsn inn 0 200k
+csp inp 0 0.2p
+csn inn 0 0.2p
+
+* wide band, code 6
+xdut inp inn outp outn 0 0 vdd vdd 0 iref vdd 0 secleap
+
+* load
+vlp outp lp 0
+vln outn ln 0
+xrlp lp lm 0 rppd w=2u l=17.5u
+xrln ln lm 0 rppd w=2u l=17.5u
+clp outp 0 0.2p
+cln outn 0 0.2p
+
+* schematic unit for saturation voltages, at the filter's common mode
+iref2 vdd iref2 10u
+rref2 vdd iref2 10meg
+xrb iref2 vcmr vbpr vbpcr vbnr vbncr vdd 0 bias
+xref vcmr vcmr refp refn cmcr vcmr vbpr vbpcr vbnr vbncr vdd 0 ota
+xrlr refp refm 0 rppd w=2u l=17.5u
+xrrr refn refm 0 rppd w=2u l=17.5u
+
+.control
+save {saves}
+tran {step:g} {stop:g} {begin:g} {step:g}
+wrdata {name}.dat {vectors}
+.endc
+.end
+"""
+
+
+def nets(path, out_p, out_n):
+    """Node voltages that give a unit's device voltages, by key."""
+    return {"vdd": "vdd", "sp": f"{path}.sp", "sn": f"{path}.sn", "fp": f"{path}.fp", "fn": f"{path}.fn",
+            "tp": f"{path}.tp", "tn": f"{path}.tn", "op": out_p, "on": out_n}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    voltages = sorted({net for unit in UNITS for net in nets(*unit[1:]).values()})
+    currents = [f"@n.{path}.xmk{side}.nsg13_lv_nmos[ids]" for _, path, _, _ in UNITS for side in "pn"]
+    vdsat = [f"@n.xref.{device}[vdss]" for _, device, _ in DEVICES]
+    vectors = [f"v({net})" for net in voltages] + currents + vdsat
+
+    least = {}
+    branch = {}
+    for number, frequency in enumerate(FREQUENCIES):
+        name = f"headroom{number}"
+        step = 1 / frequency / 60
+        stop = START + 1e-6 + max(1e-6, 3 / frequency)
+        deck = DECK.format(frequency=frequency, start=START, header=header, netlist=netlist, root=ROOT,
+                           saves=" ".join(vectors), step=step, stop=stop, begin=START + 1e-6, name=name,
+                           vectors=" ".join(vectors))
+        run(deck, folder, name)
+        _, table = read_vectors(folder / f"{name}.dat", len(vectors))
+        column = dict(zip(vectors, table.T))
+        saturation = {kind: abs(column[f"@n.xref.{device}[vdss]"][-1]) for kind, device, _ in DEVICES}
+
+        for unit, path, out_p, out_n in UNITS:
+            node = {key: column[f"v({net})"] for key, net in nets(path, out_p, out_n).items()}
+            for kind, _, vds in DEVICES:
+                for side in "pn":
+                    margin = np.min(vds(node, side)) - saturation[kind]
+                    key = (unit, kind)
+                    least[key] = min(least.get(key, np.inf), margin)
+            for side in "pn":
+                current = np.min(column[f"@n.{path}.xmk{side}.nsg13_lv_nmos[ids]"])
+                branch[unit] = min(branch.get(unit, np.inf), current)
+
+    worst = min(least, key=least.get)
+    for unit, *_ in UNITS:
+        unit_margin = min(value for (name, _), value in least.items() if name == unit)
+        print(f"margin_{unit}_mv = {1e3 * unit_margin:.1f}")
+        print(f"branch_{unit}_ua = {1e6 * branch[unit]:.2f}")
+    print(f"worst device: {worst[0]} {worst[1]}", file=sys.stderr)
+    print(f"margin_mv = {1e3 * least[worst]:.1f}")
+
+
+if __name__ == "__main__":
+    main()
