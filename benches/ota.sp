@@ -14,6 +14,9 @@ vlp outp lm 0
 vln outn lm 0
 
 .control
+op
+let cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
+echo "cm_error_mv = $&cm_error_mv"
 ac dec 20 100k 100meg
 let g = (i(vlp) - i(vln)) / 2
 let gmag = mag(g)

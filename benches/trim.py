@@ -128,8 +128,8 @@ def best_code(cutoffs, target):
 def step_max_pct(cutoffs):
     """Largest cutoff change between adjacent codes, in percent of the higher of the two."""
     cutoffs = np.asarray(cutoffs, dtype=float)
-    pairs = np.stack([cutoffs[:-1], cutoffs[1:]])
-    return float(np.max(np.abs(np.diff(pairs, axis=0)[0]) / pairs.max(axis=0)) * 100)
+    higher = np.maximum(cutoffs[:-1], cutoffs[1:])
+    return float(np.max(np.abs(np.diff(cutoffs)) / higher) * 100)
 
 
 def passband_deviation_db(freq, gain, fc, edge):

@@ -1,0 +1,153 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import noise, trim
+from secleap.synthesis import butterworth_db
+
+
+def levels_line(band, code, reference, offset=0.0):
+    levels = [reference + offset] * len(trim.CM_NODES)
+    return " ".join(str(value) for value in [band, code, reference, *levels])
+
+
+# trim helpers
+
+def test_best_code_is_nearest_to_target():
+    cutoffs = [10.8e6, 10.4e6, 10.05e6, 9.7e6]
+    assert trim.best_code(cutoffs, 10e6) == 2
+
+
+def test_best_code_takes_lower_code_on_tie():
+    assert trim.best_code([10.5e6, 9.5e6], 10e6) == 0
+
+
+def test_step_is_taken_against_higher_cutoff():
+    assert trim.step_max_pct([10.0, 9.6, 9.5]) == pytest.approx(4.0)
+    assert trim.step_max_pct([9.5, 9.6, 10.0]) == pytest.approx(4.0)
+
+
+def test_ideal_butterworth_has_no_passband_deviation():
+    freq = np.logspace(4, 8, 401)
+    gain = 0.9 * 10 ** (butterworth_db(freq, 10e6) / 20)
+    assert trim.passband_deviation_db(freq, gain, 10e6, 7e6) == pytest.approx(0, abs=1e-9)
+
+
+def test_passband_deviation_stops_at_edge():
+    freq = np.logspace(4, 8, 401)
+    gain = 10 ** (butterworth_db(freq, 10e6) / 20)
+    gain[freq > 7e6] *= 2
+    gain[(freq > 1e6) & (freq <= 7e6)] *= 10 ** (0.3 / 20)
+    assert trim.passband_deviation_db(freq, gain, 10e6, 7e6) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_passband_deviation_needs_points_below_edge():
+    freq = np.logspace(7, 8, 11)
+    with pytest.raises(ValueError):
+        trim.passband_deviation_db(freq, np.ones(11), 10e6, 7e6)
+
+
+def test_levels_within_limit_pass():
+    text = "\n".join(levels_line(band, code, 0.486, 0.02) for band in range(2) for code in range(trim.CODES))
+    assert trim.common_mode_faults(text) == []
+
+
+def test_level_beyond_limit_is_reported():
+    lines = [levels_line(band, code, 0.486) for band in range(2) for code in range(trim.CODES)]
+    lines[trim.CODES + 3] = levels_line(1, 3, 0.486, -0.3)
+    faults = trim.common_mode_faults("\n".join(lines))
+    assert len(faults) == len(trim.CM_NODES)
+    assert faults[0].startswith("band 1 code 3")
+
+
+def test_missing_operating_points_raise():
+    with pytest.raises(ValueError):
+        trim.common_mode_faults(levels_line(0, 0, 0.486))
+
+
+def test_trim_deck_holds_paths_and_codes():
+    text = trim.deck("/a/header.spice", "/a/cells.spice", "/root")
+    assert ".include /a/header.spice" in text
+    assert ".include /root/cells/secleap.spice" in text
+    assert "while code_index < 16" in text
+    assert "{vdd}" in text
+
+
+# noise helpers
+
+SUMMARY = """\
+inoise_total = 1.0e-09
+inoise_total_n.xdut.xcore.xi1.xua.xm1.nsg13_lv_pmos = 5.0e-10
+onoise_total = 5.0e-04
+onoise_total_n.xdut.xcore.xi1.xua.xm1.nsg13_lv_pmos = 3.0e-04
+onoise_total_n.xdut.xcore.xi1.xua.xm1.nsg13_lv_pmos_flicker = 0.0e+00
+onoise_total_n.xdut.xcore.xi1.xua.xm1.nsg13_lv_pmos_flicker = 2.0e-04
+onoise_total_n.xdut.xcore.xi1.xua.xm1.nsg13_lv_pmos_idid = 2.2360679775e-04
+onoise_total_n.xdut.xcore.xuo.xrd.nr1 = 4.0e-04
+onoise_total_n.xdut.xcore.xuo.xrd.nr1_body thermal noise = 4.0e-04
+onoise_total_n.xrlp.nr1 = 0.0e+00
+onoise_total_n.xrlp.nr1_body thermal noise = 0.0e+00
+onoise_total_rsp = 0.0e+00
+onoise_total_rsp_thermal = 0.0e+00
+"""
+
+
+def test_totals_pick_devices_not_sources():
+    total, devices = noise.read_totals(SUMMARY)
+    assert total == pytest.approx(5e-4)
+    assert set(devices) == {
+        "n.xdut.xcore.xi1.xua.xm1.nsg13_lv_pmos", "n.xdut.xcore.xuo.xrd.nr1", "n.xrlp.nr1", "rsp",
+    }
+
+
+def test_totals_must_add_up():
+    with pytest.raises(ValueError):
+        noise.read_totals(SUMMARY.replace("onoise_total = 5.0e-04", "onoise_total = 6.0e-04"))
+
+
+def test_totals_need_onoise_total():
+    with pytest.raises(ValueError):
+        noise.read_totals("inoise_total = 1.0e-09\n")
+
+
+def test_instance_path_drops_type_letter():
+    assert noise.instance_path("n.xdut.xcore.xuo.xm1.nsg13_lv_pmos") == "xdut.xcore.xuo.xm1.nsg13_lv_pmos"
+    assert noise.instance_path("r.xdut.xcore.xbias.xcv.r1") == "xdut.xcore.xbias.xcv.r1"
+    assert noise.instance_path("rsp") == "rsp"
+
+
+def test_shares_cover_every_unit_and_add_to_hundred():
+    devices = {
+        "n.xdut.xcore.xi1.xua.xm1.nsg13_lv_pmos": 3e-4,
+        "n.xdut.xcore.xuo.xrd.nr1": 2e-4,
+        "n.xrlp.nr1": 1e-4,
+        "n.xrln.nr1": 1e-4,
+        "n.xdut.xcore.xbias.xm1.nsg13_lv_nmos": 1e-4,
+    }
+    total = math.sqrt(sum(value ** 2 for value in devices.values()))
+    shares = noise.shares_pct(total, devices)
+    assert set(shares) == {*noise.UNITS, "other"}
+    assert sum(shares.values()) == pytest.approx(100)
+    assert shares["u1d"] == pytest.approx(100 * 9 / 16)
+    assert shares["u4o"] == pytest.approx(100 * 4 / 16)
+    assert shares["load"] == pytest.approx(100 * 2 / 16)
+    assert shares["other"] == pytest.approx(100 * 1 / 16)
+    assert shares["u2b"] == 0
+
+
+def test_noise_levels_check():
+    good = " ".join(["0.486"] * (1 + len(noise.CM_NODES)))
+    assert noise.common_mode_faults(good) == []
+    bad = " ".join(["0.486", "1.1"] + ["0.486"] * (len(noise.CM_NODES) - 1))
+    assert len(noise.common_mode_faults(bad)) == 1
+    with pytest.raises(ValueError):
+        noise.common_mode_faults("0.486 0.486")
+
+
+def test_noise_deck_sets_code_bits():
+    text = noise.deck("title", 11, "", "/a/h.spice", "/a/c.spice", "/root")
+    assert "etrim0 trim0 0 vdd 0 1" in text
+    assert "etrim1 trim1 0 vdd 0 1" in text
+    assert "etrim2 trim2 0 vdd 0 0" in text
+    assert "etrim3 trim3 0 vdd 0 1" in text

@@ -12,7 +12,7 @@ Every table holds one device at one corner. The model section is loaded from `co
 | `ss_cold`    | `mos_ss`      | -40 C       |
 | `ff_hot`     | `mos_ff`      | 85 C        |
 
-The device is 10 um wide and drawn as 2 fingers of 5 um. Lengths of 0.13, 0.25, 0.5, 1.0 and 2.0 um are swept. Source and bulk are tied to the rail (ground for NMOS, 1.2 V for PMOS) and the drain is held 0.6 V from it. |VGS| is stepped from 0.2 V to 1.2 V in 10 mV steps, which gives 101 rows per length.
+The device is 10 um wide and drawn as 2 fingers of 5 um. Lengths of 0.13, 0.25, 0.5, 1.0 and 2.0 um are swept. Source and bulk are tied to the rail (ground for NMOS, 1.2 V for PMOS) and the drain is held 0.6 V from it. |VGS| is stepped from 0.1 V to 1.2 V in 10 mV steps, which gives 111 rows per length.
 
 ## Columns
 
@@ -64,6 +64,6 @@ After an `op`, `print @n.xm1.nsg13_lv_pmos[vdss]` or `show n.xm1.nsg13_lv_pmos :
 0.397...
 ```
 
-The length must be one of the swept values. A value outside the table, an unknown column or a missing table raises `ValueError`. Near the weak-inversion peak gm/ID is not monotonic, and the crossing nearest strong inversion is returned. In `ff_hot` the NMOS reaches a gm/ID of only 17 at L = 0.5 um and about 15 at 1 and 2 um within the sweep, because higher values need VGS below 0.2 V.
+The length must be one of the swept values. A value outside the table, an unknown column or a missing table raises `ValueError`. Near the weak-inversion peak gm/ID is not monotonic, and the crossing nearest strong inversion is returned.
 
 The tests in `tests/test_tables.py` check a known point of the committed tables and the error cases.
