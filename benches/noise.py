@@ -2,6 +2,7 @@
 import bisect
 import math
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -67,9 +68,11 @@ cln outn 0 0.2p
 * Gmin stepping takes five times as long as source stepping here, and source stepping ramps the
 * supply and reference as at power-up, so it is the only homotopy used.
 .option gminsteps=0
+{guesses}
 
 .control
 op
+print all > op.txt
 {levels}
 echo "{echoes}" > levels.txt
 
@@ -104,21 +107,45 @@ let iout = (i(vlp) - i(vln)) / 2
 let vout = v(outp) - v(outn)
 wrdata gain.dat iout vout
 
-* the last argument asks for each device's contribution
+* The last argument asks for each device's contribution. The sweep, and so the integral, ends on its
+* last point below 20 MHz (19.95 MHz).
 noise v(outp,outn) iin dec 20 1k 20meg 1
 setplot noise2
 print all > totals.txt
 """
 
 
-def deck(title, code, analyses, header, netlist, root):
+def deck(title, code, analyses, header, netlist, root, guesses=None):
     names = ["ref", *(f"node{k}" for k in range(len(CM_NODES)))]
     nodes = ["xdut.vcm", *CM_NODES]
     levels = "\n".join(f"let cm_{name} = v({node})" for name, node in zip(names, nodes))
     echoes = " ".join(f"{{$&cm_{name}}}" for name in names)
     bits = [(code >> bit) & 1 for bit in range(4)]
-    return CIRCUIT.format(title=title, header=header, netlist=netlist, root=root, bits=bits,
+    include = f".include {guesses}" if guesses else ""
+    return CIRCUIT.format(title=title, header=header, netlist=netlist, root=root, bits=bits, guesses=include,
                           levels=levels, echoes=echoes, analyses=analyses)
+
+
+def nodesets(text):
+    """.nodeset cards for every node voltage in a `print all` of an operating point."""
+    cards = []
+    for line in text.splitlines():
+        name, equals, value = line.rpartition(" = ")
+        name = name.strip()
+        if equals and re.fullmatch(r"[\w.]+", name):
+            cards.append(f".nodeset v({name})={float(value):.10g}")
+    if not cards:
+        raise ValueError("the operating point holds no node voltages")
+    return "\n".join(cards)
+
+
+def checked_run(text, folder, name):
+    """Run a deck, and exit with a message if its operating point is false."""
+    (folder / "levels.txt").unlink(missing_ok=True)
+    run(text, folder, name)
+    faults = common_mode_faults((folder / "levels.txt").read_text())
+    if faults:
+        sys.exit(f"false operating point in {name}.sp, " + "; ".join(faults))
 
 
 def common_mode_faults(text):
@@ -197,13 +224,16 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(setup, folder / ".spiceinit")
 
+    # Every analysis solves its own operating point, which takes seconds from zero. One run finds it,
+    # and the later runs start from it as nodesets, so each of them converges in a few iterations.
+    (folder / "op.txt").unlink(missing_ok=True)
+    checked_run(deck("operating point", 0, "", header, netlist, root), folder, "op")
+    guesses = folder / "nodesets.spice"
+    guesses.write_text(nodesets((folder / "op.txt").read_text()) + "\n")
+
     # best wide-band code
     search = SEARCH.format(codes=CODES)
-    (folder / "levels.txt").unlink(missing_ok=True)
-    run(deck("wide-band code search", 0, search, header, netlist, root), folder, "search")
-    faults = common_mode_faults((folder / "levels.txt").read_text())
-    if faults:
-        sys.exit("false operating point in the code search, " + "; ".join(faults))
+    checked_run(deck("wide-band code search", 0, search, header, netlist, root, guesses), folder, "search")
     cutoffs = []
     for code in range(CODES):
         freq, gain = read_vectors(folder / f"search_{code}.dat", 1, complex_values=True)
@@ -211,12 +241,9 @@ def main():
     code = best_code(cutoffs, TARGET)
 
     # noise at that code
-    for stale in ("levels.txt", "totals.txt", "gain.dat"):
+    for stale in ("totals.txt", "gain.dat"):
         (folder / stale).unlink(missing_ok=True)
-    run(deck(f"output noise at code {code}", code, NOISE, header, netlist, root), folder, "noise")
-    faults = common_mode_faults((folder / "levels.txt").read_text())
-    if faults:
-        sys.exit(f"false operating point at code {code}, " + "; ".join(faults))
+    checked_run(deck(f"output noise at code {code}", code, NOISE, header, netlist, root, guesses), folder, "noise")
     _, gains = read_vectors(folder / "gain.dat", 2, complex_values=True)
     current_gain, transimpedance = abs(gains[0, 0]), abs(gains[0, 1])
     total, devices = read_totals((folder / "totals.txt").read_text())

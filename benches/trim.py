@@ -1,5 +1,6 @@
 """Cutoff of the whole filter at every trim code in both bands, and the trimmed wide-band response."""
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -19,8 +20,8 @@ STOPBAND = 20e6
 CM_LIMIT = 0.06
 CM_NODES = ("xdut.xcore.n2p", "xdut.xcore.n2n", "xdut.xcore.n3p", "xdut.xcore.n4p", "inp", "outp")
 
-DECK = """\
-* trim: ac at every code, both bands
+CIRCUIT = """\
+* trim: {title}
 .include {header}
 .include {netlist}
 .include {root}/cells/integrator.spice
@@ -59,8 +60,20 @@ cln outn 0 0.2p
 * Gmin stepping takes five times as long as source stepping here, and source stepping ramps the
 * supply and reference as at power-up, so it is the only homotopy used.
 .option gminsteps=0
+{guesses}
 
 .control
+{control}
+.endc
+.end
+"""
+
+OPERATING_POINT = """\
+op
+print all > op.txt
+"""
+
+SWEEPS = """\
 * loop names must not be node names, or v(band) is read in their place
 let band_index = 0
 while band_index < 2
@@ -87,17 +100,33 @@ while band_index < 2
   end
   let band_index = band_index + 1
 end
-.endc
-.end
 """
 
 
-def deck(header, netlist, root):
+def deck(title, control, header, netlist, root, guesses=None):
+    include = f".include {guesses}" if guesses else ""
+    return CIRCUIT.format(title=title, header=header, netlist=netlist, root=root, guesses=include, control=control)
+
+
+def sweeps():
     names = ["ref", *(f"node{k}" for k in range(len(CM_NODES)))]
     nodes = ["xdut.vcm", *CM_NODES]
     levels = "\n".join(f"    let cm_{name} = v({node})" for name, node in zip(names, nodes))
     echoes = "".join(f" {{$&cm_{name}}}" for name in names[1:])
-    return DECK.format(header=header, netlist=netlist, root=root, codes=CODES, levels=levels, echoes=echoes)
+    return SWEEPS.format(codes=CODES, levels=levels, echoes=echoes)
+
+
+def nodesets(text):
+    """.nodeset cards for every node voltage in a `print all` of an operating point."""
+    cards = []
+    for line in text.splitlines():
+        name, equals, value = line.rpartition(" = ")
+        name = name.strip()
+        if equals and re.fullmatch(r"[\w.]+", name):
+            cards.append(f".nodeset v({name})={float(value):.10g}")
+    if not cards:
+        raise ValueError("the operating point holds no node voltages")
+    return "\n".join(cards)
 
 
 def common_mode_faults(text):
@@ -147,7 +176,8 @@ def passband_deviation_db(freq, gain, fc, edge):
 def main():
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    text = deck(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(), root)
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
     # ngspice takes a .spiceinit in its working folder over the one that loads the kit's OSDI models, and run
     # writes a thread-only file there when none exists, so the full one is copied in first
@@ -156,24 +186,31 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(setup, folder / ".spiceinit")
 
+    # Every ac analysis solves its own operating point, which takes seconds from zero. One run finds it,
+    # and the sweeps start from it as nodesets, so each of them converges in a few iterations.
+    (folder / "op.txt").unlink(missing_ok=True)
+    run(deck("operating point", OPERATING_POINT, header, netlist, root), folder, "op")
+    guesses = folder / "nodesets.spice"
+    guesses.write_text(nodesets((folder / "op.txt").read_text()) + "\n")
+
     # levels.txt is appended to, so a file left by an earlier run is removed
     levels = folder / "levels.txt"
     levels.unlink(missing_ok=True)
-    run(text, folder, "trim")
+    run(deck("ac at every code, both bands", sweeps(), header, netlist, root, guesses), folder, "trim")
 
     faults = common_mode_faults(levels.read_text())
     if faults:
         sys.exit("false operating point, " + "; ".join(faults[:4]))
 
-    sweeps, cutoffs = {}, {}
+    responses, cutoffs = {}, {}
     for band, index in BANDS.items():
         for code in range(CODES):
             freq, gain = read_vectors(folder / f"trim_{index}_{code}.dat", 1, complex_values=True)
-            sweeps[band, code] = (freq, gain[:, 0])
-        cutoffs[band] = [cutoff(*sweeps[band, code]) for code in range(CODES)]
+            responses[band, code] = (freq, gain[:, 0])
+        cutoffs[band] = [cutoff(*responses[band, code]) for code in range(CODES)]
 
     best = {band: best_code(cutoffs[band], TARGETS[band]) for band in BANDS}
-    freq, gain = sweeps["wide", best["wide"]]
+    freq, gain = responses["wide", best["wide"]]
     fc_wide = cutoffs["wide"][best["wide"]]
     low = abs(gain[0])
 

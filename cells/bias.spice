@@ -4,9 +4,9 @@
 * reference, low-voltage cascode with the level shift in its own branch
 * Every level comes from the reference current alone, so the tree cannot
 * rest in a zero-current state after the supply ramp.
-xrn iref g vss rppd w=0.5u l=27u                       ; 10 uA, cascode gates 0.16 V above the sinks
+xrn iref g vss rppd w=0.5u l=32u                       ; 10 uA, cascode gates 0.18 V above the sinks
 xmrk g iref r1 vss sg13_lv_nmos w=10u l=0.5u ng=2      ; density of the fold cascodes
-xmr r1 g vss vss sg13_lv_nmos w=2.5u l=1u              ; 10 uA, one sink finger
+xmr r1 g vss vss sg13_lv_nmos w=5u l=2u                ; 10 uA, one sink finger
 
 * gate line filters, corner near 10 kHz
 xrf g vbn vss rppd w=0.5u l=28u                        ; no dc current, vbn equals the diode gate
@@ -15,15 +15,15 @@ xrfc iref vbnc vss rppd w=0.5u l=28u
 xcfc vbnc vss cap_cmim w=25u l=25u
 
 * pmos reference, both mirrors cascoded so the tree holds its ratios over corners
-xm1 r2 vbn vss vss sg13_lv_nmos w=5u l=1u ng=2         ; 20 uA
+xm1 r2 vbn vss vss sg13_lv_nmos w=10u l=2u ng=2        ; 20 uA
 xm1k vbp vbnc r2 vss sg13_lv_nmos w=20u l=0.5u ng=4    ; density of the fold cascodes
 xmpk vbp vbpc q1 vdd sg13_lv_pmos w=10u l=0.5u ng=2    ; density of the output cascodes
-xmp q1 vbp vdd vdd sg13_lv_pmos w=30u l=1u ng=6        ; six tail fingers at 20 uA
+xmp q1 vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=6        ; six tail fingers at 20 uA
 
 * pmos cascode level
 xrp vdd pc vss rppd w=0.5u l=50u                       ; 27 kOhm, tops sit 90 mV above vdsat
 xmpc pc vbpc vbpc vdd sg13_lv_pmos w=5u l=0.5u         ; cascode density at 10 uA
-xm2 vbpc vbn vss vss sg13_lv_nmos w=2.5u l=1u          ; 10 uA
+xm2 vbpc vbn vss vss sg13_lv_nmos w=5u l=2u            ; 10 uA
 
 * common-mode level, 0.63 of vdd less the input-pair vsg
 xmi u u vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3         ; input-pair replica, body on source

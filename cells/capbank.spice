@@ -1,9 +1,12 @@
-.subckt capbank p n band trim0 trim1 trim2 trim3 vdd vss c0=8.1p cpar=0.3p
+.subckt capbank p n band trim0 trim1 trim2 trim3 vdd vss c0=8.1p cpar=0.3p kband=4.5
+
+* The band section is kband times c0, more than four, because the narrow node
+* must be five times the whole wide node, parasitics and off-bit residue included.
 
 * plate values
 .param cunit = {0.039*c0}                                       ; one trim step, 3.9% of the node
 .param cfix = {(c0-cpar)/2}                                     ; node less what its units and wires bring, two plates
-.param cband = {c0/2}                                           ; 4*c0 in eight plates, well inside MIM.g (5625 um2)
+.param cband = {kband*c0/8}                                     ; kband*c0 in eight plates, well inside MIM.g (5625 um2)
 
 * square cmim sides
 * Solves 1.5 w^2 + 0.16 w = C (fF, um) and snaps to the 5 nm grid. Typical cap_carea is written out
@@ -14,7 +17,7 @@
 
 * switch widths
 .param wperf = {2.5u/1p}                                        ; near 620 ohm um, r*c about 0.25 ns on every plate
-.param wsel = {4*wperf*c0}                                      ; about 8 ohm for node 3, 0.16 deg lead at 2 MHz
+.param wsel = {kband*wperf*c0}                                  ; about 8 ohm for node 3, 0.16 deg lead at 2 MHz
 .param wtrim0 = {max(0.5u, 1*wperf*cunit)}                      ; floor for node 1
 .param wtrim1 = {max(0.5u, 2*wperf*cunit)}
 .param wtrim2 = {max(0.5u, 4*wperf*cunit)}
@@ -282,7 +285,7 @@ xwire_p_trim0 p_trim0 vss cparasitic c={2f+5m*1*cunit}
 xwire_p_trim1 p_trim1 vss cparasitic c={2f+5m*2*cunit}
 xwire_p_trim2 p_trim2 vss cparasitic c={2f+5m*4*cunit}
 xwire_p_trim3 p_trim3 vss cparasitic c={2f+5m*8*cunit}
-xwire_p_band p_band vss cparasitic c={2f+5m*4*c0}
+xwire_p_band p_band vss cparasitic c={2f+5m*kband*c0}
 xwire_p_band_trim0 p_band_trim0 vss cparasitic c={2f+5m*4*cunit}
 xwire_p_band_trim1 p_band_trim1 vss cparasitic c={2f+5m*8*cunit}
 xwire_p_band_trim2 p_band_trim2 vss cparasitic c={2f+5m*16*cunit}
@@ -291,7 +294,7 @@ xwire_n_trim0 n_trim0 vss cparasitic c={2f+5m*1*cunit}
 xwire_n_trim1 n_trim1 vss cparasitic c={2f+5m*2*cunit}
 xwire_n_trim2 n_trim2 vss cparasitic c={2f+5m*4*cunit}
 xwire_n_trim3 n_trim3 vss cparasitic c={2f+5m*8*cunit}
-xwire_n_band n_band vss cparasitic c={2f+5m*4*c0}
+xwire_n_band n_band vss cparasitic c={2f+5m*kband*c0}
 xwire_n_band_trim0 n_band_trim0 vss cparasitic c={2f+5m*4*cunit}
 xwire_n_band_trim1 n_band_trim1 vss cparasitic c={2f+5m*8*cunit}
 xwire_n_band_trim2 n_band_trim2 vss cparasitic c={2f+5m*16*cunit}

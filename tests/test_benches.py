@@ -67,11 +67,27 @@ def test_missing_operating_points_raise():
 
 
 def test_trim_deck_holds_paths_and_codes():
-    text = trim.deck("/a/header.spice", "/a/cells.spice", "/root")
+    text = trim.deck("sweeps", trim.sweeps(), "/a/header.spice", "/a/cells.spice", "/root", "/a/nodesets.spice")
     assert ".include /a/header.spice" in text
     assert ".include /root/cells/secleap.spice" in text
+    assert ".include /a/nodesets.spice" in text
     assert "while code_index < 16" in text
     assert "{vdd}" in text
+    assert "{$&code_index}" in text
+
+
+def test_nodesets_take_node_voltages_only():
+    text = """\
+band = 0.0000000000e+00
+eband#branch = 6.5385926105e-11
+xdut.xcore.xbias.g = 4.0278457640e-01
+"""
+    assert trim.nodesets(text).splitlines() == [".nodeset v(band)=0", ".nodeset v(xdut.xcore.xbias.g)=0.4027845764"]
+
+
+def test_nodesets_need_nodes():
+    with pytest.raises(ValueError):
+        trim.nodesets("vlp#branch = 1.0e-06\n")
 
 
 # noise helpers
@@ -145,8 +161,14 @@ def test_noise_levels_check():
         noise.common_mode_faults("0.486 0.486")
 
 
+def test_noise_nodesets_skip_branch_currents():
+    text = "inp = 4.9e-01\nvlp#branch = 1.0e-06\n"
+    assert noise.nodesets(text) == ".nodeset v(inp)=0.49"
+
+
 def test_noise_deck_sets_code_bits():
-    text = noise.deck("title", 11, "", "/a/h.spice", "/a/c.spice", "/root")
+    text = noise.deck("title", 11, "", "/a/h.spice", "/a/c.spice", "/root", "/a/nodesets.spice")
+    assert ".include /a/nodesets.spice" in text
     assert "etrim0 trim0 0 vdd 0 1" in text
     assert "etrim1 trim1 0 vdd 0 1" in text
     assert "etrim2 trim2 0 vdd 0 0" in text
