@@ -16,6 +16,8 @@ test: deps
 	$(PYTHON) -m pytest -q
 
 check: test
+	@echo "open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -23,6 +25,11 @@ check: test
 
 tables:
 	$(PYTHON) tables/sweep.py
+
+# datasheet curves from a fresh trim run at tt
+plots: deps
+	signoff sim signoff/secleap.toml trim --corner tt --out build/plots
+	$(PYTHON) -m doc.plots build/plots/spec/trim/tt doc/response.png
 
 clean:
 	rm -rf build

@@ -13,9 +13,9 @@ rsn inn 0 200k
 csp inp 0 0.2p
 csn inn 0 0.2p
 
-* band and trim
-vband band 0 0
-vtrim trim 0 0
+* band and trim, each following vdd through a gain of 0 or 1
+eband band 0 vdd 0 0
+etrim trim 0 vdd 0 0
 
 xdut inp inn outp outn band trim trim trim trim iref vdd 0 vcmb vcm1 vcm2 vcm3 vcm4 vcmo secleap_core
 
@@ -34,11 +34,12 @@ xrln ln lm 0 rppd w=2u l=17.5u
 clp outp 0 0.2p
 cln outn 0 0.2p
 
+* Source stepping ramps the supply and reference as at power-up. Gmin stepping
+* fails on the joined cmfb loops and ends in ngspice's transient fallback.
+.option gminsteps=0
+
 .control
 let worst = 360
-let supply = 0
-op
-let const.supply = v(vdd)
 * wide code 0 (lightest nodes), then narrow code 15 (heaviest)
 foreach setting 0 1
   if $setting = 0
@@ -46,9 +47,8 @@ foreach setting 0 1
   else
     set mode = narrow
   end
-  let pin = $setting * const.supply
-  alter vband dc = $&pin
-  alter vtrim dc = $&pin
+  alter eband gain = $setting
+  alter etrim gain = $setting
   foreach loop 1 2 3 4 5
     alter vx1 acmag = 0
     alter vx2 acmag = 0
@@ -69,6 +69,16 @@ foreach setting 0 1
     end
     if $loop = 5
       alter vxo acmag = 1
+    end
+    * the first operating point at ss_cold falls back to ngspice's transient op, so every one is checked
+    op
+    let cmerr = abs((v(inp) + v(inn)) / 2 - v(vcmb))
+    let cmerr = max(cmerr, abs((v(xdut.n2p) + v(xdut.n2n)) / 2 - v(vcmb)))
+    let cmerr = max(cmerr, abs((v(xdut.n3p) + v(xdut.n3n)) / 2 - v(vcmb)))
+    let cmerr = max(cmerr, abs((v(xdut.n4p) + v(xdut.n4n)) / 2 - v(vcmb)))
+    let cmerr = max(cmerr, abs((v(outp) + v(outn)) / 2 - v(vcmb)))
+    if cmerr > 0.06
+      echo "Error: a common mode lies $&cmerr V from vcm"
     end
     ac dec 40 10k 2g
     if $loop = 1

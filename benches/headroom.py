@@ -123,6 +123,9 @@ def main():
                 branch[unit] = min(branch.get(unit, np.inf), current)
 
     worst = min(least, key=least.get)
+    for kind, *_ in DEVICES:
+        kind_margin = min(value for (_, name), value in least.items() if name == kind)
+        print(f"margin_{kind}_mv = {1e3 * kind_margin:.1f}")
     for unit, *_ in UNITS:
         unit_margin = min(value for (name, _), value in least.items() if name == unit)
         print(f"margin_{unit}_mv = {1e3 * unit_margin:.1f}")

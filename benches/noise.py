@@ -16,6 +16,7 @@ TARGET = 10e6
 CODES = 16
 PEAK = 15e-6
 CM_LIMIT = 0.06
+RAIL_MARGIN = 0.1
 CM_NODES = ("xdut.xcore.n2p", "xdut.xcore.n2n", "xdut.xcore.n3p", "xdut.xcore.n4p", "inp", "outp")
 UNITS = {
     "u1d": "xdut.xcore.xi1.xua.",
@@ -65,9 +66,6 @@ xrln ln lm 0 rppd w=2u l=17.5u
 clp outp 0 0.2p
 cln outn 0 0.2p
 
-* Gmin stepping takes five times as long as source stepping here, and source stepping ramps the
-* supply and reference as at power-up, so it is the only homotopy used.
-.option gminsteps=0
 {guesses}
 
 .control
@@ -126,17 +124,28 @@ def deck(title, code, analyses, header, netlist, root, guesses=None):
                           levels=levels, echoes=echoes, analyses=analyses)
 
 
-def nodesets(text):
-    """.nodeset cards for every node voltage in a `print all` of an operating point."""
-    cards = []
+def node_levels(text):
+    """Every node voltage in a `print all` of an operating point, leaving out branch currents."""
+    levels = {}
     for line in text.splitlines():
         name, equals, value = line.rpartition(" = ")
         name = name.strip()
         if equals and re.fullmatch(r"[\w.]+", name):
-            cards.append(f".nodeset v({name})={float(value):.10g}")
-    if not cards:
-        raise ValueError("the operating point holds no node voltages")
-    return "\n".join(cards)
+            levels[name] = float(value)
+    if "vdd" not in levels:
+        raise ValueError("the operating point holds no vdd")
+    return levels
+
+
+def rail_faults(levels):
+    """Nodes that lie outside the supply by more than RAIL_MARGIN, which no real solution of this circuit has."""
+    supply = levels["vdd"]
+    return [f"v({name}) = {value:.4g} V" for name, value in levels.items()
+            if not -RAIL_MARGIN <= value <= supply + RAIL_MARGIN]
+
+
+def nodesets(levels):
+    return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in levels.items())
 
 
 def checked_run(text, folder, name):
@@ -226,10 +235,15 @@ def main():
 
     # Every analysis solves its own operating point, which takes seconds from zero. One run finds it,
     # and the later runs start from it as nodesets, so each of them converges in a few iterations.
+    # Source stepping alone can end on a solution far outside the rails, so the default homotopy is kept.
     (folder / "op.txt").unlink(missing_ok=True)
     checked_run(deck("operating point", 0, "", header, netlist, root), folder, "op")
+    levels_at_op = node_levels((folder / "op.txt").read_text())
+    faults = rail_faults(levels_at_op)
+    if faults:
+        sys.exit(f"operating point outside the rails at {len(faults)} nodes, " + "; ".join(faults[:4]))
     guesses = folder / "nodesets.spice"
-    guesses.write_text(nodesets((folder / "op.txt").read_text()) + "\n")
+    guesses.write_text(nodesets(levels_at_op) + "\n")
 
     # best wide-band code
     search = SEARCH.format(codes=CODES)

@@ -18,6 +18,7 @@ NOMINAL = 6
 PASSBAND_EDGE = 7e6
 STOPBAND = 20e6
 CM_LIMIT = 0.06
+RAIL_MARGIN = 0.1
 CM_NODES = ("xdut.xcore.n2p", "xdut.xcore.n2n", "xdut.xcore.n3p", "xdut.xcore.n4p", "inp", "outp")
 
 CIRCUIT = """\
@@ -57,9 +58,6 @@ xrln ln lm 0 rppd w=2u l=17.5u
 clp outp 0 0.2p
 cln outn 0 0.2p
 
-* Gmin stepping takes five times as long as source stepping here, and source stepping ramps the
-* supply and reference as at power-up, so it is the only homotopy used.
-.option gminsteps=0
 {guesses}
 
 .control
@@ -70,7 +68,15 @@ cln outn 0 0.2p
 
 OPERATING_POINT = """\
 op
-print all > op.txt
+print all > op_wide.txt
+{levels}
+echo "0 {{$&cm_ref}}{echoes}" > levels.txt
+
+alter eband gain = 1
+op
+print all > op_narrow.txt
+{levels}
+echo "1 {{$&cm_ref}}{echoes}" >> levels.txt
 """
 
 SWEEPS = """\
@@ -88,11 +94,6 @@ while band_index < 2
     alter etrim1 gain = $&bit1
     alter etrim2 gain = $&bit2
     alter etrim3 gain = $&bit3
-
-    op
-{levels}
-    echo "{{$&band_index}} {{$&code_index}} {{$&cm_ref}}{echoes}" >> levels.txt
-
     ac dec 100 10k 100meg
     let iout = (i(vlp) - i(vln)) / 2
     wrdata trim_{{$&band_index}}_{{$&code_index}}.dat iout
@@ -108,44 +109,55 @@ def deck(title, control, header, netlist, root, guesses=None):
     return CIRCUIT.format(title=title, header=header, netlist=netlist, root=root, guesses=include, control=control)
 
 
-def sweeps():
+def operating_point():
     names = ["ref", *(f"node{k}" for k in range(len(CM_NODES)))]
     nodes = ["xdut.vcm", *CM_NODES]
-    levels = "\n".join(f"    let cm_{name} = v({node})" for name, node in zip(names, nodes))
+    levels = "\n".join(f"let cm_{name} = v({node})" for name, node in zip(names, nodes))
     echoes = "".join(f" {{$&cm_{name}}}" for name in names[1:])
-    return SWEEPS.format(codes=CODES, levels=levels, echoes=echoes)
+    return OPERATING_POINT.format(levels=levels, echoes=echoes)
 
 
-def nodesets(text):
-    """.nodeset cards for every node voltage in a `print all` of an operating point."""
-    cards = []
+def node_levels(text):
+    """Every node voltage in a `print all` of an operating point, leaving out branch currents."""
+    levels = {}
     for line in text.splitlines():
         name, equals, value = line.rpartition(" = ")
         name = name.strip()
         if equals and re.fullmatch(r"[\w.]+", name):
-            cards.append(f".nodeset v({name})={float(value):.10g}")
-    if not cards:
-        raise ValueError("the operating point holds no node voltages")
-    return "\n".join(cards)
+            levels[name] = float(value)
+    if "vdd" not in levels:
+        raise ValueError("the operating point holds no vdd")
+    return levels
+
+
+def rail_faults(levels):
+    """Nodes that lie outside the supply by more than RAIL_MARGIN, which no real solution of this circuit has."""
+    supply = levels["vdd"]
+    return [f"v({name}) = {value:.4g} V" for name, value in levels.items()
+            if not -RAIL_MARGIN <= value <= supply + RAIL_MARGIN]
+
+
+def nodesets(levels):
+    return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in levels.items())
 
 
 def common_mode_faults(text):
-    """Messages for every operating point whose node levels stray from vcm by more than CM_LIMIT."""
+    """Messages for each band whose node levels stray from vcm by more than CM_LIMIT."""
     faults, seen = [], 0
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3 + len(CM_NODES):
+        if len(fields) != 2 + len(CM_NODES):
             raise ValueError(f"operating point line does not parse: {line.strip()!r}")
         seen += 1
-        band, code = int(float(fields[0])), int(float(fields[1]))
-        reference, levels = float(fields[2]), [float(field) for field in fields[3:]]
-        for node, level in zip(CM_NODES, levels):
+        band, reference = int(float(fields[0])), float(fields[1])
+        for node, text_level in zip(CM_NODES, fields[2:]):
+            level = float(text_level)
             if not abs(level - reference) <= CM_LIMIT:
-                faults.append(f"band {band} code {code}: v({node}) = {level:.4f} V against vcm = {reference:.4f} V")
-    if seen != 2 * CODES:
-        raise ValueError(f"found {seen} operating points, expected {2 * CODES}")
+                faults.append(f"band {band}: v({node}) = {level:.4f} V against vcm = {reference:.4f} V")
+    if seen != len(BANDS):
+        raise ValueError(f"found {seen} operating points, expected {len(BANDS)}")
     return faults
 
 
@@ -186,21 +198,22 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(setup, folder / ".spiceinit")
 
-    # Every ac analysis solves its own operating point, which takes seconds from zero. One run finds it,
-    # and the sweeps start from it as nodesets, so each of them converges in a few iterations.
-    (folder / "op.txt").unlink(missing_ok=True)
-    run(deck("operating point", OPERATING_POINT, header, netlist, root), folder, "op")
-    guesses = folder / "nodesets.spice"
-    guesses.write_text(nodesets((folder / "op.txt").read_text()) + "\n")
-
-    # levels.txt is appended to, so a file left by an earlier run is removed
-    levels = folder / "levels.txt"
-    levels.unlink(missing_ok=True)
-    run(deck("ac at every code, both bands", sweeps(), header, netlist, root, guesses), folder, "trim")
-
-    faults = common_mode_faults(levels.read_text())
+    # Every ac analysis solves its own operating point, which takes seconds from zero. One run finds it in
+    # both bands, and the sweeps start from it as nodesets, so most of them converge in a few iterations.
+    # Source stepping alone can end on a solution far outside the rails, so the default homotopy is kept.
+    for stale in ("op_wide.txt", "op_narrow.txt", "levels.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    run(deck("operating point in both bands", operating_point(), header, netlist, root), folder, "op")
+    faults = common_mode_faults((folder / "levels.txt").read_text())
+    wide = node_levels((folder / "op_wide.txt").read_text())
+    faults += rail_faults(wide) + rail_faults(node_levels((folder / "op_narrow.txt").read_text()))
     if faults:
         sys.exit("false operating point, " + "; ".join(faults[:4]))
+    guesses = folder / "nodesets.spice"
+    guesses.write_text(nodesets(wide) + "\n")
+
+    run(deck("ac at every code, both bands", SWEEPS.format(codes=CODES), header, netlist, root, guesses),
+        folder, "trim")
 
     responses, cutoffs = {}, {}
     for band, index in BANDS.items():

@@ -4,7 +4,7 @@
 * reference, low-voltage cascode with the level shift in its own branch
 * Every level comes from the reference current alone, so the tree cannot
 * rest in a zero-current state after the supply ramp.
-xrn iref g vss rppd w=0.5u l=32u                       ; 10 uA, cascode gates 0.18 V above the sinks
+xrn iref g vss rppd w=0.5u l=26u                       ; 10 uA, cascode gates 0.15 V above the sinks
 xmrk g iref r1 vss sg13_lv_nmos w=10u l=0.5u ng=2      ; density of the fold cascodes
 xmr r1 g vss vss sg13_lv_nmos w=5u l=2u                ; 10 uA, one sink finger
 
@@ -25,9 +25,9 @@ xrp vdd pc vss rppd w=0.5u l=50u                       ; 27 kOhm, tops sit 90 mV
 xmpc pc vbpc vbpc vdd sg13_lv_pmos w=5u l=0.5u         ; cascode density at 10 uA
 xm2 vbpc vbn vss vss sg13_lv_nmos w=5u l=2u            ; 10 uA
 
-* common-mode level, 0.63 of vdd less the input-pair vsg
+* common-mode level, 0.65 of vdd less the input-pair vsg
 xmi u u vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3         ; input-pair replica, body on source
-xrt u vcm vss rppd w=0.5u l=52u
+xrt u vcm vss rppd w=0.5u l=47.4u
 xrb vcm vss vss rppd w=0.5u l=90u
 xcv vcm vss cap_cmim w=20u l=20u                       ; 0.6 pF, quiet reference for eight amplifiers
 .ends bias

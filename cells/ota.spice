@@ -12,7 +12,7 @@ xm2 fp inn sn sn sg13_lv_pmos w=120u l=0.5u ng=24
 
 * degeneration
 xrd sp sn vss rppd w=2u l=22.6u                        ; 3.1 kOhm, G = 1/(R + 2/gm) = 200 uS at tt
-xcd sp sn cap_cmim w=12u l=12u                         ; 0.22 pF lead cancels the fold-node lag at 10 MHz
+xcd sp sn cap_cmim w=13u l=13u                         ; 0.26 pF lead cancels the fold-node lag at 10 MHz
 
 * fold sinks, a fifth of each on cmc
 xmsn fn vbn vss vss sg13_lv_nmos w=35u l=2u ng=7       ; 70 uA, gm/id 11, fingers as in the bias diode
@@ -21,8 +21,8 @@ xmcn fn cmc vss vss sg13_lv_nmos w=5u l=1u ng=2        ; 20 uA at balance, mirro
 xmcp fp cmc vss vss sg13_lv_nmos w=5u l=1u ng=2
 
 * nmos cascodes
-xmkn outn vbnc fn vss sg13_lv_nmos w=40u l=0.5u ng=8   ; gm/id 22, vdsat 0.12 V at tt
-xmkp outp vbnc fp vss sg13_lv_nmos w=40u l=0.5u ng=8
+xmkn outn vbnc fn vss sg13_lv_nmos w=60u l=0.5u ng=12  ; gm/id 24, vdsat 0.11 V at tt
+xmkp outp vbnc fp vss sg13_lv_nmos w=60u l=0.5u ng=12
 
 * output branch sources and cascodes
 xmpn tn vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=9       ; 30 uA, nine tail fingers

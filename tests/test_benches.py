@@ -7,9 +7,9 @@ from benches import noise, trim
 from secleap.synthesis import butterworth_db
 
 
-def levels_line(band, code, reference, offset=0.0):
+def levels_line(band, reference, offset=0.0):
     levels = [reference + offset] * len(trim.CM_NODES)
-    return " ".join(str(value) for value in [band, code, reference, *levels])
+    return " ".join(str(value) for value in [band, reference, *levels])
 
 
 # trim helpers
@@ -49,45 +49,62 @@ def test_passband_deviation_needs_points_below_edge():
 
 
 def test_levels_within_limit_pass():
-    text = "\n".join(levels_line(band, code, 0.486, 0.02) for band in range(2) for code in range(trim.CODES))
+    text = "\n".join(levels_line(band, 0.486, 0.02) for band in range(2))
     assert trim.common_mode_faults(text) == []
 
 
 def test_level_beyond_limit_is_reported():
-    lines = [levels_line(band, code, 0.486) for band in range(2) for code in range(trim.CODES)]
-    lines[trim.CODES + 3] = levels_line(1, 3, 0.486, -0.3)
-    faults = trim.common_mode_faults("\n".join(lines))
+    text = "\n".join([levels_line(0, 0.486), levels_line(1, 0.486, -0.3)])
+    faults = trim.common_mode_faults(text)
     assert len(faults) == len(trim.CM_NODES)
-    assert faults[0].startswith("band 1 code 3")
+    assert faults[0].startswith("band 1: v(xdut.xcore.n2p)")
 
 
 def test_missing_operating_points_raise():
     with pytest.raises(ValueError):
-        trim.common_mode_faults(levels_line(0, 0, 0.486))
+        trim.common_mode_faults(levels_line(0, 0.486))
 
 
-def test_trim_deck_holds_paths_and_codes():
-    text = trim.deck("sweeps", trim.sweeps(), "/a/header.spice", "/a/cells.spice", "/root", "/a/nodesets.spice")
+def test_trim_decks_hold_paths_and_codes():
+    control = trim.SWEEPS.format(codes=trim.CODES)
+    text = trim.deck("sweeps", control, "/a/header.spice", "/a/cells.spice", "/root", "/a/nodesets.spice")
     assert ".include /a/header.spice" in text
     assert ".include /root/cells/secleap.spice" in text
     assert ".include /a/nodesets.spice" in text
     assert "while code_index < 16" in text
     assert "{vdd}" in text
     assert "{$&code_index}" in text
+    point = trim.deck("op", trim.operating_point(), "/a/header.spice", "/a/cells.spice", "/root")
+    assert "nodeset" not in point
+    assert point.count("let cm_node5 = v(outp)") == 2
 
 
-def test_nodesets_take_node_voltages_only():
-    text = """\
+OPERATING_POINT = """\
 band = 0.0000000000e+00
 eband#branch = 6.5385926105e-11
+vdd = 1.2000000000e+00
 xdut.xcore.xbias.g = 4.0278457640e-01
 """
-    assert trim.nodesets(text).splitlines() == [".nodeset v(band)=0", ".nodeset v(xdut.xcore.xbias.g)=0.4027845764"]
 
 
-def test_nodesets_need_nodes():
+def test_node_levels_leave_out_branch_currents():
+    assert trim.node_levels(OPERATING_POINT) == {"band": 0.0, "vdd": 1.2, "xdut.xcore.xbias.g": 0.4027845764}
+
+
+def test_node_levels_need_vdd():
     with pytest.raises(ValueError):
-        trim.nodesets("vlp#branch = 1.0e-06\n")
+        trim.node_levels("vlp#branch = 1.0e-06\n")
+
+
+def test_nodesets_hold_every_node():
+    text = trim.nodesets(trim.node_levels(OPERATING_POINT))
+    assert text.splitlines() == [".nodeset v(band)=0", ".nodeset v(vdd)=1.2", ".nodeset v(xdut.xcore.xbias.g)=0.4027845764"]
+
+
+def test_levels_outside_rails_are_reported():
+    levels = {"vdd": 1.2, "good": 1.25, "low": -9.0, "high": 1.5}
+    assert trim.rail_faults(levels) == ["v(low) = -9 V", "v(high) = 1.5 V"]
+    assert noise.rail_faults(levels) == trim.rail_faults(levels)
 
 
 # noise helpers
@@ -162,8 +179,8 @@ def test_noise_levels_check():
 
 
 def test_noise_nodesets_skip_branch_currents():
-    text = "inp = 4.9e-01\nvlp#branch = 1.0e-06\n"
-    assert noise.nodesets(text) == ".nodeset v(inp)=0.49"
+    text = "inp = 4.9e-01\nvdd = 1.2\nvlp#branch = 1.0e-06\n"
+    assert noise.nodesets(noise.node_levels(text)) == ".nodeset v(inp)=0.49\n.nodeset v(vdd)=1.2"
 
 
 def test_noise_deck_sets_code_bits():
