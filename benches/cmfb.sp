@@ -80,6 +80,11 @@ foreach setting 0 1
     if cmerr > 0.06
       echo "Error: a common mode lies $&cmerr V from vcm"
     end
+    let biaslow = min(min(v(xdut.vbn), v(xdut.vbnc)), min(v(xdut.vbp), v(xdut.vbpc)))
+    let biashigh = max(max(v(xdut.vbn), v(xdut.vbnc)), max(v(xdut.vbp), v(xdut.vbpc)))
+    if biaslow < 0.1 or biashigh > v(vdd)
+      echo "Error: a bias line lies outside 0.1 V to vdd"
+    end
     ac dec 40 10k 2g
     if $loop = 1
       let h = (v(inp) + v(inn)) / 2 / v(vcm1)

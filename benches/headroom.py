@@ -88,6 +88,20 @@ def nets(path, out_p, out_n):
             "tp": f"{path}.tp", "tn": f"{path}.tn", "op": out_p, "on": out_n}
 
 
+def check_levels(column, frequency):
+    """Fail on an operating point that ngspice left in a false state: bias lines off or a node far from vcm."""
+    supply = column["v(vdd)"]
+    for line in ("vbn", "vbp"):
+        level = column[f"v(xdut.xcore.{line})"]
+        if np.min(level) < 0.1 or np.max(level - supply) > 0:
+            raise RuntimeError(f"{line} leaves 0.1 V to vdd at {frequency:g} Hz")
+    for _, _, out_p, out_n in UNITS:
+        common = (column[f"v({out_p})"] + column[f"v({out_n})"]) / 2
+        error = np.max(np.abs(common - column["v(xdut.vcm)"]))
+        if error > 0.06:
+            raise RuntimeError(f"the common mode of {out_p} lies {error:.3f} V from vcm at {frequency:g} Hz")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -95,7 +109,8 @@ def main():
     voltages = sorted({net for unit in UNITS for net in nets(*unit[1:]).values()})
     currents = [f"@n.{path}.xmk{side}.nsg13_lv_nmos[ids]" for _, path, _, _ in UNITS for side in "pn"]
     vdsat = [f"@n.xref.{device}[vdss]" for _, device, _ in DEVICES]
-    vectors = [f"v({net})" for net in voltages] + currents + vdsat
+    levels = ["v(xdut.vcm)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)"]
+    vectors = [f"v({net})" for net in voltages] + currents + vdsat + levels
 
     least = {}
     branch = {}
@@ -110,6 +125,7 @@ def main():
         _, table = read_vectors(folder / f"{name}.dat", len(vectors))
         column = dict(zip(vectors, table.T))
         saturation = {kind: abs(column[f"@n.xref.{device}[vdss]"][-1]) for kind, device, _ in DEVICES}
+        check_levels(column, frequency)
 
         for unit, path, out_p, out_n in UNITS:
             node = {key: column[f"v({net})"] for key, net in nets(path, out_p, out_n).items()}

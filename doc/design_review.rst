@@ -15,8 +15,8 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 1
      - A unit sized at 50 uA per side with R = 7.5 kOhm gives a port transconductance of 1/(R + 2/gm) = 100 uS, not 200 uS, so the capacitor table puts the cutoff near 5 MHz.
      - serious
-     - G is defined once as the port transconductance and tau = C/(2G). The pair runs at 80 uA per side (gm 1.3 mS) with R = 3.4 kOhm.
-     - ``ota`` testbench (``g_us`` into a floating short, 199.9 uS at tt), ``trim`` testbench ``fc_wide_untrimmed_mhz`` at every corner.
+     - G is defined once as the port transconductance and tau = C/(2G). The pair runs at 60 uA per side (gm 1.1 mS) with R = 3.1 kOhm.
+     - ``ota`` testbench (``g_us`` into a floating short, 200.5 uS at tt under ``signoff sim``), ``trim`` testbench ``fc_wide_untrimmed_mhz`` at every corner.
    * - 2
      - Eight units summed over one noise bandwidth understate the output noise. Each unit reaches the output through the transfer from the node it drives, and U4o is unfiltered, so the bandwidths add to 102.6 MHz.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 4
      - Two units with their own cmfb amplifiers on one node fight over it. A 13 mV offset between them moves about 13 uA per side and starves the output branch at the signal peaks.
      - serious
-     - Integrators are grouped by the node they drive and their units' cmc ports are joined. The output branch carries 40 uA.
+     - Integrators are grouped by the node they drive and their units' cmc ports are joined. The output branch carries 30 uA, of which at least 13.3 uA is left at the signal peak at every corner (``signoff run``, schematic, no mismatch).
      - ``headroom`` testbench prints every unit's least output-branch current. Its mismatch run is not built yet and is listed in ``signoff/pending``.
    * - 5
      - The cmfb loop lay wholly inside the unit, so the testbench had no place to break it.
@@ -50,5 +50,5 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 8
      - The cmfb testbench injected only at the integrators' vcm pins, so the loop of U4o, which drives only the 0.2 pF load and has the least phase margin, was never measured.
      - serious
-     - U4o has its own vcm pin and is measured with the integrators. The unit was compensated for U4o's load (cmc part halved, error amplifier current doubled, 0.35 pF sense bypass). U4o's loop is the weakest at 74 degrees at tt.
+     - U4o has its own vcm pin and is measured with the integrators. The unit was compensated for U4o's load (cmc part halved, error amplifier current doubled, 0.35 pF sense bypass). U4o's loop is the weakest, at 72.1 degrees at tt and 70.7 at ff_hot (``signoff run``, schematic).
      - ``cmfb`` testbench, ``pm_wide5`` and ``pm_narrow5``.

@@ -6,10 +6,10 @@ SWING = 0.044
 SINK_MARGIN = 0.05
 
 # device, length, current density in A/m (uA/um), as sized in cells/ota.spice
-SINK = ("sg13_lv_nmos", 1.0, 100 / 25)
-CASCODE = ("sg13_lv_nmos", 0.5, 40 / 40)
-TAIL = ("sg13_lv_pmos", 1.0, 80 / 120)
-PAIR = ("sg13_lv_pmos", 0.5, 80 / 120)
+SINK = ("sg13_lv_nmos", 2.0, 70 / 35)
+CASCODE = ("sg13_lv_nmos", 0.5, 30 / 60)
+TAIL = ("sg13_lv_pmos", 2.0, 60 / 180)
+PAIR = ("sg13_lv_pmos", 0.5, 60 / 120)
 
 
 def at_density(device, length, density, column, corner):

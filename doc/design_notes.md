@@ -4,15 +4,15 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 
 ## Common-mode window from the device tables
 
-The plan's headroom table used assumed saturation voltages. `tables/window.py` replaces them with the swept tables at the unit's own current densities (sink 4 uA/um at L = 1 um, NMOS cascode 1 uA/um at L = 0.5 um, tail and pair 0.67 uA/um). The low bound is the sink's saturation voltage plus the 50 mV that the bias tree leaves above it, the cascode's saturation voltage and the 44 mV node swing. The high bound is the supply less the tail's saturation voltage, the pair's source-gate voltage and the swing.
+The plan's headroom table used assumed saturation voltages. `tables/window.py` replaces them with the swept tables at the unit's own current densities (sink 2 uA/um at L = 2 um, NMOS cascode 0.5 uA/um at L = 0.5 um, tail 0.33 uA/um at L = 2 um, pair 0.5 uA/um at L = 0.5 um). The low bound is the sink's saturation voltage plus the 50 mV that the bias tree leaves above it, the cascode's saturation voltage and the 44 mV node swing. The high bound is the supply less the tail's saturation voltage, the pair's source-gate voltage and the swing.
 
 | corner | sink vdsat (V) | cascode vdsat (V) | tail vdsat (V) | pair vsg (V) | window (V) |
 |---|---|---|---|---|---|
-| tt | 0.169 | 0.119 | 0.152 | 0.428 | 0.382 to 0.576 |
-| ss_cold | 0.138 | 0.094 | 0.127 | 0.503 | 0.326 to 0.466 |
-| ff_hot | 0.197 | 0.140 | 0.172 | 0.343 | 0.432 to 0.700 |
+| tt | 0.169 | 0.115 | 0.151 | 0.411 | 0.378 to 0.593 |
+| ss_cold | 0.137 | 0.090 | 0.126 | 0.489 | 0.321 to 0.481 |
+| ff_hot | 0.198 | 0.135 | 0.171 | 0.325 | 0.427 to 0.720 |
 
-The real ss_cold window is 140 mV wide, against the plan's 50 mV. The cold devices run closer to weak inversion at these densities, so their saturation voltages are lower than assumed. The binding corner is ss_hot instead, which the tables do not sweep. There the unit's operating point gave a sink saturation voltage of 0.208 V, a cascode's of 0.143 V and a tail's of 0.177 V, which leaves a window of about 80 mV near 0.44 V.
+The real ss_cold window is 160 mV wide, against the plan's 50 mV. The cold devices run closer to weak inversion at these densities, so their saturation voltages are lower than assumed. The binding corner is ss_hot instead, which the tables do not sweep. There the sinks' saturation voltage rises to about 0.21 V and the tails' to 0.18 V, and the headroom testbench's least margin is 15 mV.
 
 ## Bias port left floating
 
@@ -24,19 +24,37 @@ After the 1 us supply ramp the filter sat with every node near ground. The NMOS 
 
 ## Common-mode error over corners
 
-The output common mode first sat 40 to 50 mV below `vcm` at ss_cold. The cmfb error amplifier has diode loads, so its static error is the corner-to-corner change in the current that its part of the sink must carry, divided by its transconductance. That current moved by 15 uA because the reference diode (1.3 um wide) and the sinks (5 um fingers) had different narrow-width shifts, and the NMOS mirror feeding the PMOS reference saw a drain voltage that moved by 0.3 V over corners. Every NMOS mirror device now uses the same finger width, both reference mirrors are cascoded, and the output branch was set to 40 uA so that the cmc part carries its nominal 20 uA at tt. The error is now 17 to 23 mV at every corner (`cm_error_mv` of the `ota` testbench).
+The output common mode first sat 40 to 50 mV below `vcm` at ss_cold. The cmfb error amplifier has diode loads, so its static error is the corner-to-corner change in the current that its part of the sink must carry, divided by its transconductance. That current moved by 15 uA because the reference diode (1.3 um wide) and the sinks (5 um fingers) had different narrow-width shifts, and the NMOS mirror feeding the PMOS reference saw a drain voltage that moved by 0.3 V over corners. Every NMOS mirror device now uses the same finger width, both reference mirrors are cascoded, and the output branch was set to 40 uA so that the cmc part carries its nominal 20 uA at tt. After the later changes to the unit the error is 7 to 14 mV at every corner (`cm_error_mv` of the `ota` testbench under `signoff sim`).
 
 ## Excess phase of the unit
 
-The first unit had 2 degrees of phase lag at 10 MHz, from the fold node (the 120 um input devices and the sinks on the cascode's source). A MIM capacitor across the degeneration resistor adds a zero that cancels it. It was first tuned with the unit driving 1 kOhm per side, which hides the output pole, and then gave 1.5 degrees of lead into a short. The capacitor is now tuned into a floating short, the load a capacitor node presents at 10 MHz (0.22 pF, +0.22 degrees at tt, within 0.83 degrees over corners in the `ota` testbench).
+The first unit had 2 degrees of phase lag at 10 MHz, from the fold node (the 120 um input devices and the sinks on the cascode's source). A MIM capacitor across the degeneration resistor adds a zero that cancels it. It was first tuned with the unit driving 1 kOhm per side, which hides the output pole, and then gave 1.5 degrees of lead into a short. The capacitor is now tuned into a floating short, which is what a capacitor node presents at 10 MHz. It is 0.26 pF, and the `ota` testbench gives between -0.56 and +0.75 degrees over the five corners.
 
 ## Common-mode loop margin at the output stage
 
-The cmfb testbench gave 31 degrees at U4o and 50 at node 1. U4o drives only the load, so its loop crosses over near 70 MHz, where the sense network (2 MOhm averaging resistors bypassed by 40 fF against the amplifier's gate capacitance) and the cmc node add their lag. The cmc part of each sink was halved, the error amplifier's current doubled (a lower cmc impedance) and the bypass capacitors raised to 0.35 pF. The weakest loop is still U4o's, now 74 degrees at tt.
+The cmfb testbench gave 31 degrees at U4o and 50 at node 1. U4o drives only the load, so its loop crosses over near 70 MHz, where the sense network (2 MOhm averaging resistors bypassed by 40 fF against the amplifier's gate capacitance) and the cmc node add their lag. The cmc part of each sink was halved, the error amplifier's current doubled (a lower cmc impedance) and the bypass capacitors raised to 0.35 pF. The weakest loop is still U4o's, at 72 degrees at tt and 70.7 at ff_hot in the final unit.
 
 ## Headroom at ss_hot
 
-With the sinks at gm/ID 7 and the tails at 9, the window closed at ss_hot (1.14 V, 85 C), where the sink's saturation voltage reached 0.257 V and the tail's 0.212 V. Both were made twice as wide (gm/ID 11 and 13 at tt). This raises their noise share, which the noise testbench reports.
+With the sinks at gm/ID 7 and the tails at 9, the window closed at ss_hot (1.14 V, 85 C), where the sink's saturation voltage reached 0.257 V and the tail's 0.212 V. Both were made twice as wide (gm/ID 11 and 13 at tt).
+
+After the noise changes below, the headroom testbench gave -8.7 mV at ss_hot, at U1d's NMOS cascode. Node 1 sits lowest, because the source's 200 kOhm resistors pull 2 uA per side from it against the cmfb's finite gain, and its swing peaks at 17.6 MHz. `vcm` was raised to 0.65 of the supply less the pair's source-gate voltage, the NMOS cascodes were widened to 60 um and the fold nodes lowered by 20 mV (the level-shift resistor from 32 um to 26 um). The least margin at ss_hot is now 15 mV.
+
+## Dynamic range below 46 dB
+
+The first whole run gave 45.4 to 45.8 dB at every corner, against 46. The unit testbench `unit_noise` read 5.6 pA/rtHz at 1 MHz with a white floor of 4.7 and a flicker corner near 400 kHz, with the sinks, tails and output-branch sources each above their budget. The pair current was cut from 80 to 60 uA (R from 3.4 to 3.1 kOhm for the same G), the output branch from 40 to 30 uA, and every mirror device of the tree was made 2 um long at twice its width, which halves its flicker noise at the same saturation voltage. The unit now reads 4.5 pA/rtHz at 1 MHz with a flicker corner of 190 kHz, and the filter 47.0 to 47.7 dB over the five corners.
+
+Taking the cmc part and its diodes to 2 um as well put four times the gate area on the cmc node and cut U4o's loop margin to 52 degrees, so those stay 1 um long. Their own noise is small, and what reaches them through cmc is common mode.
+
+## Cutoff off centre
+
+The first trim run put the untrimmed wide cutoff at 9.0 MHz at tt, so ss_hot could not reach 9.6 MHz even at code 0 (8.8 MHz). The units' input and output capacitance and the bank's own residue came to more than the estimate that `cpar` takes off the bank. Every c0 was scaled by 0.9, which brought code 6 to 10.04 MHz at tt.
+
+The narrow band then sat at 2.18 MHz at code 6 (best code 9), because the band section was four times c0 while the wide node holds c0 and its parasitics. The band section is now 4.5 c0 (`kband`), and code 6 gives 2.02 MHz.
+
+## Operating point of the cmfb testbench
+
+ngspice's first operating point at ss_cold fails gmin and source stepping and ends in its transient fallback, which signoff notes and which can leave a loop in a false state. Gmin stepping is off in that testbench (source stepping ramps the circuit as at power-up, and every later point converges from the one before), and every operating point is checked for node common modes within 60 mV of `vcm` before the loop gain is read.
 
 ## Common-mode reference over corners
 
