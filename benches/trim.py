@@ -1,13 +1,12 @@
 """Cutoff of the whole filter at every trim code in both bands, and the trimmed wide-band response."""
 import os
-import re
-import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from secleap.cutoff import cutoff, gain_at
+from benches.operating import node_levels, nodesets, rail_faults
 from secleap.spice import read_vectors, run
 from secleap.synthesis import butterworth_db
 
@@ -18,7 +17,6 @@ NOMINAL = 6
 PASSBAND_EDGE = 7e6
 STOPBAND = 20e6
 CM_LIMIT = 0.06
-RAIL_MARGIN = 0.1
 CM_NODES = ("xdut.xcore.n2p", "xdut.xcore.n2n", "xdut.xcore.n3p", "xdut.xcore.n4p", "inp", "outp")
 
 CIRCUIT = """\
@@ -117,28 +115,10 @@ def operating_point():
     return OPERATING_POINT.format(levels=levels, echoes=echoes)
 
 
-def node_levels(text):
-    """Every node voltage in a `print all` of an operating point, leaving out branch currents."""
-    levels = {}
-    for line in text.splitlines():
-        name, equals, value = line.rpartition(" = ")
-        name = name.strip()
-        if equals and re.fullmatch(r"[\w.]+", name):
-            levels[name] = float(value)
-    if "vdd" not in levels:
-        raise ValueError("the operating point holds no vdd")
-    return levels
 
 
-def rail_faults(levels):
-    """Nodes that lie outside the supply by more than RAIL_MARGIN, which no real solution of this circuit has."""
-    supply = levels["vdd"]
-    return [f"v({name}) = {value:.4g} V" for name, value in levels.items()
-            if not -RAIL_MARGIN <= value <= supply + RAIL_MARGIN]
 
 
-def nodesets(levels):
-    return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in levels.items())
 
 
 def common_mode_faults(text):
@@ -191,12 +171,6 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
-    # ngspice takes a .spiceinit in its working folder over the one that loads the kit's OSDI models, and run
-    # writes a thread-only file there when none exists, so the full one is copied in first
-    setup = Path(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
-    if "SPICE_USERINIT_DIR" in os.environ and setup.is_file():
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(setup, folder / ".spiceinit")
 
     # Every ac analysis solves its own operating point, which takes seconds from zero. One run finds it in
     # both bands, and the sweeps start from it as nodesets, so most of them converge in a few iterations.

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import noise, trim
+from benches import noise, operating, trim
 from secleap.synthesis import butterworth_db
 
 
@@ -88,23 +88,22 @@ xdut.xcore.xbias.g = 4.0278457640e-01
 
 
 def test_node_levels_leave_out_branch_currents():
-    assert trim.node_levels(OPERATING_POINT) == {"band": 0.0, "vdd": 1.2, "xdut.xcore.xbias.g": 0.4027845764}
+    assert operating.node_levels(OPERATING_POINT) == {"band": 0.0, "vdd": 1.2, "xdut.xcore.xbias.g": 0.4027845764}
 
 
 def test_node_levels_need_vdd():
     with pytest.raises(ValueError):
-        trim.node_levels("vlp#branch = 1.0e-06\n")
+        operating.node_levels("vlp#branch = 1.0e-06\n")
 
 
 def test_nodesets_hold_every_node():
-    text = trim.nodesets(trim.node_levels(OPERATING_POINT))
+    text = operating.nodesets(operating.node_levels(OPERATING_POINT))
     assert text.splitlines() == [".nodeset v(band)=0", ".nodeset v(vdd)=1.2", ".nodeset v(xdut.xcore.xbias.g)=0.4027845764"]
 
 
 def test_levels_outside_rails_are_reported():
     levels = {"vdd": 1.2, "good": 1.25, "low": -9.0, "high": 1.5}
-    assert trim.rail_faults(levels) == ["v(low) = -9 V", "v(high) = 1.5 V"]
-    assert noise.rail_faults(levels) == trim.rail_faults(levels)
+    assert operating.rail_faults(levels) == ["v(low) = -9 V", "v(high) = 1.5 V"]
 
 
 # noise helpers
