@@ -146,6 +146,7 @@ def main():
         unit_margin = min(value for (name, _), value in least.items() if name == unit)
         print(f"margin_{unit}_mv = {1e3 * unit_margin:.1f}")
         print(f"branch_{unit}_ua = {1e6 * branch[unit]:.2f}")
+    print(f"branch_least_ua = {1e6 * min(branch.values()):.2f}")
     print(f"worst device: {worst[0]} {worst[1]}", file=sys.stderr)
     print(f"margin_mv = {1e3 * least[worst]:.1f}")
 

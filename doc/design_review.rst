@@ -31,7 +31,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - Two units with their own cmfb amplifiers on one node fight over it. A 13 mV offset between them moves about 13 uA per side and starves the output branch at the signal peaks.
      - serious
      - Integrators are grouped by the node they drive and their units' cmc ports are joined. The output branch carries 30 uA, of which at least 13.3 uA is left at the signal peak at every corner (``signoff run``, schematic, no mismatch).
-     - ``headroom`` testbench prints every unit's least output-branch current. Its mismatch run is not built yet and is listed in ``signoff/pending``.
+     - ``headroom`` testbench prints every unit's least output-branch current; the row ``branch_mismatch`` holds it above 3 uA on ten fixed mismatch seeds at tt (least 11.5 uA).
    * - 5
      - The cmfb loop lay wholly inside the unit, so the testbench had no place to break it.
      - serious
@@ -51,4 +51,4 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - The cmfb testbench injected only at the integrators' vcm pins, so the loop of U4o, which drives only the 0.2 pF load and has the least phase margin, was never measured.
      - serious
      - U4o has its own vcm pin and is measured with the integrators. The unit was compensated for U4o's load (cmc part halved, error amplifier current doubled, 0.35 pF sense bypass). U4o's loop is the weakest, at 72.1 degrees at tt and 70.7 at ff_hot (``signoff run``, schematic).
-     - ``cmfb`` testbench, ``pm_wide5`` and ``pm_narrow5``.
+     - ``cmfb`` testbench, ``pm_wide5`` and ``pm_narrow5``, held at 50 degrees by the row ``cmfb_output_stage``.

@@ -31,11 +31,13 @@ All figures below come from `signoff run signoff/secleap.toml`, the run that CI 
 | dynamic range to 20 MHz | at least 46 dB (stretch 52) | 47.3 dB | 47.0 dB, ff_hot | met, stretch missed |
 | headroom at the peak swing | at least 0 mV | 24.7 mV | 16.1 mV, ss_hot | met |
 | cmfb phase margin, weakest loop | at least 50 deg | 72.1 deg | 70.7 deg, ff_hot (U4o) | met |
+| U4o's cmfb phase margin (own row) | at least 50 deg | 72.1 deg | 70.7 deg, ff_hot | met |
+| least output-branch current, 10 mismatch seeds (own row) | at least 3 uA | 11.5 to 13.8 uA | 11.5 uA, seed 1 | met |
 | start-up, common modes within 20 mV | at most 20 us | 3.8 us | 4.1 us, ss_hot | met |
 | power | at most 7 mW at tt | 2.21 mW | | met |
 | model against transistors | at most 3 % | | | open: no model yet |
 
-The verdict of that run is SIGNOFF OPEN. The model row and the parts not built yet stand in `signoff/pending`, which is printed at the start of every `make check`. The planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt` as it must. The whole run takes about 10 minutes on eight cores.
+The verdict of that run is SIGNOFF OPEN. Two rows are the project's own (`signoff/secleap.toml`), added with the parts they guard. The model row and the parts not built yet stand in `signoff/pending`, which is printed at the start of every `make check`. The planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt` as it must. The whole run takes about 10 minutes on eight cores.
 
 ## Use
 

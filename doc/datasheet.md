@@ -42,7 +42,7 @@ Figures from `signoff run signoff/secleap.toml` on this revision, from the schem
 | start-up to 20 mV | us | 3.85 | 3.87 | 4.10 | 3.56 | 3.64 |
 | supply power | mW | 2.21 | | | | |
 
-With ten fixed mismatch seeds at tt the passband deviation lies between 0.19 and 0.29 dB. The noise testbench puts 18 % of the output noise in U4o, whose noise reaches the load unfiltered, and 3 % in the load.
+With ten fixed mismatch seeds at tt the passband deviation lies between 0.19 and 0.29 dB, and every unit keeps at least 11.5 uA in its output branch at the 15 uA peak. The noise testbench puts 18 % of the output noise in U4o, whose noise reaches the load unfiltered, and 3 % in the load.
 
 The unit alone was run with `signoff sim` on the same revision. The `ota` testbench gives a port transconductance of 200.5 uS at tt (177.7 uS at ss_hot, 231.4 uS at ff_cold), an excess phase at 10 MHz into a floating short between -0.56 and +0.75 degrees over the five corners, and an output common mode 7 to 14 mV above `vcm`. The `unit_noise` testbench gives 4.5 pA/rtHz of output noise at 1 MHz at tt (sinks 2.8, output-branch sources 2.2, pair and degeneration 2.0, tails 1.8) with a flicker corner of 190 kHz.
 
@@ -72,4 +72,4 @@ The curves are the trim testbench's sweeps at tt, every code in both bands, and 
 
 ## What has not been run
 
-The model, the drawn and extracted integrator 1 and their faults do not exist yet, so no figure here comes from the model or from an extracted layout. The mismatch run of the headroom testbench and the one-off runs at the crossings of the specification's ranges have not been made. These stand in `signoff/pending`. There is no logic in the filter, so the check's logic items have nothing to judge.
+The model, the drawn and extracted integrator 1 and their faults do not exist yet, so no figure here comes from the model or from an extracted layout. The one-off runs at the crossings of the specification's ranges have not been made. These stand in `signoff/pending`. There is no logic in the filter, so the check's logic items have nothing to judge.
