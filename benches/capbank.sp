@@ -109,7 +109,7 @@ vp1 p1 0 dc {vdd/2} ac 0.5
 vn1 n1 0 dc {vdd/2} ac 0.5 180
 
 .control
-* 1 MHz for capacitance, 2 MHz for the lead
+* 1 MHz for capacitance, 2 MHz for the phase lead
 ac lin 3 1meg 2meg
 let omega = 2*pi*real(frequency)
 

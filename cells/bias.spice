@@ -8,7 +8,7 @@ xrn iref g vss rppd w=0.5u l=26u                       ; 10 uA, cascode gates 0.
 xmrk g iref r1 vss sg13_lv_nmos w=10u l=0.5u ng=2      ; density of the fold cascodes
 xmr r1 g vss vss sg13_lv_nmos w=5u l=2u                ; 10 uA, one sink finger
 
-* gate line filters, corner near 10 kHz
+* gate line filters, corner near 10 MHz
 xrf g vbn vss rppd w=0.5u l=28u                        ; no dc current, vbn equals the diode gate
 xcf vbn vss cap_cmim w=25u l=25u                       ; 0.95 pF
 xrfc iref vbnc vss rppd w=0.5u l=28u
@@ -21,7 +21,7 @@ xmpk vbp vbpc q1 vdd sg13_lv_pmos w=10u l=0.5u ng=2    ; density of the output c
 xmp q1 vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=6        ; six tail fingers at 20 uA
 
 * pmos cascode level
-xrp vdd pc vss rppd w=0.5u l=50u                       ; 27 kOhm, tops sit 90 mV above vdsat
+xrp vdd pc vss rppd w=0.5u l=50u                       ; 28 kOhm, tops sit over 0.1 V above vdsat
 xmpc pc vbpc vbpc vdd sg13_lv_pmos w=5u l=0.5u         ; cascode density at 10 uA
 xm2 vbpc vbn vss vss sg13_lv_nmos w=5u l=2u            ; 10 uA
 

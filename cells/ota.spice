@@ -40,7 +40,7 @@ xccn outn cms cap_cmim w=15u l=15u
 xmet et vbp vdd vdd sg13_lv_pmos w=120u l=2u ng=12     ; 40 uA, twelve tail fingers
 xmea ed cms et et sg13_lv_pmos w=20u l=0.5u ng=4
 xmeb cmc vcm et et sg13_lv_pmos w=20u l=0.5u ng=4
-xmda ed ed vss vss sg13_lv_nmos w=5u l=1u ng=2         ; low cmc impedance keeps its pole near 1 GHz
+xmda ed ed vss vss sg13_lv_nmos w=5u l=1u ng=2         ; low cmc impedance keeps its pole above the loops' crossover
 xmdb cmc cmc vss vss sg13_lv_nmos w=5u l=1u ng=2
 
 * wire loads

@@ -16,7 +16,7 @@ The real ss_cold window is 160 mV wide, against the plan's 50 mV. The cold devic
 
 ## Bias port left floating
 
-The first filter run gave a current gain of -124 dB. The reference diode's gate was the `iref` net, and the `vbn` port of the bias cell was connected to nothing inside it, so every fold sink was off. `vbn` is now driven from the diode gate through a 15 kOhm rppd with 0.95 pF to ground. No dc current flows in it, and it filters the reference noise that reaches the sinks, which are the largest noise source.
+The first filter run gave a current gain of -124 dB. The reference diode's gate was the `iref` net, and the `vbn` port of the bias cell was connected to nothing inside it, so every fold sink was off. `vbn` is now driven from the diode gate through a 15 kOhm rppd with 0.95 pF to ground. No dc current flows in it, and it keeps high-frequency pickup off the gate line of the sinks, which are the largest noise source.
 
 ## Zero-current state of the bias tree
 
