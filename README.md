@@ -37,7 +37,7 @@ All figures below come from `signoff run signoff/secleap.toml`, the run that CI 
 | power | at most 7 mW at tt | 2.21 mW | | met |
 | model against transistors | at most 3 % | | | open: no model yet |
 
-The verdict of that run is SIGNOFF OPEN. Two rows are the project's own (`signoff/secleap.toml`), added with the parts they guard. The model row and the parts not built yet stand in `signoff/pending`, which is printed at the start of every `make check`. The planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt` as it must. The whole run takes about 10 minutes on eight cores.
+The verdict of that run is SIGNOFF OPEN. Two rows are the project's own (`signoff/secleap.toml`), added with the parts they guard. The model row and the parts not built yet stand in `signoff/pending`, which is printed at the start of every `make check`. The planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt` as it must. The whole of `.ci/run` took 650 s on eight cores.
 
 ## Use
 

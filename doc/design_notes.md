@@ -12,7 +12,7 @@ The plan's headroom table used assumed saturation voltages. `tables/window.py` r
 | ss_cold | 0.137 | 0.090 | 0.126 | 0.489 | 0.321 to 0.481 |
 | ff_hot | 0.198 | 0.135 | 0.171 | 0.325 | 0.427 to 0.720 |
 
-The real ss_cold window is 160 mV wide, against the plan's 50 mV. The cold devices run closer to weak inversion at these densities, so their saturation voltages are lower than assumed. The binding corner is ss_hot instead, which the tables do not sweep. There the sinks' saturation voltage rises to about 0.21 V and the tails' to 0.18 V, and the headroom testbench's least margin is 15 mV.
+The real ss_cold window is 160 mV wide, against the plan's 50 mV. The cold devices run closer to weak inversion at these densities, so their saturation voltages are lower than assumed. The binding corner is ss_hot instead, which the tables do not sweep. There the sinks' saturation voltage rises to about 0.21 V and the tails' to 0.18 V, and the headroom testbench's least margin is 16 mV.
 
 ## Bias port left floating
 
@@ -38,7 +38,7 @@ The cmfb testbench gave 31 degrees at U4o and 50 at node 1. U4o drives only the 
 
 With the sinks at gm/ID 7 and the tails at 9, the window closed at ss_hot (1.14 V, 85 C), where the sink's saturation voltage reached 0.257 V and the tail's 0.212 V. Both were made twice as wide (gm/ID 11 and 13 at tt).
 
-After the noise changes below, the headroom testbench gave -8.7 mV at ss_hot, at U1d's NMOS cascode. Node 1 sits lowest, because the source's 200 kOhm resistors pull 2 uA per side from it against the cmfb's finite gain, and its swing peaks at 17.6 MHz. `vcm` was raised to 0.65 of the supply less the pair's source-gate voltage, the NMOS cascodes were widened to 60 um and the fold nodes lowered by 20 mV (the level-shift resistor from 32 um to 26 um). The least margin at ss_hot is now 15 mV.
+After the noise changes below, the headroom testbench gave -8.7 mV at ss_hot, at U1d's NMOS cascode. Node 1 sits lowest, because the source's 200 kOhm resistors pull 2 uA per side from it against the cmfb's finite gain, and its swing peaks at 17.6 MHz. `vcm` was raised to 0.65 of the supply less the pair's source-gate voltage, the NMOS cascodes were widened to 60 um and the fold nodes lowered by 20 mV (the level-shift resistor from 32 um to 26 um). The least margin at ss_hot is now 16 mV.
 
 ## Dynamic range below 46 dB
 
