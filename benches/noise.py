@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from secleap.cutoff import cutoff
-from benches.operating import node_levels, nodesets, rail_faults
+from benches.operating import circuit, node_levels, nodesets, rail_faults
 from secleap.spice import read_vectors, run
 
 TARGET = 10e6
@@ -27,55 +27,6 @@ UNITS = {
     "u4o": "xdut.xcore.xuo.",
     "load": ("xrlp.", "xrln."),
 }
-
-CIRCUIT = """\
-* noise: {title}
-.include {header}
-.include {netlist}
-.include {root}/cells/integrator.spice
-.include {root}/cells/secleap.spice
-
-* supply and reference
-vsup vdd 0 {{vdd}}
-iref vdd iref 10u
-rref vdd iref 10meg
-
-* differential source
-iin inn inp dc 0 ac 1
-rsp inp 0 200k
-rsn inn 0 200k
-csp inp 0 0.2p
-csn inn 0 0.2p
-
-* wide band, trim pins follow vdd through a gain of 0 or 1
-eband band 0 vdd 0 0
-etrim0 trim0 0 vdd 0 {bits[0]}
-etrim1 trim1 0 vdd 0 {bits[1]}
-etrim2 trim2 0 vdd 0 {bits[2]}
-etrim3 trim3 0 vdd 0 {bits[3]}
-
-xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 secleap
-
-* load, current read in each half
-vlp outp lp 0
-vln outn ln 0
-xrlp lp lm 0 rppd w=2u l=17.5u
-xrln ln lm 0 rppd w=2u l=17.5u
-clp outp 0 0.2p
-cln outn 0 0.2p
-
-{guesses}
-
-.control
-op
-print all > op.txt
-{levels}
-echo "{echoes}" > levels.txt
-
-{analyses}
-.endc
-.end
-"""
 
 SEARCH = """\
 * the counter must live in the const plot, which stays in reach after each analysis makes its own
@@ -116,10 +67,8 @@ def deck(title, code, analyses, header, netlist, root, guesses=None):
     nodes = ["xdut.vcm", *CM_NODES]
     levels = "\n".join(f"let cm_{name} = v({node})" for name, node in zip(names, nodes))
     echoes = " ".join(f"{{$&cm_{name}}}" for name in names)
-    bits = [(code >> bit) & 1 for bit in range(4)]
-    include = f".include {guesses}" if guesses else ""
-    return CIRCUIT.format(title=title, header=header, netlist=netlist, root=root, bits=bits, guesses=include,
-                          levels=levels, echoes=echoes, analyses=analyses)
+    control = f"op\nprint all > op.txt\n{levels}\necho \"{echoes}\" > levels.txt\n\n{analyses}"
+    return circuit(f"noise: {title}", control, header, netlist, root, guesses, code)
 
 
 

@@ -1,7 +1,60 @@
-"""Operating-point helpers shared by the Python command testbenches."""
+"""Test environment and operating-point helpers shared by the AC command testbenches."""
 import re
 
 RAIL_MARGIN = 0.1
+
+CIRCUIT = """\
+* {title}
+.include {header}
+.include {netlist}
+.include {root}/cells/integrator.spice
+.include {root}/cells/secleap.spice
+
+* supply and reference
+vsup vdd 0 {{vdd}}
+iref vdd iref 10u
+rref vdd iref 10meg
+
+* differential source
+iin inn inp dc 0 ac 1
+rsp inp 0 200k
+rsn inn 0 200k
+csp inp 0 0.2p
+csn inn 0 0.2p
+
+* band and trim pins
+* Each pin follows vdd through a gain of 0 or 1, so alter sets a code without knowing the corner's supply.
+eband band 0 vdd 0 0
+etrim0 trim0 0 vdd 0 {bits[0]}
+etrim1 trim1 0 vdd 0 {bits[1]}
+etrim2 trim2 0 vdd 0 {bits[2]}
+etrim3 trim3 0 vdd 0 {bits[3]}
+
+xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 secleap
+
+* load, current read in each half
+vlp outp lp 0
+vln outn ln 0
+xrlp lp lm 0 rppd w=2u l=17.5u
+xrln ln lm 0 rppd w=2u l=17.5u
+clp outp 0 0.2p
+cln outn 0 0.2p
+
+{guesses}
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def circuit(title, control, header, netlist, root, guesses=None, code=0):
+    """The whole filter in its test environment, wide band at a trim code, with a control block."""
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    include = f".include {guesses}" if guesses else ""
+    return CIRCUIT.format(title=title, header=header, netlist=netlist, root=root, bits=bits, guesses=include,
+                          control=control)
 
 
 def node_levels(text):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from secleap.cutoff import cutoff, gain_at
-from benches.operating import node_levels, nodesets, rail_faults
+from benches.operating import circuit, node_levels, nodesets, rail_faults
 from secleap.spice import read_vectors, run
 from secleap.synthesis import butterworth_db
 
@@ -18,51 +18,6 @@ PASSBAND_EDGE = 7e6
 STOPBAND = 20e6
 CM_LIMIT = 0.06
 CM_NODES = ("xdut.xcore.n2p", "xdut.xcore.n2n", "xdut.xcore.n3p", "xdut.xcore.n4p", "inp", "outp")
-
-CIRCUIT = """\
-* trim: {title}
-.include {header}
-.include {netlist}
-.include {root}/cells/integrator.spice
-.include {root}/cells/secleap.spice
-
-* supply and reference
-vsup vdd 0 {{vdd}}
-iref vdd iref 10u
-rref vdd iref 10meg
-
-* differential source
-iin inn inp dc 0 ac 1
-rsp inp 0 200k
-rsn inn 0 200k
-csp inp 0 0.2p
-csn inn 0 0.2p
-
-* band and trim pins
-* Each pin follows vdd through a gain of 0 or 1, so alter sets a code without knowing the corner's supply.
-eband band 0 vdd 0 0
-etrim0 trim0 0 vdd 0 0
-etrim1 trim1 0 vdd 0 0
-etrim2 trim2 0 vdd 0 0
-etrim3 trim3 0 vdd 0 0
-
-xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 secleap
-
-* load, current read in each half
-vlp outp lp 0
-vln outn ln 0
-xrlp lp lm 0 rppd w=2u l=17.5u
-xrln ln lm 0 rppd w=2u l=17.5u
-clp outp 0 0.2p
-cln outn 0 0.2p
-
-{guesses}
-
-.control
-{control}
-.endc
-.end
-"""
 
 OPERATING_POINT = """\
 op
@@ -103,8 +58,7 @@ end
 
 
 def deck(title, control, header, netlist, root, guesses=None):
-    include = f".include {guesses}" if guesses else ""
-    return CIRCUIT.format(title=title, header=header, netlist=netlist, root=root, guesses=include, control=control)
+    return circuit(f"trim: {title}", control, header, netlist, root, guesses)
 
 
 def operating_point():
