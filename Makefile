@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test check tables plots clean
+.PHONY: all deps test layout check tables plots crossings clean
 
 all: deps
 	signoff sim signoff/secleap.toml function --corner tt
@@ -15,7 +15,10 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q
 
-check: test
+layout:
+	$(PYTHON) layout/integrator1.py
+
+check: test layout
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -26,10 +29,20 @@ check: test
 tables:
 	$(PYTHON) tables/sweep.py
 
-# datasheet curves from a fresh trim run at tt
-plots: deps
+# datasheet curves from a fresh trim run at tt, and the drawn integrator
+plots: deps layout
 	signoff sim signoff/secleap.toml trim --corner tt --out build/plots
 	$(PYTHON) -m doc.plots build/plots/spec/trim/tt doc/response.png
+	$(PYTHON) layout/plot.py
+
+# every block's shortest testbench once at the crossings of the ranges, outside CI
+# A failed run must still reach the document, so signoff's exit status is ignored here.
+crossings: out ?= build/crossings
+crossings: command = signoff sim benches/crossings.toml ota capbank startup function trim --corner ff_hot_low,ss_cold_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j 2 --out $(out)
+crossings:
+	mkdir -p $(dir $(out))
+	-$(command) > $(out).log 2>&1
+	$(PYTHON) -m benches.crossings $(out).log "$(command)" doc/crossings.md
 
 clean:
 	rm -rf build

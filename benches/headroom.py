@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 
 from secleap.spice import read_vectors, run
@@ -23,9 +25,19 @@ UNITS = (
     ("u4o", "xdut.xcore.xuo", "outp", "outn"),
 )
 
+# The drawn integrator 1 is flat once extracted: its inner nets keep their schematic names with
+# the instance joined by an underscore (xua/fp becomes xua_fp), and its devices are renumbered.
+# Those nets are labelled in the layout, so a missing one means a wrong cell, never a skip.
+DRAWN = "integrator1"
+DRAWN_PATH = "xdut.xcore.xi1"
+DRAWN_OUTPUTS = {"p": "p", "n": "n"}
+INNER_NETS = ("sp", "sn", "fp", "fn", "tp", "tn")
+
 # device, reference device in the schematic unit, drain-source voltage from node voltages
 # Each side of the unit: fold f, source s, top t, output o. The pair device on the
-# n side (xm1) drives the p-side fold, as in cells/ota.spice.
+# n side (xm1) drives the p-side fold, as in cells/ota.spice. Saturation voltages come
+# from a schematic ota beside the filter at the same bias and common mode, for the
+# extracted units as well, whose devices carry no names that a probe could reach.
 DEVICES = (
     ("tail", "xmtp.nsg13_lv_pmos", lambda v, s: v["vdd"] - v[f"s{s}"]),
     ("pair", "xm1.nsg13_lv_pmos", lambda v, s: v[f"s{s}"] - v[f"f{'n' if s == 'p' else 'p'}"]),
@@ -82,10 +94,68 @@ wrdata {name}.dat {vectors}
 """
 
 
-def nets(path, out_p, out_n):
-    """Node voltages that give a unit's device voltages, by key."""
-    return {"vdd": "vdd", "sp": f"{path}.sp", "sn": f"{path}.sn", "fp": f"{path}.fp", "fn": f"{path}.fn",
-            "tp": f"{path}.tp", "tn": f"{path}.tn", "op": out_p, "on": out_n}
+def subcircuit(text, name):
+    """Lines of one subcircuit in a netlist, continuation lines joined and case folded."""
+    joined = re.sub(r"\n\+", " ", text.lower())
+    body, inside = [], False
+    for line in joined.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            return body
+        elif inside and fields and not fields[0].startswith("*"):
+            body.append(fields)
+    raise RuntimeError(f"the netlist holds no subcircuit {name}")
+
+
+def is_flat(body):
+    """True when the drawn cell is the extraction, with no unit instances left in it."""
+    return not any(fields[-1] == f"{DRAWN}_unit" for fields in body if fields[0].startswith("x"))
+
+
+def drawn_nets(body, instance):
+    """Inner nets of one unit in the extracted cell, by key, failing on any that is missing."""
+    present = {token for fields in body for token in fields[1:] if "=" not in token}
+    names = {net: f"{instance}_{net}" for net in INNER_NETS}
+    missing = sorted(name for name in names.values() if name not in present)
+    if missing:
+        raise RuntimeError(f"extracted {DRAWN} lacks the labelled nets {', '.join(missing)}")
+    return {net: f"{DRAWN_PATH}.{name}" for net, name in names.items()}
+
+
+def drawn_cascode(body, instance, side):
+    """Probes for the NMOS cascode fingers of one side of a unit in the extracted cell."""
+    # The extraction may name either end of a finger its drain, and the model reports the
+    # channel current in the direction it flows, so every finger adds with the same sign.
+    output, fold = DRAWN_OUTPUTS[side], f"{instance}_f{side}"
+    probes = []
+    for fields in body:
+        if len(fields) < 6 or not fields[0].startswith("x") or fields[5] != "sg13_lv_nmos":
+            continue
+        drain, gate, source = fields[1:4]
+        if gate == "vbnc" and {drain, source} == {output, fold}:
+            probes.append((f"@n.{DRAWN_PATH}.{fields[0]}.nsg13_lv_nmos[ids]", 1))
+    if not probes:
+        raise RuntimeError(f"extracted {DRAWN} holds no cascode from {fold} to {output}")
+    return probes
+
+
+def unit_probes(text):
+    """Node names and branch-current probes of every unit, for the schematic or the extracted cell."""
+    body = subcircuit(text, DRAWN)
+    flat = is_flat(body)
+    table = {}
+    for unit, path, out_p, out_n in UNITS:
+        if flat and path.startswith(DRAWN_PATH + "."):
+            instance = path.rsplit(".", 1)[1]
+            inner = drawn_nets(body, instance)
+            branch = {side: drawn_cascode(body, instance, side) for side in "pn"}
+        else:
+            inner = {net: f"{path}.{net}" for net in INNER_NETS}
+            branch = {side: [(f"@n.{path}.xmk{side}.nsg13_lv_nmos[ids]", 1)] for side in "pn"}
+        table[unit] = ({"vdd": "vdd", **inner, "op": out_p, "on": out_n}, branch)
+    return table
 
 
 def check_levels(column, frequency):
@@ -105,9 +175,10 @@ def check_levels(column, frequency):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    probes = unit_probes(Path(netlist).read_text())
 
-    voltages = sorted({net for unit in UNITS for net in nets(*unit[1:]).values()})
-    currents = [f"@n.{path}.xmk{side}.nsg13_lv_nmos[ids]" for _, path, _, _ in UNITS for side in "pn"]
+    voltages = sorted({net for nets, _ in probes.values() for net in nets.values()})
+    currents = sorted({probe for _, branch in probes.values() for side in branch.values() for probe, _ in side})
     vdsat = [f"@n.xref.{device}[vdss]" for _, device, _ in DEVICES]
     levels = ["v(xdut.vcm)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)"]
     vectors = [f"v({net})" for net in voltages] + currents + vdsat + levels
@@ -127,15 +198,16 @@ def main():
         saturation = {kind: abs(column[f"@n.xref.{device}[vdss]"][-1]) for kind, device, _ in DEVICES}
         check_levels(column, frequency)
 
-        for unit, path, out_p, out_n in UNITS:
-            node = {key: column[f"v({net})"] for key, net in nets(path, out_p, out_n).items()}
+        for unit, _, _, _ in UNITS:
+            nets, branches = probes[unit]
+            node = {key: column[f"v({net})"] for key, net in nets.items()}
             for kind, _, vds in DEVICES:
                 for side in "pn":
                     margin = np.min(vds(node, side)) - saturation[kind]
                     key = (unit, kind)
                     least[key] = min(least.get(key, np.inf), margin)
             for side in "pn":
-                current = np.min(column[f"@n.{path}.xmk{side}.nsg13_lv_nmos[ids]"])
+                current = np.min(sum(sign * column[probe] for probe, sign in branches[side]))
                 branch[unit] = min(branch.get(unit, np.inf), current)
 
     worst = min(least, key=least.get)

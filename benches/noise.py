@@ -25,6 +25,8 @@ UNITS = {
     "u4b": "xdut.xcore.xi3.xub.",
     "u3f": "xdut.xcore.xi4.xua.",
     "u4o": "xdut.xcore.xuo.",
+    # the extracted integrator 1 is flat, so its units' devices land here
+    "integrator1": "xdut.xcore.xi1.",
     "load": ("xrlp.", "xrln."),
 }
 
@@ -154,7 +156,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-
 
     # Every analysis solves its own operating point, which takes seconds from zero. One run finds it,
     # and the later runs start from it as nodesets, so each of them converges in a few iterations.

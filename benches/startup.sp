@@ -13,8 +13,15 @@ rsn inn 0 200k
 csp inp 0 0.2p
 csn inn 0 0.2p
 
-* narrow band, code 15: the heaviest nodes settle last
-xdut inp inn outp outn vdd vdd vdd vdd vdd iref vdd 0 secleap
+* band and trim pins
+* Each pin follows vdd through a gain of 0 or 1, so it ramps with the supply and alter can change the code.
+eband band 0 vdd 0 0
+etrim0 trim0 0 vdd 0 0
+etrim1 trim1 0 vdd 0 1
+etrim2 trim2 0 vdd 0 1
+etrim3 trim3 0 vdd 0 0
+
+xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 secleap
 
 * load
 vlp outp lp 0
@@ -25,7 +32,19 @@ clp outp 0 0.2p
 cln outn 0 0.2p
 
 .control
-save inp inn outp outn xdut.xcore.n2p xdut.xcore.n2n xdut.xcore.n3p xdut.xcore.n3n xdut.xcore.n4p xdut.xcore.n4n xdut.vcm
+save inp inn outp outn xdut.xcore.n2p xdut.xcore.n2n xdut.xcore.n3p xdut.xcore.n3n xdut.xcore.n4p xdut.xcore.n4n xdut.vcm vsup#branch
+
+* reference current, set up as the power testbench (wide band, code 6)
+* The value is kept in a variable because the next transient makes a plot of its own.
+tran 10n 12u
+let isup = -vsup#branch
+meas tran isup_power avg isup from=10u to=12u
+set reference = "$&isup_power"
+
+* narrow band, code 15: the heaviest nodes settle last
+alter eband gain = 1
+alter etrim0 gain = 1
+alter etrim3 gain = 1
 tran 20n 30u 0 20n
 let last = length(time) - 1
 let cm1 = (v(inp) + v(inn)) / 2
@@ -44,6 +63,38 @@ meas tran settle_node3 when err3=0.02 cross=last
 meas tran settle_node4 when err4=0.02 cross=last
 meas tran settle_output when err5=0.02 cross=last
 let settle_us = 1e6 * max(max(max(settle_node1, settle_node2), max(settle_node3, settle_node4)), settle_output)
-echo "settle_us = $&settle_us"
+
+* end state
+let vcm_end = v(xdut.vcm)[last]
+let offset1 = 1e3 * (cm1[last] - vcm_end)
+let offset2 = 1e3 * (cm2[last] - vcm_end)
+let offset3 = 1e3 * (cm3[last] - vcm_end)
+let offset4 = 1e3 * (cm4[last] - vcm_end)
+let offset5 = 1e3 * (cm5[last] - vcm_end)
+let end_cm_offset_mv = max(max(max(abs(offset1), abs(offset2)), max(abs(offset3), abs(offset4))), abs(offset5))
+let isup = -vsup#branch
+meas tran isup_end avg isup from=28u to=30u
+let isup_ref = $reference
+let end_supply_ua = 1e6 * isup_end
+let power_supply_ua = 1e6 * isup_ref
+let supply_error_pct = 100 * (isup_end - isup_ref) / isup_ref
+echo "end_cm_offset_mv = $&end_cm_offset_mv"
+echo "end_supply_ua = $&end_supply_ua"
+echo "power_supply_ua = $&power_supply_ua"
+echo "supply_error_pct = $&supply_error_pct"
+
+* settle_us only from a right end state
+let wrong = 0
+if end_cm_offset_mv > 60
+  echo "wrong end state: common mode ends $&offset1 $&offset2 $&offset3 $&offset4 $&offset5 mV from vcm at nodes 1 to 4 and the output, more than 60 mV"
+  let wrong = 1
+end
+if abs(supply_error_pct) > 20
+  echo "wrong end state: supply current ends at $&end_supply_ua uA against $&power_supply_ua uA with the power testbench's code, more than 20 percent apart"
+  let wrong = 1
+end
+if wrong = 0
+  echo "settle_us = $&settle_us"
+end
 .endc
 .end

@@ -13,6 +13,7 @@ from secleap.synthesis import butterworth_db
 BANDS = {"wide": 0, "narrow": 1}
 TARGETS = {"wide": 10e6, "narrow": 2e6}
 CODES = 16
+LIMIT_PCT = 4
 NOMINAL = 6
 PASSBAND_EDGE = 7e6
 STOPBAND = 20e6
@@ -69,12 +70,6 @@ def operating_point():
     return OPERATING_POINT.format(levels=levels, echoes=echoes)
 
 
-
-
-
-
-
-
 def common_mode_faults(text):
     """Messages for each band whose node levels stray from vcm by more than CM_LIMIT."""
     faults, seen = [], 0
@@ -101,10 +96,15 @@ def best_code(cutoffs, target):
 
 
 def step_max_pct(cutoffs):
-    """Largest cutoff change between adjacent codes, in percent of the higher of the two."""
+    """Largest cutoff change between adjacent codes, in percent of the lower of the two."""
     cutoffs = np.asarray(cutoffs, dtype=float)
-    higher = np.maximum(cutoffs[:-1], cutoffs[1:])
-    return float(np.max(np.abs(np.diff(cutoffs)) / higher) * 100)
+    lower = np.minimum(cutoffs[:-1], cutoffs[1:])
+    return float(np.max(np.abs(np.diff(cutoffs)) / lower) * 100)
+
+
+def end_margin_pct(cutoff_hz, target):
+    """Distance of a cutoff to the nearer limit of the cutoff rows, in percent of the target."""
+    return (LIMIT_PCT - abs(cutoff_hz - target) / target * 100)
 
 
 def passband_deviation_db(freq, gain, fc, edge):
@@ -124,7 +124,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-
 
     # Every ac analysis solves its own operating point, which takes seconds from zero. One run finds it in
     # both bands, and the sweeps start from it as nodesets, so most of them converge in a few iterations.
@@ -163,10 +162,13 @@ def main():
         "best_code_wide": best["wide"],
         "best_code_narrow": best["narrow"],
         "step_max_pct": max(step_max_pct(cutoffs[band]) for band in BANDS),
+        "end_margin_wide_pct": end_margin_pct(fc_wide, TARGETS["wide"]),
+        "end_margin_narrow_pct": end_margin_pct(cutoffs["narrow"][best["narrow"]], TARGETS["narrow"]),
         "passband_dev_db": passband_deviation_db(freq, gain, fc_wide, PASSBAND_EDGE),
         "atten_20mhz_db": 20 * np.log10(low / gain_at(freq, gain, STOPBAND)),
         "dc_gain_db": 20 * np.log10(low),
     }
+    figures["end_margin_pct"] = min(figures["end_margin_wide_pct"], figures["end_margin_narrow_pct"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,10 +1,11 @@
-.subckt capbank p n band trim0 trim1 trim2 trim3 vdd vss c0=8.1p cpar=0.3p kband=4.5
+.subckt capbank p n band trim0 trim1 trim2 trim3 vdd vss c0=8.1p cpar=0.3p kband=4.51
 
 * The band section is kband times c0, more than four, because the narrow node
 * must be five times the whole wide node, parasitics and off-bit residue included.
 
 * plate values
-.param cunit = {0.039*c0}                                       ; one trim step, 3.9% of the node
+.param cunit = {0.0412*c0}                                      ; one trim step, 3.8% of the node at code 0
+.param cbunit = {1.06*cunit}                                    ; narrow step as large as the wide one
 .param cfix = {(c0-cpar)/2}                                     ; node less what its units and wires bring, two plates
 .param cband = {kband*c0/8}                                     ; kband*c0 in eight plates, well inside MIM.g (5625 um2)
 
@@ -12,6 +13,7 @@
 * Solves 1.5 w^2 + 0.16 w = C (fF, um) and snaps to the 5 nm grid. Typical cap_carea is written out
 * so that the drawn size does not move with the corner.
 .param wunit = {floor((sqrt(0.0256+6*cunit/1f)-0.16)/3/0.005+0.5)*5n}
+.param wbunit = {floor((sqrt(0.0256+6*cbunit/1f)-0.16)/3/0.005+0.5)*5n}
 .param wfix = {floor((sqrt(0.0256+6*cfix/1f)-0.16)/3/0.005+0.5)*5n}
 .param wband = {floor((sqrt(0.0256+6*cband/1f)-0.16)/3/0.005+0.5)*5n}
 
@@ -22,10 +24,10 @@
 .param wtrim1 = {max(0.5u, 2*wperf*cunit)}
 .param wtrim2 = {max(0.5u, 4*wperf*cunit)}
 .param wtrim3 = {max(0.5u, 8*wperf*cunit)}
-.param wband_trim0 = {4*wperf*cunit}                            ; same r*c as the wide bits
-.param wband_trim1 = {8*wperf*cunit}
-.param wband_trim2 = {16*wperf*cunit}
-.param wband_trim3 = {32*wperf*cunit}
+.param wband_trim0 = {4*wperf*cbunit}                            ; same r*c as the wide bits
+.param wband_trim1 = {8*wperf*cbunit}
+.param wband_trim2 = {16*wperf*cbunit}
+.param wband_trim3 = {32*wperf*cbunit}
 
 * pin buffers
 xn_band_n band_n band vss vss sg13_lv_nmos w=0.5u l=0.13u       ; static, so near minimum
@@ -111,69 +113,69 @@ xband_p5 p p_band cap_cmim w={wband} l={wband}
 xband_p6 p p_band cap_cmim w={wband} l={wband}
 xband_p7 p p_band cap_cmim w={wband} l={wband}
 xsw_p_band_trim0 p_band_trim0 band_trim_on0 vss vss sg13_lv_nmos w={wband_trim0} l=0.13u ng={ceil(wband_trim0/5u)}
-xband_trim_p0_0 p p_band_trim0 cap_cmim w={wunit} l={wunit}
-xband_trim_p0_1 p p_band_trim0 cap_cmim w={wunit} l={wunit}
-xband_trim_p0_2 p p_band_trim0 cap_cmim w={wunit} l={wunit}
-xband_trim_p0_3 p p_band_trim0 cap_cmim w={wunit} l={wunit}
+xband_trim_p0_0 p p_band_trim0 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p0_1 p p_band_trim0 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p0_2 p p_band_trim0 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p0_3 p p_band_trim0 cap_cmim w={wbunit} l={wbunit}
 xsw_p_band_trim1 p_band_trim1 band_trim_on1 vss vss sg13_lv_nmos w={wband_trim1} l=0.13u ng={ceil(wband_trim1/5u)}
-xband_trim_p1_0 p p_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_p1_1 p p_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_p1_2 p p_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_p1_3 p p_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_p1_4 p p_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_p1_5 p p_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_p1_6 p p_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_p1_7 p p_band_trim1 cap_cmim w={wunit} l={wunit}
+xband_trim_p1_0 p p_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p1_1 p p_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p1_2 p p_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p1_3 p p_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p1_4 p p_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p1_5 p p_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p1_6 p p_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p1_7 p p_band_trim1 cap_cmim w={wbunit} l={wbunit}
 xsw_p_band_trim2 p_band_trim2 band_trim_on2 vss vss sg13_lv_nmos w={wband_trim2} l=0.13u ng={ceil(wband_trim2/5u)}
-xband_trim_p2_0 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_1 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_2 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_3 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_4 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_5 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_6 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_7 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_8 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_9 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_10 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_11 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_12 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_13 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_14 p p_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_p2_15 p p_band_trim2 cap_cmim w={wunit} l={wunit}
+xband_trim_p2_0 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_1 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_2 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_3 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_4 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_5 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_6 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_7 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_8 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_9 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_10 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_11 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_12 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_13 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_14 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p2_15 p p_band_trim2 cap_cmim w={wbunit} l={wbunit}
 xsw_p_band_trim3 p_band_trim3 band_trim_on3 vss vss sg13_lv_nmos w={wband_trim3} l=0.13u ng={ceil(wband_trim3/5u)}
-xband_trim_p3_0 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_1 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_2 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_3 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_4 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_5 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_6 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_7 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_8 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_9 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_10 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_11 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_12 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_13 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_14 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_15 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_16 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_17 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_18 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_19 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_20 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_21 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_22 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_23 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_24 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_25 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_26 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_27 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_28 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_29 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_30 p p_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_p3_31 p p_band_trim3 cap_cmim w={wunit} l={wunit}
+xband_trim_p3_0 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_1 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_2 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_3 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_4 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_5 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_6 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_7 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_8 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_9 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_10 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_11 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_12 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_13 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_14 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_15 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_16 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_17 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_18 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_19 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_20 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_21 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_22 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_23 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_24 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_25 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_26 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_27 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_28 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_29 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_30 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_p3_31 p p_band_trim3 cap_cmim w={wbunit} l={wbunit}
 
 * fixed, n side
 xfix_n0 n vss cap_cmim w={wfix} l={wfix}
@@ -211,69 +213,69 @@ xband_n5 n n_band cap_cmim w={wband} l={wband}
 xband_n6 n n_band cap_cmim w={wband} l={wband}
 xband_n7 n n_band cap_cmim w={wband} l={wband}
 xsw_n_band_trim0 n_band_trim0 band_trim_on0 vss vss sg13_lv_nmos w={wband_trim0} l=0.13u ng={ceil(wband_trim0/5u)}
-xband_trim_n0_0 n n_band_trim0 cap_cmim w={wunit} l={wunit}
-xband_trim_n0_1 n n_band_trim0 cap_cmim w={wunit} l={wunit}
-xband_trim_n0_2 n n_band_trim0 cap_cmim w={wunit} l={wunit}
-xband_trim_n0_3 n n_band_trim0 cap_cmim w={wunit} l={wunit}
+xband_trim_n0_0 n n_band_trim0 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n0_1 n n_band_trim0 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n0_2 n n_band_trim0 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n0_3 n n_band_trim0 cap_cmim w={wbunit} l={wbunit}
 xsw_n_band_trim1 n_band_trim1 band_trim_on1 vss vss sg13_lv_nmos w={wband_trim1} l=0.13u ng={ceil(wband_trim1/5u)}
-xband_trim_n1_0 n n_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_n1_1 n n_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_n1_2 n n_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_n1_3 n n_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_n1_4 n n_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_n1_5 n n_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_n1_6 n n_band_trim1 cap_cmim w={wunit} l={wunit}
-xband_trim_n1_7 n n_band_trim1 cap_cmim w={wunit} l={wunit}
+xband_trim_n1_0 n n_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n1_1 n n_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n1_2 n n_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n1_3 n n_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n1_4 n n_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n1_5 n n_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n1_6 n n_band_trim1 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n1_7 n n_band_trim1 cap_cmim w={wbunit} l={wbunit}
 xsw_n_band_trim2 n_band_trim2 band_trim_on2 vss vss sg13_lv_nmos w={wband_trim2} l=0.13u ng={ceil(wband_trim2/5u)}
-xband_trim_n2_0 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_1 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_2 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_3 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_4 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_5 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_6 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_7 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_8 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_9 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_10 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_11 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_12 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_13 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_14 n n_band_trim2 cap_cmim w={wunit} l={wunit}
-xband_trim_n2_15 n n_band_trim2 cap_cmim w={wunit} l={wunit}
+xband_trim_n2_0 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_1 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_2 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_3 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_4 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_5 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_6 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_7 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_8 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_9 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_10 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_11 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_12 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_13 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_14 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n2_15 n n_band_trim2 cap_cmim w={wbunit} l={wbunit}
 xsw_n_band_trim3 n_band_trim3 band_trim_on3 vss vss sg13_lv_nmos w={wband_trim3} l=0.13u ng={ceil(wband_trim3/5u)}
-xband_trim_n3_0 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_1 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_2 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_3 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_4 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_5 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_6 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_7 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_8 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_9 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_10 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_11 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_12 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_13 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_14 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_15 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_16 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_17 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_18 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_19 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_20 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_21 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_22 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_23 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_24 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_25 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_26 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_27 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_28 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_29 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_30 n n_band_trim3 cap_cmim w={wunit} l={wunit}
-xband_trim_n3_31 n n_band_trim3 cap_cmim w={wunit} l={wunit}
+xband_trim_n3_0 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_1 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_2 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_3 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_4 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_5 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_6 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_7 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_8 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_9 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_10 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_11 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_12 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_13 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_14 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_15 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_16 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_17 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_18 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_19 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_20 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_21 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_22 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_23 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_24 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_25 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_26 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_27 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_28 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_29 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_30 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
+xband_trim_n3_31 n n_band_trim3 cap_cmim w={wbunit} l={wbunit}
 
 * wire estimates
 * Bottom plates face the switches, so their metal5-to-substrate load (about 0.5% of the MIM, left
@@ -286,18 +288,18 @@ xwire_p_trim1 p_trim1 vss cparasitic c={2f+5m*2*cunit}
 xwire_p_trim2 p_trim2 vss cparasitic c={2f+5m*4*cunit}
 xwire_p_trim3 p_trim3 vss cparasitic c={2f+5m*8*cunit}
 xwire_p_band p_band vss cparasitic c={2f+5m*kband*c0}
-xwire_p_band_trim0 p_band_trim0 vss cparasitic c={2f+5m*4*cunit}
-xwire_p_band_trim1 p_band_trim1 vss cparasitic c={2f+5m*8*cunit}
-xwire_p_band_trim2 p_band_trim2 vss cparasitic c={2f+5m*16*cunit}
-xwire_p_band_trim3 p_band_trim3 vss cparasitic c={2f+5m*32*cunit}
+xwire_p_band_trim0 p_band_trim0 vss cparasitic c={2f+5m*4*cbunit}
+xwire_p_band_trim1 p_band_trim1 vss cparasitic c={2f+5m*8*cbunit}
+xwire_p_band_trim2 p_band_trim2 vss cparasitic c={2f+5m*16*cbunit}
+xwire_p_band_trim3 p_band_trim3 vss cparasitic c={2f+5m*32*cbunit}
 xwire_n_trim0 n_trim0 vss cparasitic c={2f+5m*1*cunit}
 xwire_n_trim1 n_trim1 vss cparasitic c={2f+5m*2*cunit}
 xwire_n_trim2 n_trim2 vss cparasitic c={2f+5m*4*cunit}
 xwire_n_trim3 n_trim3 vss cparasitic c={2f+5m*8*cunit}
 xwire_n_band n_band vss cparasitic c={2f+5m*kband*c0}
-xwire_n_band_trim0 n_band_trim0 vss cparasitic c={2f+5m*4*cunit}
-xwire_n_band_trim1 n_band_trim1 vss cparasitic c={2f+5m*8*cunit}
-xwire_n_band_trim2 n_band_trim2 vss cparasitic c={2f+5m*16*cunit}
-xwire_n_band_trim3 n_band_trim3 vss cparasitic c={2f+5m*32*cunit}
+xwire_n_band_trim0 n_band_trim0 vss cparasitic c={2f+5m*4*cbunit}
+xwire_n_band_trim1 n_band_trim1 vss cparasitic c={2f+5m*8*cbunit}
+xwire_n_band_trim2 n_band_trim2 vss cparasitic c={2f+5m*16*cbunit}
+xwire_n_band_trim3 n_band_trim3 vss cparasitic c={2f+5m*32*cbunit}
 
 .ends capbank

@@ -5,16 +5,16 @@
 xbias iref vcmb vbp vbpc vbn vbnc vdd vss bias
 
 * node 1: U1d (damping) and U2b
-xi1 inn inp n2n n2p inp inn vcm1 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator c0=1.76p cpar=0.7p
+xi1 inn inp n2n n2p inp inn vcm1 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator1
 
 * node 2: U1f and U3b
-xi2 inp inn n3n n3p n2p n2n vcm2 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator c0=4.99p cpar=0.35p
+xi2 inp inn n3n n3p n2p n2n vcm2 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator c0=4.893p cpar=0.35p
 
 * node 3: U2f and U4b
-xi3 n2p n2n n4n n4p n3p n3n vcm3 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator c0=7.27p cpar=0.35p
+xi3 n2p n2n n4n n4p n3p n3n vcm3 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator c0=7.130p cpar=0.35p
 
 * node 4: U3f
-xi4 n3p n3n n4p n4n vcm4 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator_single c0=7.06p cpar=0.3p
+xi4 n3p n3n n4p n4n vcm4 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator_single c0=6.924p cpar=0.3p
 
 * output stage U4o
 xuo n4p n4n outp outn cmco vcmo vbp vbpc vbn vbnc vdd vss ota

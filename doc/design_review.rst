@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan, and who worked concrete cases through it. A second review of the plan added the last row. Each finding is listed with the fix that went into the design and the test or run in this repository that covers it. Where that run does not exist yet, the row says so.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan, and who worked concrete cases through it. Row 8 came from the first cut's own testbenches, and a second review of the plan after the first cut added rows 9 to 13. Each finding is listed with the fix that went into the design and the test or run in this repository that covers it. Where that run does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +46,34 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - With the design point at 1.266 C0 the top code left 0.8 % at ff_cold, which an off bit's junction capacitance removes.
      - moderate
      - dC = 3.9 % of C0, design point 1.24 C0, off-bit residue counted in the bank.
-     - ``trim`` testbench at ss_hot and ff_cold (best code and ``step_max_pct``), ``capbank`` testbench (span and steps).
+     - ``trim`` testbench at ss_hot and ff_cold (best code and ``step_max_pct``), ``capbank`` testbench (span and steps). The test as written, every corner's best code inside codes 1 to 14, cannot hold with a linear trim at steps below 4 %: the corners spread the cutoff by 1.59 and such a trim spans at most 1.60, so ss_hot takes code 0 and ff_cold code 15. Row 9 replaces it.
    * - 8
      - The cmfb testbench injected only at the integrators' vcm pins, so the loop of U4o, which drives only the 0.2 pF load and has the least phase margin, was never measured.
      - serious
      - U4o has its own vcm pin and is measured with the integrators. The unit was compensated for U4o's load (cmc part halved, error amplifier current doubled, 0.35 pF sense bypass). U4o's loop is the weakest, at 72.1 degrees at tt and 70.7 at ff_hot (``signoff run``, schematic).
      - ``cmfb`` testbench, ``pm_wide5`` and ``pm_narrow5``, held at 50 degrees by the row ``cmfb_output_stage``.
+   * - 9
+     - The first cut's linear trim spans 1.54 with a 3.45 % step against a measured spread of 1.59, so ss_hot needs code 0 (9.74 MHz, 1.5 % left) and ff_cold code 15 (2.0 % left).
+     - serious
+     - Step counted against the lower cutoff, unit plate 0.0412 c0 and band-trim plates 1.06 times that, design point centred. The largest step is 3.80 %, but the end margin reaches only 2.4 to 3.0 %, short of the 3 % aimed at, and stands open in ``signoff/pending`` with its attempts. Thermometer segments were not built, because they double the bank's transistors and the testbenches' run time.
+     - ``trim`` testbench at every corner on the extracted integrator 1, ``end_margin_pct`` held by the row ``trim_end_margin``, and ``step_max_pct`` with its test of the lower-cutoff reading.
+   * - 10
+     - At ss_hot the seeds spread U1d's cascode margin with sigma 6.7 mV about 16.1 mV nominal, so about 0.8 % of parts put it in triode while ten seeds pass, and ss_cold gets no seeds.
+     - serious
+     - The spread was every node's common mode following the bias tree's reference mismatch. The reference devices were stacked to nine, nine and four times their area, and ``vcm`` was raised by about 12 mV.
+     - ``headroom`` testbench on ten seeds at ss_hot and ss_cold, held by the row ``headroom_mismatch``, on the extracted integrator 1.
+   * - 11
+     - The planned model had no excess phase, though each unit's phase error moves the cutoff by 3.2 % per degree, and the wire loads at nodes 2 to 4 were in no block simulation.
+     - serious
+     - The unit model is to carry a first-order phase fitted at 10 MHz, and the model filter the wire loads and integrator 1's extracted capacitance.
+     - Not run. The model and its testbench do not exist yet and stand in ``signoff/pending``.
+   * - 12
+     - With each filter at its own best code, a 0.3 % model error can pick the neighbouring code and read 3.5 %, a 13 % fault can be trimmed back inside 2 %, and a fault that the model follows never fails the agreement row.
+     - serious
+     - Both filters are to be compared at the transistors' best code and at code 6, and the model's own best-code cutoff held by a row that the model-moving fault must fail.
+     - Not run. The model testbench and its fault do not exist yet and stand in ``signoff/pending``.
+   * - 13
+     - Once integrator 1 is extracted, U1d's fold nodes and devices are renamed or gone, so the headroom testbench stops or reports the next-worst unit.
+     - serious
+     - The fold nodes, pair sources and cascode sources of U1d and U2b are labelled on metal in the drawn cell. The testbench reads them by name, finds the cascode fingers by their nets, and fails when a listed net or cascode is missing.
+     - ``headroom`` testbench under ``signoff run`` on the extracted integrator 1, and its tests in ``tests/test_benches.py`` with a net removed and a cascode missing.

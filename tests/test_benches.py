@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import noise, operating, trim
+from benches import headroom, noise, operating, trim
 from secleap.synthesis import butterworth_db
 
 
@@ -23,9 +24,16 @@ def test_best_code_takes_lower_code_on_tie():
     assert trim.best_code([10.5e6, 9.5e6], 10e6) == 0
 
 
-def test_step_is_taken_against_higher_cutoff():
-    assert trim.step_max_pct([10.0, 9.6, 9.5]) == pytest.approx(4.0)
-    assert trim.step_max_pct([9.5, 9.6, 10.0]) == pytest.approx(4.0)
+def test_step_is_taken_against_lower_cutoff():
+    assert trim.step_max_pct([10.0, 9.6, 9.5]) == pytest.approx(0.4 / 9.6 * 100)
+    assert trim.step_max_pct([9.5, 9.6, 10.0]) == pytest.approx(0.4 / 9.6 * 100)
+
+
+def test_end_margin_is_taken_to_nearer_limit():
+    assert trim.end_margin_pct(9.9e6, 10e6) == pytest.approx(3.0)
+    assert trim.end_margin_pct(10.3e6, 10e6) == pytest.approx(1.0)
+    assert trim.end_margin_pct(2.06e6, 2e6) == pytest.approx(1.0)
+    assert trim.end_margin_pct(10.5e6, 10e6) < 0
 
 
 def test_ideal_butterworth_has_no_passband_deviation():
@@ -189,3 +197,41 @@ def test_noise_deck_sets_code_bits():
     assert "etrim1 trim1 0 vdd 0 1" in text
     assert "etrim2 trim2 0 vdd 0 0" in text
     assert "etrim3 trim3 0 vdd 0 1" in text
+
+
+# headroom probes on the drawn integrator 1
+
+EXTRACTED = (Path(__file__).parent / "cases" / "integrator1_extracted.spice").read_text()
+
+
+def test_schematic_units_keep_device_probes():
+    text = ".subckt integrator1 a b\nxua a b p n integrator1_unit\nxub a b p n integrator1_unit\n.ends\n"
+    nets, branch = headroom.unit_probes(text)["u1d"]
+    assert nets["fp"] == "xdut.xcore.xi1.xua.fp"
+    assert branch["n"] == [("@n.xdut.xcore.xi1.xua.xmkn.nsg13_lv_nmos[ids]", 1)]
+
+
+def test_extracted_units_read_labelled_nets_and_summed_cascodes():
+    probes = headroom.unit_probes(EXTRACTED)
+    nets, branch = probes["u1d"]
+    assert nets["fp"] == "xdut.xcore.xi1.xua_fp" and nets["tn"] == "xdut.xcore.xi1.xua_tn"
+    assert branch["p"] == [("@n.xdut.xcore.xi1.x17.nsg13_lv_nmos[ids]", 1),
+                           ("@n.xdut.xcore.xi1.x18.nsg13_lv_nmos[ids]", 1)]
+    assert branch["n"] == [("@n.xdut.xcore.xi1.x19.nsg13_lv_nmos[ids]", 1)]
+    assert probes["u2b"][1]["n"] == [("@n.xdut.xcore.xi1.x21.nsg13_lv_nmos[ids]", 1)]
+    assert probes["u1f"][0]["fp"] == "xdut.xcore.xi2.xua.fp"
+
+
+def test_extracted_unit_missing_a_labelled_net_fails():
+    with pytest.raises(RuntimeError, match="xua_sp"):
+        headroom.unit_probes(EXTRACTED.replace("xua_sp", "net7"))
+
+
+def test_extracted_unit_without_its_cascode_fails():
+    with pytest.raises(RuntimeError, match="cascode"):
+        headroom.unit_probes(EXTRACTED.replace("x20 p vbnc", "x20 p vbn"))
+
+
+def test_netlist_without_the_drawn_cell_fails():
+    with pytest.raises(RuntimeError, match="integrator1"):
+        headroom.unit_probes(".subckt ota a b\n.ends\n")

@@ -63,3 +63,25 @@ The first `vcm` replica was the supply less a resistor drop and the input pair's
 ## OSDI models lost in the command testbenches
 
 A `.spiceinit` in a run folder hides the one in `SPICE_USERINIT_DIR`, which loads the kit's OSDI models, so every PSP device failed to load. `secleap.spice.run` now writes the thread setting followed by the user's start-up file into the run folder.
+
+## Trim span short of the corner spread
+
+The first cut's trim stepped by at most 3.45 % of the higher cutoff and spanned 1.54, while the corners spread the untrimmed wide cutoff by 1.59 (8.03 MHz at ss_hot and 12.79 MHz at ff_cold, code 6). ss_hot needed code 0 and ff_cold code 15, with 1.5 % and 2.0 % left to the cutoff limits. A step is now counted against the lower cutoff of its two codes. The unit plate was raised to 0.0412 c0, the band-trim plates to 1.06 times that, and the nodes and the band section were scaled to centre the corners on the span, which gives a largest step of 3.80 % in both bands (trim testbench at the five corners, schematic). A plate of 0.0418 c0 gave 3.87 %, over the project's bound of 3.85 %.
+
+The end margin stays below the 3 % the span was meant to leave. A linear binary trim whose largest step is x spans 1 + 15x, about 1.55 with the off-bit residue, against a spread of 1.59, so both end corners sit about 1 % from the target. A corner that falls between two codes loses up to half a step as well. The figure and the attempts are in `signoff/pending` under `trim_end_margin`. Fifteen thermometer segments of geometric weight would reach about 3.2 %, but their decoder and band gates more than double the transistors of every bank and the run time of every filter testbench.
+
+## Common-mode spread on the mismatch seeds
+
+Ten fixed seeds at ss_hot took U1d's NMOS cascode margin from 16.9 mV to 4.3 mV (sigma 7 mV, against about 1 mV at every other unit). An operating point on the same seeds showed the cause: the common mode of every node moved with the seed by the same amount, sigma 6 to 9 mV. The shared part is the bias tree, whose 5u/2u vbn diode, 10u/2u NMOS mirror and 60u/2u PMOS diode set the current balance of every unit at once, and each common-mode loop holds its node to that balance error over its own transconductance, about 5 mV per uA. U1d shows it first because it reads and drives node 1, so its branch current is lowest when its own output is lowest, and its cascode has the least margin before any mismatch.
+
+The reference devices are now stacks of the same fingers with the same density (three 15u/2u devices for the diode, three 30u/2u for the mirror and two 120u/2u for the PMOS diode), which brought the common-mode sigma to 2 to 5 mV at ss_hot. `vcm` was raised from 0.65 to 0.67 of the supply less the pair's source-gate voltage, about 12 mV, which the tails can spare. The row `headroom_mismatch` holds the seeds at ss_hot and ss_cold.
+
+## Phase lead of integrator 1
+
+The integrator1 testbench reads a lead of 2.4 to 3.2 degrees at 10 MHz on the extracted cell, against the 0.75 degrees budgeted for a unit's excess phase. It is node 1's loss. Each unit's output conducts about 2.7 uS a side at tt, because the sinks sit only 43 mV above saturation, where their output conductance is 35 uS, and the 0.5 um NMOS cascodes have an intrinsic gain near 19. Node 1 carries two units on the least capacitance, so the same loss leads most there.
+
+Four ways of taking the lead back were tried on the schematic, and none is kept. Without the lead capacitor across the degeneration the unit's own lag leaves 0.5 to 0.9 degrees, but the passband deviation rises to 0.37 dB at ss_hot. NMOS cascodes of 90u/0.75u bring the integrator to -0.2 to 0.3 degrees, but their larger gate-source voltage takes U1d's cascode margin at ss_hot from 17 to -32 mV. Fold-node capacitors of 0.15 pF give -0.3 to 0.3 degrees, with 0.45 dB of passband deviation and -1 mV of headroom at ss_hot. A cross-coupled PMOS pair at node 1 cancels the loss at one corner but spreads by 1.5 to 1.8 degrees over the five, because its conductance follows the pair's current and temperature and the loss does not. The row `integrator1_phase` stays open in `signoff/pending` with these attempts.
+
+## Cascode current of the extracted integrator
+
+The headroom testbench finds U1d's and U2b's NMOS cascodes in the extracted integrator 1 by their nets (gate on vbnc, one end on the output, the other on the labelled fold node) and adds the fingers' currents. The extraction names either end of a finger its drain, and a sum signed by that choice came to zero. The model reports the channel current positive in either orientation, so the fingers are now added as they are.
