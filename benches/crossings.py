@@ -132,7 +132,10 @@ def failures(table, lines):
 
 def netlists(text):
     match = NETLISTS.search(text)
-    return f"Netlists used: {match[1][0].lower()}{match[1][1:]}." if match else "signoff named no netlists."
+    if not match:
+        return "signoff named no netlists."
+    return (f"Netlists used: {match[1][0].lower()}{match[1][1:]}, and the extraction of every drawn cell "
+            "(integrator1).")
 
 
 def document(corners, table, lines, command, date, note):

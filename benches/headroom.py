@@ -1,9 +1,8 @@
 """Headroom of every signal-path device at the 15 uA peak swing, from node voltages."""
 import os
+import re
 import sys
 from pathlib import Path
-
-import re
 
 import numpy as np
 
@@ -30,7 +29,6 @@ UNITS = (
 # Those nets are labelled in the layout, so a missing one means a wrong cell, never a skip.
 DRAWN = "integrator1"
 DRAWN_PATH = "xdut.xcore.xi1"
-DRAWN_OUTPUTS = {"p": "p", "n": "n"}
 INNER_NETS = ("sp", "sn", "fp", "fn", "tp", "tn")
 
 # device, reference device in the schematic unit, drain-source voltage from node voltages
@@ -127,15 +125,15 @@ def drawn_nets(body, instance):
 def drawn_cascode(body, instance, side):
     """Probes for the NMOS cascode fingers of one side of a unit in the extracted cell."""
     # The extraction may name either end of a finger its drain, and the model reports the
-    # channel current in the direction it flows, so every finger adds with the same sign.
-    output, fold = DRAWN_OUTPUTS[side], f"{instance}_f{side}"
+    # channel current in the direction it flows, so the fingers simply add.
+    output, fold = side, f"{instance}_f{side}"
     probes = []
     for fields in body:
         if len(fields) < 6 or not fields[0].startswith("x") or fields[5] != "sg13_lv_nmos":
             continue
         drain, gate, source = fields[1:4]
         if gate == "vbnc" and {drain, source} == {output, fold}:
-            probes.append((f"@n.{DRAWN_PATH}.{fields[0]}.nsg13_lv_nmos[ids]", 1))
+            probes.append(f"@n.{DRAWN_PATH}.{fields[0]}.nsg13_lv_nmos[ids]")
     if not probes:
         raise RuntimeError(f"extracted {DRAWN} holds no cascode from {fold} to {output}")
     return probes
@@ -153,7 +151,7 @@ def unit_probes(text):
             branch = {side: drawn_cascode(body, instance, side) for side in "pn"}
         else:
             inner = {net: f"{path}.{net}" for net in INNER_NETS}
-            branch = {side: [(f"@n.{path}.xmk{side}.nsg13_lv_nmos[ids]", 1)] for side in "pn"}
+            branch = {side: [f"@n.{path}.xmk{side}.nsg13_lv_nmos[ids]"] for side in "pn"}
         table[unit] = ({"vdd": "vdd", **inner, "op": out_p, "on": out_n}, branch)
     return table
 
@@ -178,7 +176,7 @@ def main():
     probes = unit_probes(Path(netlist).read_text())
 
     voltages = sorted({net for nets, _ in probes.values() for net in nets.values()})
-    currents = sorted({probe for _, branch in probes.values() for side in branch.values() for probe, _ in side})
+    currents = sorted({probe for _, branch in probes.values() for side in branch.values() for probe in side})
     vdsat = [f"@n.xref.{device}[vdss]" for _, device, _ in DEVICES]
     levels = ["v(xdut.vcm)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)"]
     vectors = [f"v({net})" for net in voltages] + currents + vdsat + levels
@@ -207,7 +205,7 @@ def main():
                     key = (unit, kind)
                     least[key] = min(least.get(key, np.inf), margin)
             for side in "pn":
-                current = np.min(sum(sign * column[probe] for probe, sign in branches[side]))
+                current = np.min(sum(column[probe] for probe in branches[side]))
                 branch[unit] = min(branch.get(unit, np.inf), current)
 
     worst = min(least, key=least.get)

@@ -208,17 +208,16 @@ def test_schematic_units_keep_device_probes():
     text = ".subckt integrator1 a b\nxua a b p n integrator1_unit\nxub a b p n integrator1_unit\n.ends\n"
     nets, branch = headroom.unit_probes(text)["u1d"]
     assert nets["fp"] == "xdut.xcore.xi1.xua.fp"
-    assert branch["n"] == [("@n.xdut.xcore.xi1.xua.xmkn.nsg13_lv_nmos[ids]", 1)]
+    assert branch["n"] == ["@n.xdut.xcore.xi1.xua.xmkn.nsg13_lv_nmos[ids]"]
 
 
 def test_extracted_units_read_labelled_nets_and_summed_cascodes():
     probes = headroom.unit_probes(EXTRACTED)
     nets, branch = probes["u1d"]
     assert nets["fp"] == "xdut.xcore.xi1.xua_fp" and nets["tn"] == "xdut.xcore.xi1.xua_tn"
-    assert branch["p"] == [("@n.xdut.xcore.xi1.x17.nsg13_lv_nmos[ids]", 1),
-                           ("@n.xdut.xcore.xi1.x18.nsg13_lv_nmos[ids]", 1)]
-    assert branch["n"] == [("@n.xdut.xcore.xi1.x19.nsg13_lv_nmos[ids]", 1)]
-    assert probes["u2b"][1]["n"] == [("@n.xdut.xcore.xi1.x21.nsg13_lv_nmos[ids]", 1)]
+    assert branch["p"] == ["@n.xdut.xcore.xi1.x17.nsg13_lv_nmos[ids]", "@n.xdut.xcore.xi1.x18.nsg13_lv_nmos[ids]"]
+    assert branch["n"] == ["@n.xdut.xcore.xi1.x19.nsg13_lv_nmos[ids]"]
+    assert probes["u2b"][1]["n"] == ["@n.xdut.xcore.xi1.x21.nsg13_lv_nmos[ids]"]
     assert probes["u1f"][0]["fp"] == "xdut.xcore.xi2.xua.fp"
 
 

@@ -31,7 +31,7 @@ Each row of the specification is judged by signoff over all six crossings at onc
 
 ## Results
 
-Run on 2026-12-22 with `make crossings`, which executes the command below. Netlists used: schematic of bias, ota, capbank.
+Run on 2026-12-22 with `make crossings`, which executes the command below. Netlists used: schematic of bias, ota, capbank, and the extraction of every drawn cell (integrator1).
 
     signoff sim benches/crossings.toml ota capbank startup function trim --corner ff_hot_low,ss_cold_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j 2 --out build/crossings
 
