@@ -52,7 +52,7 @@ Integrator 1 alone, in `signoff run signoff/integrator1.toml` on its extraction,
 
 ![responses at tt](response.png)
 
-The curves are the trim testbench's sweeps at tt, every code in both bands, and the passband of the best code against an ideal Butterworth at the same cutoff. `make plots` regenerates them with `doc/plots.py`.
+The curves are the trim testbench's sweeps at tt with the extracted integrator 1, every code in both bands, and the passband of the best code against an ideal Butterworth at the same cutoff. `make plots` regenerates them with `doc/plots.py`.
 
 ## Circuit
 
