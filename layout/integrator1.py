@@ -145,9 +145,7 @@ DEGEN = dict(UNIT["xrd"], segments=2)
 SENSE = dict(UNIT["xrcp"], segments=8)
 SENSE_CAP = UNIT["xccp"]["w"]
 
-# the sp-sn capacitor and the fold-node capacitors are drawn only when the schematic holds them
-DEGEN_CAP = UNIT["xcd"]["w"] if "xcd" in UNIT else None
-FOLD_CAP = UNIT["xcfp"]["w"] if "xcfp" in UNIT else None
+DEGEN_CAP = UNIT["xcd"]["w"]
 
 GAP = 0.6           # active to active inside a row
 WELL_GAP = 2.0      # between n-wells of different nets
@@ -373,16 +371,14 @@ def draw_unit(layout):
     y_rd_end = y_rd_high if DEGEN["segments"] % 2 == 0 else y_rd_low
     drop(snap(rd_x + DEGEN["w"] / 2), y_rd_high, "m1", "sp")
     drop(snap(rd_x + (DEGEN["segments"] - 1) * rd_pitch + DEGEN["w"] / 2), y_rd_end, "m1", "sn")
-    bus_x1 = snap(rd_x + (DEGEN["segments"] - 1) * rd_pitch + DEGEN["w"] / 2)
-    if DEGEN_CAP:
-        # stacked over the resistor, top plate on sp, bottom plate on sn
-        cd_x, cd_y = snap(rd_x - 1.0), snap(row2 + 0.2)
-        sheet.pcell("cmim", {"w": microns(DEGEN_CAP), "l": microns(DEGEN_CAP)}, cd_x, cd_y)
-        cd_top_x, bus_x1 = snap(cd_x + DEGEN_CAP / 2), snap(cd_x + DEGEN_CAP - 2.0)
-        sheet.stack(cd_top_x, y_sp_bus + 0.2, "m4", "tm1", 2, 2)
-        sheet.box("tm1", cd_top_x - 0.82, cd_y + DEGEN_CAP - 1.0, cd_top_x + 0.82, y_sp_bus + 1.02)
-        sheet.via(bus_x1, cd_y + DEGEN_CAP + 0.3, "m4", "m5")
-        sheet.line("m4", bus_x1, cd_y + DEGEN_CAP + 0.3, bus_x1, y_sn_bus)
+    # stacked over the resistor, top plate on sp, bottom plate on sn
+    cd_x, cd_y = snap(rd_x - 1.0), snap(row2 + 0.2)
+    sheet.pcell("cmim", {"w": microns(DEGEN_CAP), "l": microns(DEGEN_CAP)}, cd_x, cd_y)
+    cd_top_x, bus_x1 = snap(cd_x + DEGEN_CAP / 2), snap(cd_x + DEGEN_CAP - 2.0)
+    sheet.stack(cd_top_x, y_sp_bus + 0.2, "m4", "tm1", 2, 2)
+    sheet.box("tm1", cd_top_x - 0.82, cd_y + DEGEN_CAP - 1.0, cd_top_x + 0.82, y_sp_bus + 1.02)
+    sheet.via(bus_x1, cd_y + DEGEN_CAP + 0.3, "m4", "m5")
+    sheet.line("m4", bus_x1, cd_y + DEGEN_CAP + 0.3, bus_x1, y_sn_bus)
     for net in ("sp", "sn"):
         sheet.line("m4", quad_x0 + WELL_SIDE, bus[net], bus_x1, bus[net])
     for net in ("sp", "sn", "fn", "fp"):
@@ -477,20 +473,6 @@ def draw_unit(layout):
         for y_stop in (cascode.source_y, sink.drain_y, cm_sink.drain_y):
             sheet.via(x, y_stop, "m2", "m3")
         sheet.line("m3", x, bus[net], x, cm_sink.drain_y)
-
-    # fold-node capacitors over the nmos rows, top plates up to the fold buses, bottom plates to vss
-    if FOLD_CAP:
-        fold_y = snap(y_fn_bus - 2.0 - FOLD_CAP)
-        fold_x = {"fn": snap(centre - 1.0 - FOLD_CAP), "fp": snap(centre + 1.0)}
-        tab_x = {"fn": snap(fold_x["fn"] + 1.5), "fp": snap(fold_x["fp"] + FOLD_CAP - 1.5)}
-        for net in ("fn", "fp"):
-            sheet.pcell("cmim", {"w": microns(FOLD_CAP), "l": microns(FOLD_CAP)}, fold_x[net], fold_y)
-            sheet.stack(tab_x[net], bus[net], "m4", "tm1", 2, 2)
-            sheet.box("tm1", tab_x[net] - 0.82, fold_y + FOLD_CAP - 1.0, tab_x[net] + 0.82, bus[net] + 0.82)
-        x_plate = snap(fold_x["fn"] + 1.0)
-        sheet.box("m5", fold_x["fn"], fold_y, fold_x["fp"] + FOLD_CAP, fold_y + 1.0)
-        sheet.box("m5", x_plate - 0.5, 0.4, x_plate + 0.5, fold_y)
-        sheet.stack(x_plate, 0.4, "m2", "m5", 2, 2)
 
     # inputs
     for x, net in ((x_inp, "inp"), (x_inn, "inn")):
