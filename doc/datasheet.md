@@ -48,7 +48,7 @@ With ten fixed mismatch seeds at tt the passband deviation lies between 0.23 and
 
 The unit alone was run with `signoff sim signoff/secleap.toml ota unit_noise` at the five corners on the same revision, schematic. The `ota` testbench gives a port transconductance of 200.5 uS at tt (177.6 uS at ss_hot, 231.6 uS at ff_cold), an excess phase at 10 MHz into a floating short between -0.56 and +0.76 degrees, and an output common mode 0.2 to 15.6 mV above `vcm`. The `unit_noise` testbench gives 4.5 pA/rtHz of output noise at 1 MHz at tt (sinks 2.8, output-branch sources 2.2, pair and degeneration 2.0, tails 1.8) with a flicker corner of 186 kHz.
 
-Integrator 1 alone, in `signoff run signoff/integrator1.toml` on its extraction, leads by 2.4 to 3.2 degrees at 10 MHz against an ideal integrator (wide band, code 6, U1d holding the node at DC only). The lead comes from the node's loss, each unit's output conducting about 2.7 uS a side at tt, and stands above the 0.75 degrees budgeted for a unit's excess phase. In the filter this loss adds about 1.4 % to U1d's damping, and the passband figures above include it.
+Integrator 1 alone, in `signoff run signoff/integrator1.toml` on its extraction, leads by 2.4 to 3.2 degrees at 10 MHz against an ideal integrator (wide band, code 6, U1d holding the node at DC only). This phase lead comes from the node's loss, each unit's output conducting about 2.7 uS a side at tt, and stands above the 0.75 degrees budgeted for a unit's excess phase. In the filter this loss adds about 1.4 % to U1d's damping, and the passband figures above include it.
 
 ![responses at tt](response.png)
 

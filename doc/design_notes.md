@@ -80,7 +80,7 @@ The reference devices are now stacks of the same fingers with the same density (
 
 The integrator1 testbench reads a lead of 2.4 to 3.2 degrees at 10 MHz on the extracted cell, against the 0.75 degrees budgeted for a unit's excess phase. It is node 1's loss. Each unit's output conducts about 2.7 uS a side at tt, because the sinks sit only 43 mV above saturation, where their output conductance is 35 uS, and the 0.5 um NMOS cascodes have an intrinsic gain near 19. Node 1 carries two units on the least capacitance, so the same loss leads most there.
 
-Four ways of taking the lead back were tried on the schematic, and none is kept. Without the lead capacitor across the degeneration the unit's own lag leaves 0.5 to 0.9 degrees, but the passband deviation rises to 0.37 dB at ss_hot. NMOS cascodes of 90u/0.75u bring the integrator to -0.2 to 0.3 degrees, but their larger gate-source voltage takes U1d's cascode margin at ss_hot from 17 to -32 mV. Fold-node capacitors of 0.15 pF give -0.3 to 0.3 degrees, with 0.45 dB of passband deviation and -1 mV of headroom at ss_hot. A cross-coupled PMOS pair at node 1 cancels the loss at one corner but spreads by 1.5 to 1.8 degrees over the five, because its conductance follows the pair's current and temperature and the loss does not. The row `integrator1_phase` stays open in `signoff/pending` with these attempts.
+Four ways of taking this phase back were tried on the schematic, and none is kept. Without the capacitor across the degeneration the unit's own lag leaves 0.5 to 0.9 degrees, but the passband deviation rises to 0.37 dB at ss_hot. NMOS cascodes of 90u/0.75u bring the integrator to -0.2 to 0.3 degrees, but their larger gate-source voltage takes U1d's cascode margin at ss_hot from 17 to -32 mV. Fold-node capacitors of 0.15 pF give -0.3 to 0.3 degrees, with 0.45 dB of passband deviation and -1 mV of headroom at ss_hot. A cross-coupled PMOS pair at node 1 cancels the loss at one corner but spreads by 1.5 to 1.8 degrees over the five, because its conductance follows the pair's current and temperature and the loss does not. The row `integrator1_phase` stays open in `signoff/pending` with these attempts.
 
 ## Cascode current of the extracted integrator
 
