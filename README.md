@@ -40,7 +40,7 @@ All figures below come from the run that CI makes, `make check`, which runs `sig
 | trim end margin, both bands (own row) | at least 3 % | 3.09 % | 2.42 %, ff_cold (wide, code 15) | open |
 | phase of integrator 1 at 10 MHz (own row, drawn cell) | -0.75 to 0.75 deg | 2.5 deg | 3.2 deg, ss_cold | open |
 
-Both configurations end SIGNOFF OPEN. `signoff/integrator1.toml` passes its DRC (zero errors in the kit's deck), LVS and capacitance extraction, and its planted layout slip (`tests/faults/quad_gates.patch`, one segment of U1d's input quad on the wrong input) fails LVS. Its one row, the phase of integrator 1 at 10 MHz, is open. `signoff/secleap.toml` meets every locked row except the model's, and its planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt`. The rows marked as the project's own are in the configurations, added with the parts they guard. The open items and the parts not built yet stand in `signoff/pending`, which is printed at the start of every `make check`, with their figures and the attempts made. The drawn integrator 1 covers 216 x 279 um (60,327 um2). The whole of `.ci/run` took 1374 s and 1532 s in two runs on a clean clone with eight cores, nearly all of it in the filter's rows.
+Both configurations end SIGNOFF OPEN. `signoff/integrator1.toml` passes its DRC (zero errors in the kit's deck), LVS and capacitance extraction, and its planted layout slip (`tests/faults/quad_gates.patch`, one segment of U1d's input quad on the wrong input) fails LVS. Its one row, the phase of integrator 1 at 10 MHz, is open. `signoff/secleap.toml` meets every locked row except the model's, and its planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt`. The rows marked as the project's own are in the configurations, added with the parts they guard. The open items and the parts not built yet stand in `signoff/pending`, which is printed at the start of every `make check`, with their figures and the attempts made. The drawn integrator 1 covers 216 x 279 um (60,327 um2). The whole of `.ci/run` took 1303 to 1532 s in three runs on a clean clone with eight cores, nearly all of it in the filter's rows.
 
 ## Use
 
