@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout check tables plots crossings clean
+.PHONY: all deps test layout model check tables plots crossings clean
 
 all: deps
 	signoff sim signoff/secleap.toml function --corner tt
@@ -17,6 +17,13 @@ test: deps
 
 layout:
 	$(PYTHON) layout/integrator1.py
+
+# the Verilog-A unit, which every model testbench also compiles in its own run folder
+model: build/model/ota.osdi
+
+build/model/ota.osdi: model/ota.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 check: test layout
 	@echo "open items (signoff/pending):"

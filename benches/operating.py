@@ -5,10 +5,7 @@ RAIL_MARGIN = 0.1
 
 CIRCUIT = """\
 * {title}
-.include {header}
-.include {netlist}
-.include {root}/cells/integrator.spice
-.include {root}/cells/secleap.spice
+{includes}
 
 * supply and reference
 vsup vdd 0 {{vdd}}
@@ -30,7 +27,7 @@ etrim1 trim1 0 vdd 0 {bits[1]}
 etrim2 trim2 0 vdd 0 {bits[2]}
 etrim3 trim3 0 vdd 0 {bits[3]}
 
-xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 secleap
+xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 {dut}
 
 * load, current read in each half
 vlp outp lp 0
@@ -51,10 +48,20 @@ cln outn 0 0.2p
 
 def circuit(title, control, header, netlist, root, guesses=None, code=0):
     """The whole filter in its test environment, wide band at a trim code, with a control block."""
+    includes = "\n".join(f".include {path}" for path in
+                         (header, netlist, f"{root}/cells/integrator.spice", f"{root}/cells/secleap.spice"))
+    return _environment(title, control, includes, "secleap", guesses, code)
+
+
+def model_circuit(title, control, header, model, code=0):
+    """The model filter (subckt secleap_model in the file model) in the same test environment."""
+    return _environment(title, control, f".include {header}\n.include {model}", "secleap_model", None, code)
+
+
+def _environment(title, control, includes, dut, guesses, code):
     bits = [(code >> bit) & 1 for bit in range(4)]
     include = f".include {guesses}" if guesses else ""
-    return CIRCUIT.format(title=title, header=header, netlist=netlist, root=root, bits=bits, guesses=include,
-                          control=control)
+    return CIRCUIT.format(title=title, includes=includes, dut=dut, bits=bits, guesses=include, control=control)
 
 
 def node_levels(text):

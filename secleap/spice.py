@@ -13,8 +13,9 @@ ERRORS = re.compile(
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def run(deck_text, folder, name):
-    """Run folder/name.sp in ngspice batch mode and return its log, raising on any failure."""
+def run(deck_text, folder, name, osdi=()):
+    """Run folder/name.sp in ngspice batch mode and return its log, raising on any failure.
+    osdi lists compiled Verilog-A files, loaded before the deck is read."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck_text)
@@ -25,6 +26,7 @@ def run(deck_text, folder, name):
     user = os.environ.get("SPICE_USERINIT_DIR")
     if user and (Path(user) / ".spiceinit").is_file():
         lines.append((Path(user) / ".spiceinit").read_text())
+    lines += [f"osdi '{Path(path).resolve()}'" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     log_path = folder / f"{name}.log"
