@@ -29,8 +29,8 @@ check: test layout
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff run --release $$config"; \
+		signoff run --release $$config || exit 1; \
 	done
 
 tables:
