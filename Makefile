@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout model check tables plots crossings clean
+.PHONY: all deps test layout model check tables plots crossings trim-sweep im3 im3-transistor clean
 
 all: deps
 	signoff sim signoff/secleap.toml function --corner tt
@@ -25,7 +25,7 @@ build/model/ota.osdi: model/ota.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-check: test layout
+check: test layout model
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -50,6 +50,33 @@ crossings:
 	mkdir -p $(dir $(out))
 	-$(command) > $(out).log 2>&1
 	$(PYTHON) -m benches.crossings $(out).log "$(command)" doc/crossings.md
+
+# the model's records and one IM3 point on the transistors, outside CI
+# Each run folder is cleared first, so that a corner that fails cannot show an older run's figures.
+# A failed run must still reach its document, so signoff's exit status is ignored here.
+trim-sweep: out ?= build/records/trim_sweep
+trim-sweep: command = signoff sim benches/records.toml trim_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out $(out)
+trim-sweep: deps
+	rm -rf $(out)
+	mkdir -p $(dir $(out))
+	-$(command) > $(out).log 2>&1
+	$(PYTHON) -m benches.records trim-sweep $(out) "$(command)" "$$(date -u +%F)" doc/trim_sweep.md
+
+im3: out ?= build/records/im3
+im3: command = signoff sim benches/records.toml im3 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out $(out)
+im3: deps
+	rm -rf $(out)
+	mkdir -p $(dir $(out))
+	-$(command) > $(out).log 2>&1
+	$(PYTHON) -m benches.records im3 $(out) "$(command)" "$$(date -u +%F)" doc/im3.md
+
+im3-transistor: out ?= build/records/im3_transistor
+im3-transistor: command = signoff sim benches/records.toml im3_transistor --corner tt --samples 0 -j 1 --out $(out)
+im3-transistor: deps
+	rm -rf $(out)
+	mkdir -p $(dir $(out))
+	-$(command) > $(out).log 2>&1
+	$(PYTHON) -m benches.records im3-transistor $(out) "$(command)" "$$(date -u +%F)" doc/im3.md
 
 clean:
 	rm -rf build

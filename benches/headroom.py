@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.operating import guesses_from
 from secleap.spice import read_vectors, run
 
 ROOT = Path.cwd()
@@ -83,13 +84,18 @@ xref vcmr vcmr refp refn cmcr vcmr vbpr vbpcr vbnr vbncr vdd 0 ota
 xrlr refp refm 0 rppd w=2u l=17.5u
 xrrr refn refm 0 rppd w=2u l=17.5u
 
+{guesses}
+
 .control
-save {saves}
-tran {step:g} {stop:g} {begin:g} {step:g}
-wrdata {name}.dat {vectors}
+{control}
 .endc
 .end
 """
+
+TRANSIENT = """\
+save {saves}
+tran {step:g} {stop:g} {begin:g} {step:g}
+wrdata {name}.dat {vectors}"""
 
 
 def subcircuit(text, name):
@@ -181,15 +187,22 @@ def main():
     levels = ["v(xdut.vcm)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)"]
     vectors = [f"v({net})" for net in voltages] + currents + vdsat + levels
 
+    # The operating point takes about 30 s from zero, so it is found once and each transient starts from it.
+    (folder / "headroom_op.txt").unlink(missing_ok=True)
+    run(DECK.format(frequency=0, start=START, header=header, netlist=netlist, root=ROOT, guesses="",
+                    control="op\nprint all > headroom_op.txt"), folder, "headroom_op")
+    guesses = guesses_from(folder / "headroom_op.txt", folder / "headroom_nodesets.spice")
+
     least = {}
     branch = {}
     for number, frequency in enumerate(FREQUENCIES):
         name = f"headroom{number}"
         step = 1 / frequency / 60
         stop = START + 1e-6 + max(1e-6, 3 / frequency)
+        control = TRANSIENT.format(saves=" ".join(vectors), step=step, stop=stop, begin=START + 1e-6, name=name,
+                                   vectors=" ".join(vectors))
         deck = DECK.format(frequency=frequency, start=START, header=header, netlist=netlist, root=ROOT,
-                           saves=" ".join(vectors), step=step, stop=stop, begin=START + 1e-6, name=name,
-                           vectors=" ".join(vectors))
+                           guesses=f".include {guesses}", control=control)
         run(deck, folder, name)
         _, table = read_vectors(folder / f"{name}.dat", len(vectors))
         column = dict(zip(vectors, table.T))

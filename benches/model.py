@@ -5,10 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from benches import trim
-from benches.operating import model_circuit, node_levels, nodesets, rail_faults
+from benches.operating import guesses_from, model_circuit
 from secleap.cutoff import cutoff
 from secleap.model import (
     compile_unit, conductance_capacitance, excess_time, filter_netlist, fit_transconductance,
@@ -99,12 +98,14 @@ xb{node} p{node} n{node} band trim0 trim1 trim2 trim3 vdd 0 capbank c0={c0} cpar
 vp{node} p{node} vcm 0 ac 0.5
 vn{node} n{node} vcm 0 ac -0.5"""
 
-CODE = """\
+SETTING = """\
 alter eband gain = {band}
 alter etrim0 gain = {bits[0]}
 alter etrim1 gain = {bits[1]}
 alter etrim2 gain = {bits[2]}
-alter etrim3 gain = {bits[3]}
+alter etrim3 gain = {bits[3]}"""
+
+CODE = SETTING + """
 ac lin 1 {fit_freq} {fit_freq}
 let y1 = -i(vp1) / 0.5
 let y2 = -i(vp2) / 0.5
@@ -113,12 +114,7 @@ let y4 = -i(vp4) / 0.5
 wrdata nodes_{band}_{code}.dat y1 y2 y3 y4
 """
 
-SEARCH = """\
-alter eband gain = {band}
-alter etrim0 gain = {bits[0]}
-alter etrim1 gain = {bits[1]}
-alter etrim2 gain = {bits[2]}
-alter etrim3 gain = {bits[3]}
+SEARCH = SETTING + """
 {sweep}
 let iout = (i(vlp) - i(vln)) / 2
 wrdata {prefix}_{band}_{code}.dat iout
@@ -142,12 +138,7 @@ def block_simulations(folder, header, netlist, root, bands):
     (folder / "blocks_op.txt").unlink(missing_ok=True)
     run(BLOCKS.format(header=header, netlist=netlist, banks=banks, guesses="", control="op\nprint all > blocks_op.txt"),
         folder, "blocks_op")
-    levels = node_levels((folder / "blocks_op.txt").read_text())
-    faults = rail_faults(levels)
-    if faults:
-        raise RuntimeError("false operating point of the blocks, " + "; ".join(faults[:4]))
-    guesses = folder / "blocks_nodesets.spice"
-    guesses.write_text(nodesets(levels) + "\n")
+    guesses = guesses_from(folder / "blocks_op.txt", folder / "blocks_nodesets.spice")
     run(BLOCKS.format(header=header, netlist=netlist, banks=banks, guesses=f".include {guesses}",
                       control=measurements), folder, "blocks")
 
@@ -210,16 +201,7 @@ def model_filter(folder, header, root, osdi, unit, nodes, bands):
 
 def transistor_filter(folder, header, netlist, root):
     """Cutoff of the transistor filter at every wide-band code."""
-    for stale in ("op_wide.txt", "op_narrow.txt", "levels.txt"):
-        (folder / stale).unlink(missing_ok=True)
-    run(trim.deck("operating point in both bands", trim.operating_point(), header, netlist, root), folder, "op")
-    faults = trim.common_mode_faults((folder / "levels.txt").read_text())
-    wide = node_levels((folder / "op_wide.txt").read_text())
-    faults += rail_faults(wide) + rail_faults(node_levels((folder / "op_narrow.txt").read_text()))
-    if faults:
-        sys.exit("false operating point, " + "; ".join(faults[:4]))
-    guesses = folder / "nodesets.spice"
-    guesses.write_text(nodesets(wide) + "\n")
+    guesses = trim.starting_point(folder, header, netlist, root)
 
     control = "\n".join(SEARCH.format(band=0, code=code, bits=bits(code), sweep=SWEEP, prefix="transistor")
                         for code in range(CODES))

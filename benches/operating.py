@@ -1,7 +1,9 @@
 """Test environment and operating-point helpers shared by the AC command testbenches."""
 import re
+from pathlib import Path
 
 RAIL_MARGIN = 0.1
+SOURCE = "iin inn inp dc 0 ac 1"
 
 CIRCUIT = """\
 * {title}
@@ -13,7 +15,7 @@ iref vdd iref 10u
 rref vdd iref 10meg
 
 * differential source
-iin inn inp dc 0 ac 1
+{source}
 rsp inp 0 200k
 rsn inn 0 200k
 csp inp 0 0.2p
@@ -53,15 +55,17 @@ def circuit(title, control, header, netlist, root, guesses=None, code=0):
     return _environment(title, control, includes, "secleap", guesses, code)
 
 
-def model_circuit(title, control, header, model, code=0):
-    """The model filter (subckt secleap_model in the file model) in the same test environment."""
-    return _environment(title, control, f".include {header}\n.include {model}", "secleap_model", None, code)
+def model_circuit(title, control, header, model, code=0, source=SOURCE):
+    """The model filter (subckt secleap_model in the file model) in the same test environment.
+    source holds the lines of the input current between inn and inp."""
+    return _environment(title, control, f".include {header}\n.include {model}", "secleap_model", None, code, source)
 
 
-def _environment(title, control, includes, dut, guesses, code):
+def _environment(title, control, includes, dut, guesses, code, source=SOURCE):
     bits = [(code >> bit) & 1 for bit in range(4)]
     include = f".include {guesses}" if guesses else ""
-    return CIRCUIT.format(title=title, includes=includes, dut=dut, bits=bits, guesses=include, control=control)
+    return CIRCUIT.format(title=title, includes=includes, dut=dut, bits=bits, guesses=include, control=control,
+                          source=source)
 
 
 def node_levels(text):
@@ -86,3 +90,13 @@ def rail_faults(levels):
 
 def nodesets(levels):
     return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in levels.items())
+
+
+def guesses_from(printout, path):
+    """Write the nodesets of an operating point's `print all` to path, raising if any node lies off the rails."""
+    levels = node_levels(Path(printout).read_text())
+    faults = rail_faults(levels)
+    if faults:
+        raise RuntimeError(f"false operating point in {printout}, " + "; ".join(faults[:4]))
+    Path(path).write_text(nodesets(levels) + "\n")
+    return Path(path)

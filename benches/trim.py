@@ -119,12 +119,8 @@ def passband_deviation_db(freq, gain, fc, edge):
     return float(np.max(np.abs(measured - ideal)))
 
 
-def main():
-    root = Path.cwd().resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-
+def starting_point(folder, header, netlist, root):
+    """Nodesets of the filter's operating point in the wide band, checked in both bands."""
     # Every ac analysis solves its own operating point, which takes seconds from zero. One run finds it in
     # both bands, and the sweeps start from it as nodesets, so most of them converge in a few iterations.
     # Source stepping alone can end on a solution far outside the rails, so the default homotopy is kept.
@@ -138,6 +134,16 @@ def main():
         sys.exit("false operating point, " + "; ".join(faults[:4]))
     guesses = folder / "nodesets.spice"
     guesses.write_text(nodesets(wide) + "\n")
+    return guesses
+
+
+def main():
+    root = Path.cwd().resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+
+    guesses = starting_point(folder, header, netlist, root)
 
     run(deck("ac at every code, both bands", SWEEPS.format(codes=CODES), header, netlist, root, guesses),
         folder, "trim")

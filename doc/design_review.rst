@@ -41,7 +41,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - An operating point at 15 uA puts the swing only on nodes 2 and 4, so node 3's 87 mV peak near 8.7 MHz is missed. Saturation voltages cannot be probed in an extracted integrator.
      - serious
      - Transient at 15 uA peak at 1, 8.7, 11.4 and 17.6 MHz, drain-source voltages from node voltages, saturation voltages from a schematic unit in the same deck.
-     - ``headroom`` testbench at every corner. The extracted integrator is not drawn yet.
+     - ``headroom`` testbench at every corner, on the extracted integrator 1 (row 13).
    * - 7
      - With the design point at 1.266 C0 the top code left 0.8 % at ff_cold, which an off bit's junction capacitance removes.
      - moderate
@@ -55,7 +55,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 9
      - The first cut's linear trim spans 1.54 with a 3.45 % step against a measured spread of 1.59, so ss_hot needs code 0 (9.74 MHz, 1.5 % left) and ff_cold code 15 (2.0 % left).
      - serious
-     - Step counted against the lower cutoff, unit plate 0.0412 c0 and band-trim plates 1.06 times that, design point centred. The largest step is 3.80 %, but the end margin reaches only 2.4 to 3.0 %, short of the 3 % aimed at, and stands open in ``signoff/pending`` with its attempts. Thermometer segments were not built, because they double the bank's transistors and the testbenches' run time.
+     - Step counted against the lower cutoff, unit plate 0.0412 c0 and band-trim plates 1.06 times that, design point centred. The largest step is 3.80 %, but the end margin reaches only 2.4 to 3.0 %, short of the 3 % aimed at. It stands in ``signoff/pending`` as out of reach, with three recorded attempts under the row's ``out_of_reach``. Thermometer segments were not built, because they double the bank's transistors and the testbenches' run time.
      - ``trim`` testbench at every corner on the extracted integrator 1, ``end_margin_pct`` held by the row ``trim_end_margin``, and ``step_max_pct`` with its test of the lower-cutoff reading.
    * - 10
      - At ss_hot the seeds spread U1d's cascode margin with sigma 6.7 mV about 16.1 mV nominal, so about 0.8 % of parts put it in triode while ten seeds pass, and ss_cold gets no seeds.
@@ -65,13 +65,13 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 11
      - The planned model had no excess phase, though each unit's phase error moves the cutoff by 3.2 % per degree, and the wire loads at nodes 2 to 4 were in no block simulation.
      - serious
-     - The unit model is to carry a first-order phase fitted at 10 MHz, and the model filter the wire loads and integrator 1's extracted capacitance.
-     - Not run. The model and its testbench do not exist yet and stand in ``signoff/pending``.
+     - The unit model (``model/ota.va``) carries a first-order lead or lag, a ``ddt`` term on the transconductance fitted to the unit's transadmittance phase at 10 MHz (-0.57 degrees at ff_hot to +0.76 at ss_cold). The model filter adds the integrators' estimated wire loads at nodes 2 to 4 and takes node 1's whole admittance per code from the extracted integrator 1.
+     - ``model`` testbench at every corner, ``fc_error_pct`` held at 3 % by the row ``model_agreement``: 0.28 to 1.01 %, worst at ff_hot (``signoff sim signoff/secleap.toml model`` at the five corners, 2026-12-22).
    * - 12
      - With each filter at its own best code, a 0.3 % model error can pick the neighbouring code and read 3.5 %, a 13 % fault can be trimmed back inside 2 %, and a fault that the model follows never fails the agreement row.
      - serious
-     - Both filters are to be compared at the transistors' best code and at code 6, and the model's own best-code cutoff held by a row that the model-moving fault must fail.
-     - Not run. The model testbench and its fault do not exist yet and stand in ``signoff/pending``.
+     - Both filters are compared at the transistors' best wide code and at code 6, and ``fc_error_pct`` is the larger error. The model's own best-code cutoff is held at 9.6 to 10.4 MHz by the row ``model_cutoff``, on a testbench of its own that runs no transistor filter.
+     - ``model`` and ``model_cutoff`` testbenches at every corner. The planted fault ``tests/faults/degeneration_half.patch`` halves the degeneration resistor of every schematic unit, which raises the model's G from 200 to 288 uS at tt, and the model's best-code cutoff reaches only 11.84 MHz at code 15, so ``model_cutoff`` fails (``signoff sim`` on a patched copy, tt, 2026-12-22).
    * - 13
      - Once integrator 1 is extracted, U1d's fold nodes and devices are renamed or gone, so the headroom testbench stops or reports the next-worst unit.
      - serious

@@ -4,13 +4,16 @@ module ota_model(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
 
-    parameter real g = 200e-6 from (0:inf);
-    parameter real g3 = 0;
-    parameter real tau = 0;
-    parameter real gout = 0 from [0:inf);
-    parameter real cin = 0 from [0:inf);
-    parameter real cout = 0 from [0:inf);
-    parameter real vcm = 0.6;
+    parameter real g = 200e-6 from (0:inf);     // S
+    parameter real g3 = 0;                      // A/V^3
+    parameter real tau = 0;                     // s, positive for a lead
+    parameter real gout = 0 from [0:inf);       // S per side
+    parameter real cin = 0 from [0:inf);        // F per side
+    parameter real cout = 0 from [0:inf);       // F per side
+    parameter real vcm = 0.6;                   // V
+
+    // The common-mode loop is not modelled. gcm only sets the output level, and no
+    // differential figure depends on it.
     parameter real gcm = 200e-6 from (0:inf);
 
     real vd, io, outcm;

@@ -23,8 +23,8 @@ class Harmonics:
         return float(20 * np.log10(self.amplitudes[n - 1] / self.amplitudes[0]))
 
 
-def harmonics(t, y, f0, cycles, count=5):
-    """Harmonic amplitudes over the last whole cycles of f0 in a waveform with uneven time steps."""
+def waveform(t, y):
+    """Time and value arrays of a transient, checked for shape, finite values and rising time."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.ndim != 1 or y.shape != t.shape or t.size < 4:
@@ -33,6 +33,12 @@ def harmonics(t, y, f0, cycles, count=5):
         raise ValueError("waveform contains NaN or inf")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time must increase strictly")
+    return t, y
+
+
+def harmonics(t, y, f0, cycles, count=5):
+    """Harmonic amplitudes over the last whole cycles of f0 in a waveform with uneven time steps."""
+    t, y = waveform(t, y)
     if not (np.isfinite(f0) and f0 > 0):
         raise ValueError(f"f0 must be positive, got {f0}")
     if count < 3:

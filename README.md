@@ -14,46 +14,61 @@ Each node is a differential capacitor bank with band and trim switches. The unit
 
 ## Results
 
-All figures below come from the run that CI makes, `make check`, which runs `signoff run` on `signoff/integrator1.toml` and on `signoff/secleap.toml` over the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot, at 1.14 to 1.26 V and -40 to 85 C). Integrator 1 (U1d, U2b and bank 1) is drawn, and every filter figure is simulated with its extracted netlist (capacitance only). The other cells are schematic netlists with estimated wire loads. No figure comes from the model, which does not exist yet.
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, the run that CI makes. It runs `make check`, which runs `signoff run --release` on `signoff/integrator1.toml` and on `signoff/secleap.toml` over the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot, at 1.14 to 1.26 V and -40 to 85 C). Integrator 1 (U1d, U2b and bank 1) is drawn, and every filter figure is simulated with its extracted netlist (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. The model rows come from the Verilog-A model filter in the same run, whose unit takes its parameters from block simulations at the same corner.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| current gain at 1 MHz (function_tt, function) | -0.5 to 0.5 dB | -0.16 dB | -0.24 dB, ss_hot | met |
-| wide cutoff, best code | 9.6 to 10.4 MHz | 10.06 MHz (code 6) | 10.16 MHz, ff_cold (code 15) | met |
-| narrow cutoff, best code | 1.92 to 2.08 MHz | 2.02 MHz (code 6) | 1.98 MHz, ss_cold (code 4) | met |
-| wide cutoff, code 6 | reported | 10.06 MHz | 8.09 (ss_hot) to 12.90 MHz (ff_cold) | reported |
-| narrow cutoff, code 6 | reported | 2.02 MHz | 1.62 (ss_hot) to 2.59 MHz (ff_cold) | reported |
-| largest trim step, against the lower cutoff | at most 4 % | 3.78 % | 3.80 %, ff_hot | met |
-| passband deviation to 7 MHz | at most 0.5 dB | 0.27 dB | 0.36 dB, ss_cold | met |
-| passband deviation, 10 mismatch seeds at tt | at most 0.5 dB | 0.23 to 0.35 dB | 0.35 dB, seed 4 | met |
-| attenuation at 20 MHz | at least 21 dB | 25.6 dB | 25.0 dB, ff_cold | met |
-| HD3, 1 MHz, 15 uA peak | at most -40 dBc (stretch -46) | -54.8 dBc | -52.7 dBc, ss_hot | met, stretch met |
-| dynamic range to 20 MHz | at least 46 dB (stretch 52) | 47.3 dB | 47.1 dB, ff_hot | met, stretch missed |
-| headroom at the peak swing | at least 0 mV | 25.6 mV | 17.9 mV, ff_hot | met |
-| cmfb phase margin, weakest loop | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot (U4o) | met |
-| start-up, common modes within 20 mV | at most 20 us | 4.0 us | 4.3 us, ss_hot | met |
-| power | at most 7 mW at tt | 2.20 mW | | met |
-| model against transistors | at most 3 % | | | open: no model yet |
-| U4o's cmfb phase margin (own row) | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot | met |
-| least output-branch current, 10 seeds at tt (own row) | at least 3 uA | 11.5 to 13.4 uA | 11.5 uA, seed 8 | met |
-| headroom, 10 seeds at ss_hot and at ss_cold (own row) | at least 0 mV | | 13.6 mV, ss_hot seed 5 (sigma 2.1 mV) | met |
-| trim end margin, both bands (own row) | at least 3 % | 3.09 % | 2.42 %, ff_cold (wide, code 15) | open |
-| phase of integrator 1 at 10 MHz (own row, drawn cell) | -0.75 to 0.75 deg | 2.5 deg | 3.2 deg, ss_cold | open |
+| row | limit | tt | worst corner | source | status |
+|---|---|---|---|---|---|
+| current gain at 1 MHz (function_tt, function) | -0.5 to 0.5 dB | -0.16 dB | -0.24 dB, ss_hot | extracted integrator 1 | met |
+| wide cutoff, best code | 9.6 to 10.4 MHz | 10.06 MHz (code 6) | 10.16 MHz, ff_cold (code 15) | extracted integrator 1 | met |
+| narrow cutoff, best code | 1.92 to 2.08 MHz | 2.02 MHz (code 6) | 2.03 MHz, ff_cold (code 15) | extracted integrator 1 | met |
+| wide cutoff, code 6 | reported | 10.06 MHz | 8.09 (ss_hot) to 12.90 MHz (ff_cold) | extracted integrator 1 | reported |
+| narrow cutoff, code 6 | reported | 2.02 MHz | 1.62 (ss_hot) to 2.59 MHz (ff_cold) | extracted integrator 1 | reported |
+| largest trim step, against the lower cutoff | at most 4 % | 3.78 % | 3.80 %, ff_hot | extracted integrator 1 | met |
+| passband deviation to 7 MHz | at most 0.5 dB | 0.27 dB | 0.36 dB, ss_cold | extracted integrator 1 | met |
+| passband deviation, 10 mismatch seeds at tt | at most 0.5 dB | 0.23 to 0.35 dB | 0.35 dB, seed 4 | extracted integrator 1 | met |
+| attenuation at 20 MHz | at least 21 dB | 25.6 dB | 25.0 dB, ff_cold | extracted integrator 1 | met |
+| HD3, 1 MHz, 15 uA peak | at most -40 dBc (stretch -46) | -54.8 dBc | -52.7 dBc, ss_hot | extracted integrator 1 | met, stretch met |
+| dynamic range to 20 MHz | at least 46 dB (stretch 52) | 47.3 dB | 47.1 dB, ff_hot | extracted integrator 1 | met, stretch missed |
+| headroom at the peak swing | at least 0 mV | 25.6 mV | 17.9 mV, ff_hot | extracted integrator 1 | met |
+| cmfb phase margin, weakest loop | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot (U4o) | extracted integrator 1 | met |
+| start-up, common modes within 20 mV | at most 20 us | 4.0 us | 4.3 us, ss_hot | extracted integrator 1 | met |
+| power | at most 7 mW at tt | 2.20 mW | | extracted integrator 1 | met |
+| model against transistors, wide cutoff (model_agreement) | at most 3 % | 0.31 % | 1.01 %, ff_hot | model against extracted integrator 1 | met |
+| model cutoff at its own best code (own row, model_cutoff) | 9.6 to 10.4 MHz | 10.09 MHz (code 6) | 10.22 MHz, ff_cold (code 15) | model | met |
+| U4o's cmfb phase margin (own row) | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot | extracted integrator 1 | met |
+| least output-branch current, 10 seeds at tt (own row) | at least 3 uA | 11.5 to 13.4 uA | 11.5 uA, seed 8 | extracted integrator 1 | met |
+| headroom, 10 seeds at ss_hot and at ss_cold (own row) | at least 0 mV | | 13.6 mV, ss_hot seed 5 (sigma 2.1 mV) | extracted integrator 1 | met |
+| trim end margin, both bands (own row) | at least 3 % | 3.09 % | 2.42 %, ff_cold (wide, code 15) | extracted integrator 1 | out of reach |
+| phase of integrator 1 at 10 MHz (own row, drawn cell) | -0.75 to 0.75 deg | 2.5 deg | 3.2 deg, ss_cold | extracted integrator 1 alone | out of reach |
 
-Both configurations end SIGNOFF OPEN. `signoff/integrator1.toml` passes its DRC (zero errors in the kit's deck), LVS and capacitance extraction, and its planted layout slip (`tests/faults/quad_gates.patch`, one segment of U1d's input quad on the wrong input) fails LVS. Its one row, the phase of integrator 1 at 10 MHz, is open. `signoff/secleap.toml` meets every locked row except the model's, and its planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt`. The rows marked as the project's own are in the configurations, added with the parts they guard. The open items and the parts not built yet stand in `signoff/pending`, which is printed at the start of every `make check`, with their figures and the attempts made. The drawn integrator 1 covers 216 x 279 um (60,327 um2). The whole of `.ci/run` took 1303 to 1532 s in three runs on a clean clone with eight cores, nearly all of it in the filter's rows.
+`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints at the start of every `make check`. `make check` now runs `signoff run --release`, under which a pending item fails unless its row is out of reach, so SIGNOFF OPEN there means that only the out-of-reach rows are unmet.
+
+Both configurations end SIGNOFF OPEN under `--release`, and every item left open is a row out of reach. `signoff/integrator1.toml` passes its DRC (zero errors in the kit's deck), LVS and capacitance extraction, and its planted layout slip (`tests/faults/quad_gates.patch`, one segment of U1d's input quad on the wrong input) fails LVS. Its one row, the phase of integrator 1 at 10 MHz, is out of reach. `signoff/secleap.toml` meets every locked row, the model's agreement included, at every corner. Its planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt`, and the planted model-moving fault (`tests/faults/degeneration_half.patch`, the degeneration resistor of every schematic unit at half its length) raises the model's best-code cutoff to 15.39 MHz at ff_cold (code 15) and fails `model_cutoff` at four of the five corners. All three planted faults are caught. The rows marked as the project's own are in the configurations, added with the parts they guard. The two unmet project rows, the trim end margin and the phase of integrator 1, are out of reach after three recorded attempts each. They stand in `signoff/pending` and are printed as unmet with their best figures. The drawn integrator 1 covers 216 x 279 um (60,327 um2). The whole of `.ci/run` took 2415 s on a clean clone with eight cores while other simulations shared the machine, nearly all of it in the filter's rows. The headroom testbench has since started its transients from one operating point, which takes about a quarter off its runs.
 
 ## Use
 
-The project needs the `signoff` command, ngspice 45 with OSDI, KLayout's Python module (`klayout`, which also draws the kit's PCells) and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy, scipy, pytest and matplotlib is installed by the Makefile. Two commands do all the set-up and checking on a fresh machine:
+The project needs the `signoff` command, ngspice 45 with OSDI, OpenVAF (which compiles the Verilog-A unit), KLayout's Python module (`klayout`, which also draws the kit's PCells) and the IHP SG13G2 kit under `PDK_ROOT`. The Python packages numpy, scipy, pytest and matplotlib are installed by the Makefile. Two commands do all the set-up and checking on a fresh machine:
 
 ```
 make          # simulates the whole filter at tt and prints its figures
-make check    # runs the tests, then signoff run on every configuration in signoff/
+make check    # runs the tests, then signoff run --release on every configuration in signoff/
 ```
 
-`signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+The other targets are listed below. The last three run outside CI, and their results are recorded in `doc/` with the date and command, failures included.
 
-Other targets are `make test` (the Python tests alone), `make layout` (integrator 1's GDS in build/gds, which `make check` builds first), `make plots` (the datasheet's curves and the layout picture), `make crossings` (the one-off runs at the crossings of the specification's ranges, recorded in the Crossings document) and `make tables` (the device sweeps in `tables/`). While designing, one testbench at one corner runs with `signoff sim signoff/secleap.toml BENCH --corner tt`.
+| target | what it does |
+|---|---|
+| `make test` | the Python tests alone |
+| `make layout` | integrator 1's GDS in build/gds, which `make check` builds first |
+| `make model` | the Verilog-A unit compiled by OpenVAF into build/model (every model testbench also compiles it in its own run folder) |
+| `make plots` | the datasheet's response curves from a fresh trim run at tt, and the layout picture |
+| `make crossings` | the one-off runs at the crossings of the specification's ranges, recorded in the Crossings document |
+| `make tables` | the device sweeps in `tables/` |
+| `make trim-sweep` | the model's cutoff at every code of both bands at the five corners, recorded in the trim sweep record |
+| `make im3` | the model's two-tone IM3 record in both bands at the five corners |
+| `make im3-transistor` | one IM3 point on the transistors (wide band, tt, code 6) for comparison with the model, recorded in the IM3 record |
+
+While designing, one testbench at one corner runs with `signoff sim signoff/secleap.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
@@ -61,9 +76,10 @@ Other targets are `make test` (the Python tests alone), `make layout` (integrato
 |---|---|
 | cells | the leaf cells `ota`, `capbank`, `bias` and the drawn `integrator1`, and the netlists above them (`integrator`, `secleap`) |
 | layout | the drawing script of integrator 1 and the script that pictures it |
+| model | the Verilog-A unit of the model filter |
 | benches | testbenches, plain ngspice decks or Python command benches |
-| secleap | synthesis, cutoff finder, harmonic extractor and the ngspice runner used by the command benches |
+| secleap | synthesis, cutoff finder, harmonic extractor, the model's parameter fits and filter netlist, and the ngspice runner used by the command benches |
 | tables | gm/ID, fT, gds and saturation-voltage sweeps of sg13_lv_nmos and sg13_lv_pmos, with their generator |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | datasheet, design notes, the design review table, the crossings record and the pictures with their generator |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | datasheet, design notes, the design review table, the crossings, trim sweep and IM3 records, the attempts on the out-of-reach rows, and the pictures with their generator |
 | tests | unit tests, their written inputs in tests/cases, and planted faults in tests/faults |

@@ -1,84 +1,177 @@
 # secleap datasheet
 
-secleap is a fourth-order Butterworth lowpass for the I or Q baseband of a receiver in IHP SG13G2. It filters the differential current of a current-output mixer and drives the next stage's resistor input with a current. It is a current-mode leap-frog of four OTA-C integrators with damping on the first, built from eight identical transconductors, after the multiple-loop-feedback filter with switched capacitor arrays in the MLF OTA-C filter thesis (section 6.5), moved from 2.5 V bulk CMOS to 1.2 V sg13_lv devices.
+secleap is a fourth-order Butterworth lowpass for the I or Q baseband of a receiver in IHP SG13G2 at 1.2 V. It filters the differential current of a current-output mixer and delivers the filtered current to the resistor input of the next stage. The band pin selects a 10 MHz (wide) or a 2 MHz (narrow) channel, and a 4-bit capacitor trim sets the cutoff at each process, supply and temperature. The filter is a current-mode leap-frog of four OTA-C integrators with damping on the first, built from eight identical folded-cascode transconductors and four switched MIM capacitor banks. It follows the multiple-loop-feedback filter with switched capacitor arrays in the MLF OTA-C filter thesis (section 6.5), moved from 2.5 V bulk CMOS to 1.2 V sg13_lv devices.
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| inp, inn | current input | node 1 of the filter, common mode set by the filter near 0.45 V at tt |
-| outp, outn | current output | drives a floating resistive load, common mode set by the output stage |
-| band | static digital | 0 selects the 10 MHz band, 1 the 2 MHz band |
-| trim0 to trim3 | static digital | binary trim code, trim3 most significant; a larger code lowers the cutoff |
-| iref | current input | 10 uA into an NMOS diode |
-| vdd, vss | supply | 1.14 to 1.26 V |
+| pin | direction | level | function |
+|---|---|---|---|
+| inp, inn | input | common mode set by the filter, 0.51 V at tt | signal current into node 1 |
+| outp, outn | output | common mode set by U4o, 0.52 V at tt | filtered current into a floating resistive load |
+| band | input | static CMOS | 0 selects the wide band (10 MHz), 1 the narrow band (2 MHz) |
+| trim0 to trim3 | input | static CMOS | binary trim code, trim3 most significant, a larger code lowers the cutoff |
+| iref | input | 10 uA into the pin | reference current of the bias tree |
+| vdd | supply | 1.14 to 1.26 V | supply of every block |
+| vss | supply | 0 V | ground |
 
-Band and trim are buffered inside every bank, so they can come straight from a register. No pin needs a sequence at power-up.
+Band and trim are buffered inside every bank, so they can come straight from a register. The common-mode levels are from the operating point of the transistor filter in `signoff sim signoff/secleap.toml model --corner tt` on 2026-12-22, with the extracted integrator 1.
 
 ## Operation
 
-The DC current gain is set by the ratio of unit transconductances, G(U2f) G(U4o) / (G(U2b) G(U4b)), so it depends on matching and not on the corner. The cutoff follows G/C and moves with process, supply and temperature. At a given corner the trim code is chosen once, by measuring the cutoff and taking the code nearest the target. Each code step changes the cutoff by at most 3.8 % of the lower of its two cutoffs. The nominal code is 6. In the testbench runs below, the best code in the wide band was 0 at ss_hot, 3 at ss_cold, 6 at tt, 10 at ff_hot and 15 at ff_cold, and the narrow band needed the same code to within one step. The corners use the trim range from end to end, and the end corners keep 2.4 to 3.0 % to the cutoff limits.
+### Supply and reference
 
-The test environment is the one every testbench uses. The source is a differential sine current with 200 kOhm and 0.2 pF from each input to ground. The load is two 2.5 kOhm rppd resistors in series between outp and outn with 0.2 pF per side, and the output current is read in series with each half.
+The filter runs from one supply of 1.14 to 1.26 V. A 10 uA reference current flows into iref, which the testbenches drive from a current source with 10 MOhm in parallel. One mirror tree biases every unit from that current and makes vcm, the reference of every common-mode loop, at 0.67 of the level one input-pair source-gate voltage below vdd.
+
+### Input
+
+The mixer's differential current drives node 1 directly. The testbenches model the mixer output as 200 kOhm and 0.2 pF from each input to ground, and every figure in this datasheet holds with that source. Its conductance, 2.5 uS differential, is 1.25 % of G and is included in the measured gain. The filter sets the input common mode, so the mixer must not force one. The source resistors draw about 2.5 uA a side at that level, which node 1's common-mode loop absorbs. The gain, HD3, headroom and dynamic-range figures are taken at 15 uA peak differential input, the largest signal that the rows cover.
+
+### Output
+
+U4o delivers the filtered current to the next stage. The testbenches load it with two rppd resistors (w = 2 um, l = 17.5 um, about 2.5 kOhm each) in series between outp and outn with their midpoint floating, and with 0.2 pF from each output to ground. U4o's own loop sets the output common mode, and the load must not set it. The DC current gain is G(U2f) G(U4o) / (G(U2b) G(U4b)), which depends on matching and not on the corner. At 15 uA peak the load swings about 37 mV a side. The testbenches read the output current with a 0 V source in series with each half of the load, because the rppd value moves by about 10 % with the corner.
+
+### Band selection
+
+With band at 0 the wide band is selected, and with band at 1 the narrow band. In the narrow band every node adds a band section of 4.51 c0 with trim plates of its own, 1.06 times the wide unit plate, so a code step moves the cutoff by nearly the same fraction in both bands. Band and trim are static pins.
+
+### Trim
+
+Each band is trimmed on its own. The code is chosen by stepping trim0 to trim3, measuring the -3 dB cutoff at each code, and keeping the code whose cutoff lies nearest 10 MHz in the wide band or 2 MHz in the narrow band (the lower code on a tie). A step changes the cutoff by at most 4 % of the lower of its two cutoffs, so the chosen code lies within about 2 % of the target. Code 6 is the nominal code and the best code at tt in both bands. The IP holds no cutoff detector, and the measurement belongs to the system.
+
+The system stores two 4-bit codes, one for each band, and applies the code of the selected band together with the band pin. The codes must be found at the operating temperature after start-up. At a fixed code the cutoff falls by about 12 % from -40 to 85 C (the code-6 cutoffs of ss_cold against ss_hot and of ff_cold against ff_hot in the table below), so a stored code keeps the cutoff within the limits only over about 20 C either side of the temperature at which it was found. The trim is repeated when the die temperature has moved further. The best codes of every corner are in the characteristics table.
+
+### Start-up
+
+No pin needs a sequence at power-up. In the start-up testbench the supply and the reference ramp together in 1 us, with the narrow band and code 15 set because those nodes settle last. Every node's common mode settles within 20 mV of its final value well inside the 20 us that the startup row allows, and a cutoff measurement should wait that long. The reference of the bias tree sets both of its gate levels from iref alone, so the tree has no zero-current state. The testbench accepts a run only when every node ends within 60 mV of vcm and the supply current within 20 % of the power testbench's.
+
+### Common-mode loops
+
+Each integrator holds one common-mode loop. The cmc ports of its units are joined, so their two error amplifiers act as one loop with an averaged offset and do not fight over the node. U4o has a loop of its own on the outputs. Every loop senses its outputs through 2 MOhm rhigh resistors bypassed by 0.35 pF, compares the average with vcm, and drives 20 uA of each fold sink through cmc. U4o drives only the load, so its loop crosses over highest and keeps the least phase margin of the five loops, which the row cmfb_output_stage holds on its own.
 
 ## Characteristics
 
-Figures from `make check` (`signoff run signoff/secleap.toml`) on this revision, wide band unless stated. Integrator 1 is its extracted layout, and the other cells are schematic netlists with estimated wire loads. The cutoffs are at the best code of each corner, and the untrimmed ones at code 6.
+The figures of the tables below come from `.ci/run` on a clean clone on 2026-12-22, which runs `make check` and so `signoff run --release` on `signoff/integrator1.toml` and `signoff/secleap.toml`. The filter is simulated with the extracted netlist of integrator 1 (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. Figures are in the wide band unless a row says otherwise. The passives take their worst case at the slow corners and their best case at the fast ones.
 
-| figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| corner | process | vdd (V) | temperature (C) |
+|---|---|---|---|
+| tt | tt | 1.20 | 27 |
+| ss_cold | ss | 1.14 | -40 |
+| ss_hot | ss | 1.14 | 85 |
+| ff_cold | ff | 1.26 | -40 |
+| ff_hot | ff | 1.26 | 85 |
+
+### Locked rows
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst | source |
+|---|---|---|---|---|---|---|---|---|
+| current gain at 1 MHz, 15 uA peak, dB (function_tt at tt, function) | -0.5 to 0.5 | -0.159 | -0.155 | -0.235 | -0.091 | -0.170 | ss_hot | extracted integrator 1 |
+| cutoff at the best code, MHz (cutoff_wide) | 9.6 to 10.4 | 10.06 (6) | 10.02 (3) | 9.90 (0) | 10.16 (15) | 10.09 (10) | ff_cold | extracted integrator 1 |
+| cutoff at the best code, narrow, MHz (cutoff_narrow) | 1.92 to 2.08 | 2.018 (6) | 1.978 (4) | 1.992 (0) | 2.029 (15) | 2.005 (10) | ff_cold | extracted integrator 1 |
+| cutoff at code 6, MHz (cutoff_wide_untrimmed) | reported | 10.06 | 9.13 | 8.09 | 12.90 | 11.33 | | extracted integrator 1 |
+| cutoff at code 6, narrow, MHz (cutoff_narrow_untrimmed) | reported | 2.018 | 1.856 | 1.623 | 2.592 | 2.252 | | extracted integrator 1 |
+| largest trim step against the lower cutoff, both bands, % (trim_step) | at most 4 | 3.78 | 3.76 | 3.80 | 3.79 | 3.80 | ff_hot | extracted integrator 1 |
+| passband deviation to 7 MHz, dB (passband) | at most 0.5 | 0.275 | 0.358 | 0.267 | 0.266 | 0.262 | ss_cold | extracted integrator 1 |
+| passband deviation on 10 mismatch seeds at tt, dB (passband_mismatch) | at most 0.5 | 0.23 to 0.35 | | | | | tt, seed 4 | extracted integrator 1 |
+| attenuation at 20 MHz, dB (attenuation) | at least 21 | 25.6 | 25.1 | 26.4 | 25.0 | 25.8 | ff_cold | extracted integrator 1 |
+| HD3 at 1 MHz, 15 uA peak, dBc (hd3, hd3_stretch) | at most -40 (stretch -46) | -54.8 | -55.8 | -52.7 | -57.5 | -54.6 | ss_hot | extracted integrator 1 |
+| dynamic range to 20 MHz, dB (dynamic_range, dynamic_range_stretch) | at least 46 (stretch 52) | 47.3 | 47.7 | 47.3 | 47.6 | 47.1 | ff_hot | extracted integrator 1 |
+| least headroom at the peak swing, mV (headroom) | at least 0 | 25.6 | 33.7 | 18.6 | 27.8 | 17.9 | ff_hot | extracted integrator 1 |
+| phase margin of the weakest common-mode loop, deg (cmfb_phase_margin) | at least 50 | 71.6 | 72.6 | 69.8 | 72.2 | 70.0 | ss_hot | extracted integrator 1 |
+| start-up to 20 mV, us (startup) | at most 20 | 4.01 | 4.06 | 4.27 | 3.71 | 3.85 | ss_hot | extracted integrator 1 |
+| supply power, mW (power) | at most 7 at tt | 2.20 | | | | | tt | extracted integrator 1 |
+| model against transistors, wide cutoff, % (model_agreement) | at most 3 | 0.31 | 0.28 | 0.49 | 0.65 | 1.01 | ff_hot | model against extracted integrator 1 |
+
+The best code of each corner is given in parentheses. Every locked row of the transistor filter was met in that run, and the stretch dynamic range of 52 dB was missed. The model figures come from the same run.
+
+### Rows of the project
+
+| row | limit | tt | worst | source | status |
+|---|---|---|---|---|---|
+| phase margin of U4o's common-mode loop (cmfb_output_stage) | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot | extracted integrator 1 | met |
+| least output-branch current at the 15 uA peak, 10 seeds at tt (branch_mismatch) | at least 3 uA | 11.5 to 13.4 uA | 11.5 uA, seed 8 | extracted integrator 1 | met |
+| least headroom, 10 seeds at ss_hot and ss_cold (headroom_mismatch) | at least 0 mV | not run | 13.6 mV, ss_hot seed 5 | extracted integrator 1 | met |
+| distance of a best-code cutoff to the cutoff limits, both bands (trim_end_margin) | at least 3 % | 3.09 % | 2.42 %, ff_cold (wide, code 15) | extracted integrator 1 | out of reach |
+| phase of integrator 1 at 10 MHz against -90 deg (integrator1_phase) | -0.75 to 0.75 deg | 2.5 deg | 3.2 deg, ss_cold | extracted integrator 1 alone | out of reach |
+| model cutoff at its own best code (model_cutoff) | 9.6 to 10.4 MHz | 10.09 MHz (code 6) | 10.22 MHz, ff_cold (code 15) | model | met |
+
+The two unmet rows are out of reach after three recorded attempts each. They stand in `signoff/pending`, and `signoff run` prints them as unmet with their best figures. The end margin is short because the corners spread the untrimmed cutoff by 1.59 while a linear binary trim whose largest step is near 3.8 % spans about 1.55. The phase lead of integrator 1 comes from node 1's loss, each unit's output conducting about 2.7 uS a side at tt, and adds about 1.4 % to U1d's damping in the filter. The passband figures above include it.
+
+On ten seeds at ss_hot the least headroom lies between 13.6 and 19.3 mV (sigma 2.1 mV), and at ss_cold between 30.8 and 34.9 mV (sigma 1.3 mV). The noise testbench puts 18 % of the output noise in U4o, whose noise reaches the load unfiltered, 19 % in integrator 1 (U1d and U2b) and 4 % in the load.
+
+The unit alone was run on the schematic with `signoff sim signoff/secleap.toml ota unit_noise` at the five corners on 2026-12-22. The `ota` testbench gives a port transconductance of 200.5 uS at tt (177.6 uS at ss_hot, 231.6 uS at ff_cold), an excess phase at 10 MHz into a floating short between -0.56 and +0.76 degrees, and an output common mode 0.2 to 15.6 mV above vcm. The `unit_noise` testbench gives 4.5 pA/rtHz of output noise at 1 MHz at tt with a flicker corner of 186 kHz.
+
+### Model
+
+The Verilog-A unit is a differential transconductor with a cubic term, a first-order excess phase, output conductance and input and output capacitance per side, compiled by OpenVAF. The model testbench takes its parameters at each corner from block simulations of the schematic unit, the banks of nodes 2 to 4 and the extracted integrator 1. G and the cubic term come from a DC sweep of the differential input over 150 mV either way into a floating short, the excess phase from the transadmittance at 10 MHz, and the conductance and capacitances from admittances at 1 MHz. The model filter has the wiring, wire loads and test environment of the transistor filter. Both filters are compared at the transistors' best wide code and at code 6, and fc_error_pct is the larger error. The model's own best-code cutoff is held by model_cutoff, and the planted fault with the degeneration resistor at half its length must fail that row.
+
+The unit parameters that the model testbench extracted in the same run are below. G is the slope at zero of the DC sweep, and the cubic term takes the rest of its curvature. The phase is the unit's transadmittance at 10 MHz into a floating short, positive for a lead.
+
+| corner | G (uS) | cubic term (uA/V^3) | phase at 10 MHz (deg) | output conductance (uS a side) | input capacitance (fF a side) | output capacitance (fF a side) |
 |---|---|---|---|---|---|---|
-| current gain at 1 MHz | dB | -0.159 | -0.155 | -0.235 | -0.091 | -0.170 |
-| cutoff, wide | MHz | 10.06 | 10.02 | 9.90 | 10.16 | 10.09 |
-| cutoff, narrow | MHz | 2.018 | 1.978 | 1.992 | 2.029 | 2.005 |
-| best code, wide and narrow | | 6, 6 | 3, 4 | 0, 0 | 15, 15 | 10, 10 |
-| distance to the cutoff limits, wide and narrow | % | 3.40, 3.09 | 3.77, 2.90 | 2.95, 3.59 | 2.42, 2.56 | 3.10, 3.76 |
-| cutoff at code 6, wide | MHz | 10.06 | 9.13 | 8.09 | 12.90 | 11.33 |
-| cutoff at code 6, narrow | MHz | 2.018 | 1.856 | 1.623 | 2.592 | 2.252 |
-| largest trim step | % | 3.78 | 3.76 | 3.80 | 3.79 | 3.80 |
-| passband deviation to 7 MHz | dB | 0.275 | 0.358 | 0.267 | 0.266 | 0.262 |
-| attenuation at 20 MHz | dB | 25.6 | 25.1 | 26.4 | 25.0 | 25.8 |
-| HD3, 1 MHz, 15 uA peak | dBc | -54.8 | -55.8 | -52.7 | -57.5 | -54.6 |
-| dynamic range to 20 MHz | dB | 47.3 | 47.7 | 47.3 | 47.6 | 47.1 |
-| least headroom at the peak swing | mV | 25.6 | 33.7 | 18.6 | 27.8 | 17.9 |
-| cmfb phase margin, weakest loop | deg | 71.6 | 72.6 | 69.8 | 72.2 | 70.0 |
-| start-up to 20 mV | us | 4.01 | 4.06 | 4.27 | 3.71 | 3.85 |
-| supply power | mW | 2.20 | | | | |
+| tt | 200.5 | -401 | 0.03 | 2.66 | 204 | 445 |
+| ss_cold | 203.1 | -372 | 0.76 | 2.56 | 183 | 481 |
+| ss_hot | 177.6 | -265 | 0.16 | 2.93 | 200 | 484 |
+| ff_cold | 231.6 | -823 | -0.03 | 2.41 | 207 | 407 |
+| ff_hot | 201.3 | -435 | -0.57 | 2.79 | 223 | 409 |
 
-With ten fixed mismatch seeds at tt the passband deviation lies between 0.23 and 0.35 dB, and every unit keeps at least 11.5 uA in its output branch at the 15 uA peak. On ten seeds at ss_hot the least headroom lies between 13.6 and 19.3 mV (sigma 2.1 mV, nominal 18.6 mV), and at ss_cold between 30.8 and 34.9 mV (sigma 1.3 mV). The noise testbench puts 18 % of the output noise in U4o, whose noise reaches the load unfiltered, 19 % in integrator 1 (U1d and U2b, extracted) and 4 % in the load.
+The planted fault `tests/faults/degeneration_half.patch` draws every schematic unit's degeneration resistor at half its length. The model follows it through its block simulations, and its best-code cutoff reaches only 15.39 MHz at ff_cold (code 15), so `model_cutoff` fails at four of the five corners.
 
-The unit alone was run with `signoff sim signoff/secleap.toml ota unit_noise` at the five corners on the same revision, schematic. The `ota` testbench gives a port transconductance of 200.5 uS at tt (177.6 uS at ss_hot, 231.6 uS at ff_cold), an excess phase at 10 MHz into a floating short between -0.56 and +0.76 degrees, and an output common mode 0.2 to 15.6 mV above `vcm`. The `unit_noise` testbench gives 4.5 pA/rtHz of output noise at 1 MHz at tt (sinks 2.8, output-branch sources 2.2, pair and degeneration 2.0, tails 1.8) with a flicker corner of 186 kHz.
+| record | conditions | tt | worst | source |
+|---|---|---|---|---|
+| trim sweep | cutoff at all 16 codes in both bands at the five corners | code 6, 10.09 MHz wide and 2.028 MHz narrow | 10.22 MHz, ff_cold, wide (code 15) | model |
+| two-tone IM3, wide | two tones of 7.5 uA peak near 2 and 2.2 MHz, the model's own best code | -58.5 dBc (code 6) | -56.0 dBc, ff_cold (code 15) | model |
+| two-tone IM3, narrow | two tones of 7.5 uA peak near 0.4 and 0.44 MHz, the model's own best code | -58.9 dBc (code 6) | -56.3 dBc, ff_cold (code 15) | model |
+| two-tone IM3 on the transistors | wide band, tt, code 6, the same tones | -60.2 dBc, 1.6 dB below the model's -58.5 dBc | not run at other corners | extracted integrator 1 |
 
-Integrator 1 alone, in `signoff run signoff/integrator1.toml` on its extraction, leads by 2.4 to 3.2 degrees at 10 MHz against an ideal integrator (wide band, code 6, U1d holding the node at DC only). This phase lead comes from the node's loss, each unit's output conducting about 2.7 uS a side at tt, and stands above the 0.75 degrees budgeted for a unit's excess phase. In the filter this loss adds about 1.4 % to U1d's damping, and the passband figures above include it.
+The trim sweep and the IM3 figures are recorded with their commands and dates in the trim sweep record and the IM3 record.
+
+## Curves
 
 ![responses at tt](response.png)
 
-The curves are the trim testbench's sweeps at tt with the extracted integrator 1, every code in both bands, and the passband of the best code against an ideal Butterworth at the same cutoff. `make plots` regenerates them with `doc/plots.py`.
+The responses in both bands at every code, and the passband at the best code against an ideal Butterworth at the same cutoff, come from the trim testbench at tt with the extracted integrator 1, run by `make plots` on 2026-12-22.
 
-## Circuit
+![trim sweep of the model](trim_sweep.png)
 
-| block | what it is | main sizes |
-|---|---|---|
-| ota | PMOS input pair (120/0.5 um) with split tails of 60 uA and a 3.1 kOhm rppd between the sources, bypassed by 0.26 pF for phase lead; NMOS fold with 70 uA sinks at 2 um; 30 uA output branch with NMOS and PMOS cascodes; 2 MOhm rhigh averaging resistors with 0.35 pF bypass; diode-loaded error amplifier driving 20 uA of each sink through cmc | G = 200 uS, 0.26 mW per unit |
-| capbank | c0 less the node's parasitics as two fixed plates, four binary trim bits of 4.12 % of c0 in unit plates, a band section of 4.51 c0 with its own trim bits in plates 1.06 times the unit, NMOS bottom-plate switches with inverter and NAND drivers | c0 = 1.729, 4.893, 7.130 and 6.924 pF for nodes 1 to 4 |
-| bias | low-voltage cascode reference from iref, cascoded PMOS reference, RC-filtered gate lines, vcm as 0.67 of the supply less an input-pair replica's source-gate voltage; the reference devices are stacks of the mirrors' own fingers, so their mismatch moves every unit's current balance by little | 10 uA in, about 50 uA in all |
-| integrator | one bank and the units that drive its node, cmc ports joined | |
-| integrator1 | the drawn integrator of node 1: U1d and U2b side by side and mirrored above bank 1, input pairs as cross-coupled quads in common centroid with each segment in its own source's n-well and dummies at the row ends, resistors as straight segments, trim and band plates about the bank's centre | 216 x 279 um, 60,327 um2 |
+The model's cutoff against code at the five corners in both bands, with the cutoff limits drawn, comes from `make trim-sweep` on 2026-12-22.
+
+![two-tone IM3 of the model](im3.png)
+
+The model's two-tone IM3 at the five corners in both bands comes from `make im3` on 2026-12-22.
 
 ![layout of integrator 1](integrator1.png)
 
-The picture is drawn from the GDS that `layout/integrator1.py` writes, by `layout/plot.py` (`make plots`). The two units sit above the bank, whose unit plates fill the centre and whose band and fixed plates fill the sides.
+The layout of integrator 1 is pictured from the GDS that `layout/integrator1.py` writes, by `layout/plot.py` in `make plots` on 2026-12-22. The two units sit above the bank, whose unit plates fill the centre and whose band and fixed plates fill the sides.
+
+## Area and power
+
+Integrator 1 is drawn and covers 216 x 279 um (60,327 um2). The other integrators, U4o and the bias tree exist only as schematics, so no total area is given.
+
+The power testbench gives 2.20 mW at tt, the average supply power from 10 to 12 us with the reference included, no input signal, wide band and code 6 (`make check`, 2026-12-22, extracted integrator 1). Each unit is biased at 220 uA, about 0.26 mW at 1.2 V.
+
+## Circuit
+
+| block | contents | main sizes |
+|---|---|---|
+| ota | PMOS input pair (120/0.5 um) with split tails of 60 uA and a 3.1 kOhm rppd between the sources, bypassed by 0.26 pF for phase lead. NMOS fold with 70 uA sinks at 2 um, 30 uA output branch with NMOS and PMOS cascodes, 2 MOhm rhigh averaging resistors with 0.35 pF bypass, and a diode-loaded error amplifier driving 20 uA of each sink through cmc | G = 200 uS |
+| capbank | c0 less the node's parasitics as two fixed plates, four binary trim bits of 4.12 % of c0 in unit plates, a band section of 4.51 c0 with its own trim bits in plates 1.06 times the unit, NMOS bottom-plate switches with inverter and NAND drivers | c0 = 1.729, 4.893, 7.130 and 6.924 pF for nodes 1 to 4 |
+| bias | low-voltage cascode reference from iref, cascoded PMOS reference, RC-filtered gate lines and the vcm divider with an input-pair replica. The reference devices are stacks of the mirrors' own fingers, so their mismatch moves every unit's current balance by little | 10 uA in, about 50 uA in all |
+| integrator | one bank and the units that drive its node, cmc ports joined | |
+| integrator1 | the drawn integrator of node 1: U1d and U2b side by side above bank 1, input pairs as cross-coupled quads in common centroid with each segment in its own source's n-well and dummies at the row ends, resistors as straight segments, trim and band plates about the bank's centre | |
 
 ## Changes from the original design
 
+The original design is the filter in section 6.5 of the MLF OTA-C filter thesis, and the table cites that thesis by section.
+
 | item | original | secleap | reason |
 |---|---|---|---|
-| supply and process | 2.5 V, 0.18 um bulk CMOS | 1.2 V, SG13G2 sg13_lv | target kit |
-| transconductor | degenerated pair with active biasing | folded cascode with rppd degeneration and resistive-averaging cmfb | headroom and gain at 1.2 V |
-| G | 50 uS | 200 uS | the swing at 15 uA stays inside the 1.14 V window |
-| bands | switched C' for 0.5 to 12 MHz | band section of 4.51 c0 and a 4-bit trim | fixed 10 and 2 MHz channels, trimmed over corners |
-| common mode | one cmfb per unit | one loop per integrator, joined cmc ports | two amplifiers on one node fight over it |
-| excess phase | not compensated | MIM across the degeneration resistor | fold-node lag of 2 degrees at 10 MHz |
+| supply and process | 2.5 V, 0.18 um bulk CMOS | 1.2 V, SG13G2 sg13_lv devices | the target kit |
+| transconductor | input pair with active biasing and a differential active load (section 5.2) | folded cascode with rppd degeneration and resistive-averaging CMFB | headroom and gain at 1.2 V |
+| G | 50 uS | 200 uS | the node swing at 15 uA peak (87 mV at node 3) stays inside the common-mode window at 1.14 V |
+| bands | C_j alone for WLAN, C_j plus a switched C'_j of five times C_j for Bluetooth and WCDMA, tuned from 0.51 to 11.2 MHz | band section of 4.51 c0 with its own trim plates, and a 4-bit binary trim | fixed 10 and 2 MHz channels, trimmed at every corner. The band section is more than four times c0 because the narrow node must be five times the whole wide node, parasitics and off-bit residue included |
+| excess phase | the unit has no internal node (section 5.2.2) | 0.26 pF MIM across the degeneration resistor | the fold node lags by 2 degrees at 10 MHz, and a degree of phase in every unit moves the cutoff by about 3.2 % |
+| common mode | not given in section 6.5 | one loop per integrator with the units' cmc ports joined, and one for U4o | two error amplifiers on one node fight over it |
 
 ## What has not been run
 
-The model does not exist yet, so no figure here comes from the model, and its rows and fault stand in `signoff/pending`. Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads. Two project rows are open with their figures and attempts: the trim end margin (2.4 % against 3 %) and integrator 1's phase at 10 MHz (3.2 degrees against 0.75). The one-off runs at the crossings of the specification's ranges were made outside CI, and their results are recorded in the Crossings document with their date and command. Every row was met there. There is no logic in the filter, so the check's logic items have nothing to judge.
+Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The filter holds no logic, so the check's logic items have nothing to judge.

@@ -85,3 +85,7 @@ Four ways of taking this phase back were tried on the schematic, and none is kep
 ## Cascode current of the extracted integrator
 
 The headroom testbench finds U1d's and U2b's NMOS cascodes in the extracted integrator 1 by their nets (gate on vbnc, one end on the output, the other on the labelled fold node) and adds the fingers' currents. The extraction names either end of a finger its drain, and a sum signed by that choice came to zero. The model reports the channel current positive in either orientation, so the fingers are now added as they are.
+
+## Model transconductance at the fast corners
+
+The first model filter read its cutoff 3.17 % above the transistors at ff_cold and 1.55 % above at ff_hot (`model` testbench at the five corners, best transistor code). Its G came from a least-squares cubic over the whole ±150 mV sweep, and at ff_cold the unit compresses faster than a cubic, so the fit tilted G to 237 uS against a slope of 232 uS at zero. G is now the slope at zero, from a cubic through the seven points nearest it, and the cubic term is fitted to the rest of the sweep with G held. The error is now 0.28 to 1.01 %, worst at ff_hot.
