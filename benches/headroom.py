@@ -13,6 +13,11 @@ ROOT = Path.cwd()
 FREQUENCIES = (1e6, 8.7e6, 11.4e6, 17.6e6)
 START = 0.5e-6
 
+# The slowest poles of the wide band (Q 1.31 at 10 MHz) decay with 42 ns, so half a microsecond
+# settles the tone to a few parts per million, and three periods or half a microsecond hold its peaks.
+SETTLE = 0.5e-6
+WINDOW = 0.5e-6
+
 # unit, instance path, output nets (p, n)
 UNITS = (
     ("u1d", "xdut.xcore.xi1.xua", "inp", "inn"),
@@ -198,8 +203,8 @@ def main():
     for number, frequency in enumerate(FREQUENCIES):
         name = f"headroom{number}"
         step = 1 / frequency / 60
-        stop = START + 1e-6 + max(1e-6, 3 / frequency)
-        control = TRANSIENT.format(saves=" ".join(vectors), step=step, stop=stop, begin=START + 1e-6, name=name,
+        stop = START + SETTLE + max(WINDOW, 3 / frequency)
+        control = TRANSIENT.format(saves=" ".join(vectors), step=step, stop=stop, begin=START + SETTLE, name=name,
                                    vectors=" ".join(vectors))
         deck = DECK.format(frequency=frequency, start=START, header=header, netlist=netlist, root=ROOT,
                            guesses=f".include {guesses}", control=control)
