@@ -140,7 +140,7 @@ def block_simulations(folder, header, netlist, root, bands):
         folder, "blocks_op")
     guesses = guesses_from(folder / "blocks_op.txt", folder / "blocks_nodesets.spice")
     run(BLOCKS.format(header=header, netlist=netlist, banks=banks, guesses=f".include {guesses}",
-                      control=measurements), folder, "blocks")
+                      control=measurements), folder, "blocks", fallback=False)
 
     half, current = read_vectors(folder / "transfer.dat", 1)
     g, g3 = fit_transconductance(2 * half, current[:, 0], SPAN)
@@ -201,11 +201,12 @@ def model_filter(folder, header, root, osdi, unit, nodes, bands):
 
 def transistor_filter(folder, header, netlist, root):
     """Cutoff of the transistor filter at every wide-band code."""
-    guesses = trim.starting_point(folder, header, netlist, root)
+    guesses = trim.starting_point(folder, header, netlist, root)["wide"]
 
     control = "\n".join(SEARCH.format(band=0, code=code, bits=bits(code), sweep=SWEEP, prefix="transistor")
                         for code in range(CODES))
-    run(trim.deck("ac at every wide code", control, header, netlist, root, guesses), folder, "transistor")
+    run(trim.deck("ac at every wide code", control, header, netlist, root, guesses), folder, "transistor",
+        fallback=False)
     return [response_cutoff(folder / f"transistor_0_{code}.dat") for code in range(CODES)]
 
 

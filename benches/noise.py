@@ -79,10 +79,10 @@ def deck(title, code, analyses, header, netlist, root, guesses=None):
 
 
 
-def checked_run(text, folder, name):
+def checked_run(text, folder, name, fallback=True):
     """Run a deck, and exit with a message if its operating point is false."""
     (folder / "levels.txt").unlink(missing_ok=True)
-    run(text, folder, name)
+    run(text, folder, name, fallback=fallback)
     faults = common_mode_faults((folder / "levels.txt").read_text())
     if faults:
         sys.exit(f"false operating point in {name}.sp, " + "; ".join(faults))
@@ -171,7 +171,8 @@ def main():
 
     # best wide-band code
     search = SEARCH.format(codes=CODES)
-    checked_run(deck("wide-band code search", 0, search, header, netlist, root, guesses), folder, "search")
+    checked_run(deck("wide-band code search", 0, search, header, netlist, root, guesses), folder, "search",
+                fallback=False)
     cutoffs = []
     for code in range(CODES):
         freq, gain = read_vectors(folder / f"search_{code}.dat", 1, complex_values=True)
@@ -181,7 +182,8 @@ def main():
     # noise at that code
     for stale in ("totals.txt", "gain.dat"):
         (folder / stale).unlink(missing_ok=True)
-    checked_run(deck(f"output noise at code {code}", code, NOISE, header, netlist, root, guesses), folder, "noise")
+    checked_run(deck(f"output noise at code {code}", code, NOISE, header, netlist, root, guesses), folder, "noise",
+                fallback=False)
     _, gains = read_vectors(folder / "gain.dat", 2, complex_values=True)
     current_gain, transimpedance = abs(gains[0, 0]), abs(gains[0, 1])
     total, devices = read_totals((folder / "totals.txt").read_text())

@@ -18,6 +18,7 @@ NOMINAL = 6
 PASSBAND_EDGE = 7e6
 STOPBAND = 20e6
 CM_LIMIT = 0.06
+GAIN_LIMIT_DB = 1.0
 CM_NODES = ("xdut.xcore.n2p", "xdut.xcore.n2n", "xdut.xcore.n3p", "xdut.xcore.n4p", "inp", "outp")
 
 OPERATING_POINT = """\
@@ -35,25 +36,21 @@ echo "1 {{$&cm_ref}}{echoes}" >> levels.txt
 
 SWEEPS = """\
 * loop names must not be node names, or v(band) is read in their place
-let band_index = 0
-while band_index < 2
-  alter eband gain = $&band_index
-  let code_index = 0
-  while code_index < {codes}
-    let bit0 = code_index - 2*floor(code_index/2)
-    let bit1 = floor(code_index/2) - 2*floor(code_index/4)
-    let bit2 = floor(code_index/4) - 2*floor(code_index/8)
-    let bit3 = floor(code_index/8) - 2*floor(code_index/16)
-    alter etrim0 gain = $&bit0
-    alter etrim1 gain = $&bit1
-    alter etrim2 gain = $&bit2
-    alter etrim3 gain = $&bit3
-    ac dec 100 10k 100meg
-    let iout = (i(vlp) - i(vln)) / 2
-    wrdata trim_{{$&band_index}}_{{$&code_index}}.dat iout
-    let code_index = code_index + 1
-  end
-  let band_index = band_index + 1
+alter eband gain = {band}
+let code_index = 0
+while code_index < {codes}
+  let bit0 = code_index - 2*floor(code_index/2)
+  let bit1 = floor(code_index/2) - 2*floor(code_index/4)
+  let bit2 = floor(code_index/4) - 2*floor(code_index/8)
+  let bit3 = floor(code_index/8) - 2*floor(code_index/16)
+  alter etrim0 gain = $&bit0
+  alter etrim1 gain = $&bit1
+  alter etrim2 gain = $&bit2
+  alter etrim3 gain = $&bit3
+  ac dec 100 10k 100meg
+  let iout = (i(vlp) - i(vln)) / 2
+  wrdata trim_{band}_{{$&code_index}}.dat iout
+  let code_index = code_index + 1
 end
 """
 
@@ -90,6 +87,17 @@ def common_mode_faults(text):
     return faults
 
 
+def gain_faults(low_gains):
+    """Band and code of every sweep whose low-frequency gain strays from unity by more than GAIN_LIMIT_DB,
+    which a filter in a false operating point shows."""
+    faults = []
+    for (band, code), gain in sorted(low_gains.items()):
+        level = 20 * np.log10(abs(gain)) if abs(gain) > 0 else -np.inf
+        if not abs(level) <= GAIN_LIMIT_DB:
+            faults.append(f"{band} band, code {code}: {level:.2f} dB at the lowest frequency")
+    return faults
+
+
 def best_code(cutoffs, target):
     """Code whose cutoff lies nearest the target, the lower code on a tie."""
     return int(np.argmin(np.abs(np.asarray(cutoffs, dtype=float) - target)))
@@ -120,7 +128,7 @@ def passband_deviation_db(freq, gain, fc, edge):
 
 
 def starting_point(folder, header, netlist, root):
-    """Nodesets of the filter's operating point in the wide band, checked in both bands."""
+    """Nodesets of the filter's operating point in each band, both checked."""
     # Every ac analysis solves its own operating point, which takes seconds from zero. One run finds it in
     # both bands, and the sweeps start from it as nodesets, so most of them converge in a few iterations.
     # Source stepping alone can end on a solution far outside the rails, so the default homotopy is kept.
@@ -129,11 +137,17 @@ def starting_point(folder, header, netlist, root):
     run(deck("operating point in both bands", operating_point(), header, netlist, root), folder, "op")
     faults = common_mode_faults((folder / "levels.txt").read_text())
     wide = node_levels((folder / "op_wide.txt").read_text())
-    faults += rail_faults(wide) + rail_faults(node_levels((folder / "op_narrow.txt").read_text()))
+    narrow = node_levels((folder / "op_narrow.txt").read_text())
+    faults += rail_faults(wide) + rail_faults(narrow)
     if faults:
         sys.exit("false operating point, " + "; ".join(faults[:4]))
-    guesses = folder / "nodesets.spice"
-    guesses.write_text(nodesets(wide) + "\n")
+
+    # Each band starts from its own operating point. From the other band's, some mismatch seeds fail
+    # gmin and source stepping at the high codes and take a minute for each ac.
+    guesses = {}
+    for band, levels in (("wide", wide), ("narrow", narrow)):
+        guesses[band] = folder / f"nodesets_{band}.spice"
+        guesses[band].write_text(nodesets(levels) + "\n")
     return guesses
 
 
@@ -145,8 +159,11 @@ def main():
 
     guesses = starting_point(folder, header, netlist, root)
 
-    run(deck("ac at every code, both bands", SWEEPS.format(codes=CODES), header, netlist, root, guesses),
-        folder, "trim")
+    # On some mismatch seeds the narrow band's operating point at codes with trim bits set converges only
+    # by ngspice's transient fallback. Those points are checked by their low-frequency gain below.
+    for band, index in BANDS.items():
+        run(deck(f"ac at every code, {band} band", SWEEPS.format(band=index, codes=CODES), header, netlist, root,
+                 guesses[band]), folder, f"trim_{band}", fallback=band != "narrow")
 
     responses, cutoffs = {}, {}
     for band, index in BANDS.items():
@@ -154,6 +171,10 @@ def main():
             freq, gain = read_vectors(folder / f"trim_{index}_{code}.dat", 1, complex_values=True)
             responses[band, code] = (freq, gain[:, 0])
         cutoffs[band] = [cutoff(*responses[band, code]) for code in range(CODES)]
+
+    faults = gain_faults({key: gain[0] for key, (_, gain) in responses.items()})
+    if faults:
+        sys.exit("false operating point suspected, " + "; ".join(faults[:4]))
 
     best = {band: best_code(cutoffs[band], TARGETS[band]) for band in BANDS}
     freq, gain = responses["wide", best["wide"]]

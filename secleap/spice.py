@@ -10,12 +10,15 @@ ERRORS = re.compile(
     r"|Could not find include file|no such command|is not a valid|Undefined parameter"
     r"|Too few parameters|Too many parameters|is not available or has zero length"
 )
+FALLBACK = "Transient op started"
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def run(deck_text, folder, name, osdi=()):
+def run(deck_text, folder, name, osdi=(), fallback=True):
     """Run folder/name.sp in ngspice batch mode and return its log, raising on any failure.
-    osdi lists compiled Verilog-A files, loaded before the deck is read."""
+    osdi lists compiled Verilog-A files, loaded before the deck is read. With fallback false, an
+    operating point that ngspice found only by its transient fallback is a failure as well, for
+    analyses that start from checked nodesets and so are never checked themselves."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck_text)
@@ -41,6 +44,8 @@ def run(deck_text, folder, name, osdi=()):
     faults = [line.strip() for line in log_text.splitlines() if ERRORS.search(line)]
     if faults:
         raise RuntimeError(f"ngspice reported '{faults[0]}' on {name}.sp, see {log_path}")
+    if not fallback and FALLBACK in log_text:
+        raise RuntimeError(f"an operating point of {name}.sp converged only by the transient fallback, see {log_path}")
     return log_text
 
 

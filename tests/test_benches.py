@@ -15,6 +15,16 @@ def levels_line(band, reference, offset=0.0):
 
 # trim helpers
 
+def test_gain_faults_name_a_stray_sweep_either_way():
+    gains = {("wide", 0): 0.98, ("narrow", 3): 1.3, ("narrow", 4): 0.8, ("wide", 1): float("nan")}
+    faults = trim.gain_faults(gains)
+    assert len(faults) == 3
+    assert faults[0].startswith("narrow band, code 3: 2.28 dB")
+    assert faults[1].startswith("narrow band, code 4: -1.94 dB")
+    assert faults[2].startswith("wide band, code 1")
+    assert trim.gain_faults({("wide", 0): 0.95, ("narrow", 0): 1.05}) == []
+
+
 def test_best_code_is_nearest_to_target():
     cutoffs = [10.8e6, 10.4e6, 10.05e6, 9.7e6]
     assert trim.best_code(cutoffs, 10e6) == 2
@@ -74,8 +84,10 @@ def test_missing_operating_points_raise():
 
 
 def test_trim_decks_hold_paths_and_codes():
-    control = trim.SWEEPS.format(codes=trim.CODES)
+    control = trim.SWEEPS.format(band=1, codes=trim.CODES)
     text = trim.deck("sweeps", control, "/a/header.spice", "/a/cells.spice", "/root", "/a/nodesets.spice")
+    assert "alter eband gain = 1" in text
+    assert "wrdata trim_1_{$&code_index}.dat iout" in text
     assert ".include /a/header.spice" in text
     assert ".include /root/cells/secleap.spice" in text
     assert ".include /a/nodesets.spice" in text
