@@ -163,7 +163,7 @@ def main():
     # by ngspice's transient fallback. Those points are checked by their low-frequency gain below.
     for band, index in BANDS.items():
         run(deck(f"ac at every code, {band} band", SWEEPS.format(band=index, codes=CODES), header, netlist, root,
-                 guesses[band]), folder, f"trim_{band}", fallback=band != "narrow")
+                 guesses[band]), folder, f"trim_{band}", fallback=band == "narrow")
 
     responses, cutoffs = {}, {}
     for band, index in BANDS.items():
