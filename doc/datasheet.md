@@ -89,14 +89,14 @@ The best code of each corner is given in parentheses. Every locked row of the tr
 |---|---|---|---|---|---|
 | phase margin of U4o's common-mode loop (cmfb_output_stage) | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot | extracted integrator 1 | met |
 | least output-branch current at the 15 uA peak, 10 seeds at tt (branch_mismatch) | at least 3 uA | 11.5 to 13.4 uA | 11.5 uA, seed 8 | extracted integrator 1 | met |
-| least headroom, 10 seeds at ss_hot and ss_cold (headroom_mismatch) | at least 0 mV | not run | 13.6 mV, ss_hot seed 5 | extracted integrator 1 | met |
+| least headroom, 10 seeds at ss_hot and ss_cold (headroom_mismatch) | at least 0 mV | not run | 13.5 mV, ss_hot seed 5 | extracted integrator 1 | met |
 | distance of a best-code cutoff to the cutoff limits, both bands (trim_end_margin) | at least 3 % | 3.09 % | 2.42 %, ff_cold (wide, code 15) | extracted integrator 1 | out of reach |
-| phase of integrator 1 at 10 MHz against -90 deg (integrator1_phase) | -0.75 to 0.75 deg | 2.5 deg | 3.2 deg, ss_cold | extracted integrator 1 alone | out of reach |
+| phase of integrator 1 at 10 MHz against -90 deg (integrator1_phase) | -0.75 to 0.75 deg | 2.6 deg | 3.2 deg, ss_cold | extracted integrator 1 alone | out of reach |
 | model cutoff at its own best code (model_cutoff) | 9.6 to 10.4 MHz | 10.09 MHz (code 6) | 10.22 MHz, ff_cold (code 15) | model | met |
 
 The two unmet rows are out of reach after three recorded attempts each. They stand in `signoff/pending`, and `signoff run` prints them as unmet with their best figures. The end margin is short because the corners spread the untrimmed cutoff by 1.59 while a linear binary trim whose largest step is near 3.8 % spans about 1.55. The phase lead of integrator 1 comes from node 1's loss, each unit's output conducting about 2.7 uS a side at tt, and adds about 1.4 % to U1d's damping in the filter. The passband figures above include it.
 
-On ten seeds at ss_hot the least headroom lies between 13.6 and 19.3 mV (sigma 2.1 mV), and at ss_cold between 30.8 and 34.9 mV (sigma 1.3 mV). The noise testbench puts 18 % of the output noise in U4o, whose noise reaches the load unfiltered, 19 % in integrator 1 (U1d and U2b) and 4 % in the load.
+On ten seeds at ss_hot the least headroom lies between 13.5 and 19.3 mV (sigma 2.1 mV), and at ss_cold between 30.8 and 34.9 mV (sigma 1.3 mV). The noise testbench puts 18 % of the output noise in U4o, whose noise reaches the load unfiltered, 19 % in integrator 1 (U1d and U2b) and 4 % in the load.
 
 The unit alone was run on the schematic with `signoff sim signoff/secleap.toml ota unit_noise` at the five corners on 2026-12-22. The `ota` testbench gives a port transconductance of 200.5 uS at tt (177.6 uS at ss_hot, 231.6 uS at ff_cold), an excess phase at 10 MHz into a floating short between -0.56 and +0.76 degrees, and an output common mode 0.2 to 15.6 mV above vcm. The `unit_noise` testbench gives 4.5 pA/rtHz of output noise at 1 MHz at tt with a flicker corner of 186 kHz.
 
