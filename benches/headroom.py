@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.operating import guesses_from
+from benches.operating import LOAD, guesses_from
 from secleap.spice import read_vectors, run
 
 ROOT = Path.cwd()
@@ -74,12 +74,7 @@ csn inn 0 0.2p
 xdut inp inn outp outn 0 0 vdd vdd 0 iref vdd 0 secleap
 
 * load
-vlp outp lp 0
-vln outn ln 0
-xrlp lp lm 0 rppd w=2u l=17.5u
-xrln ln lm 0 rppd w=2u l=17.5u
-clp outp 0 0.2p
-cln outn 0 0.2p
+{load}
 
 * schematic unit for saturation voltages, at the filter's common mode
 iref2 vdd iref2 10u
@@ -194,7 +189,7 @@ def main():
 
     # The operating point takes about 30 s from zero, so it is found once and each transient starts from it.
     (folder / "headroom_op.txt").unlink(missing_ok=True)
-    run(DECK.format(frequency=0, start=START, header=header, netlist=netlist, root=ROOT, guesses="",
+    run(DECK.format(load=LOAD, frequency=0, start=START, header=header, netlist=netlist, root=ROOT, guesses="",
                     control="op\nprint all > headroom_op.txt"), folder, "headroom_op")
     guesses = guesses_from(folder / "headroom_op.txt", folder / "headroom_nodesets.spice")
 
@@ -206,7 +201,7 @@ def main():
         stop = START + SETTLE + max(WINDOW, 3 / frequency)
         control = TRANSIENT.format(saves=" ".join(vectors), step=step, stop=stop, begin=START + SETTLE, name=name,
                                    vectors=" ".join(vectors))
-        deck = DECK.format(frequency=frequency, start=START, header=header, netlist=netlist, root=ROOT,
+        deck = DECK.format(load=LOAD, frequency=frequency, start=START, header=header, netlist=netlist, root=ROOT,
                            guesses=f".include {guesses}", control=control)
         run(deck, folder, name)
         _, table = read_vectors(folder / f"{name}.dat", len(vectors))

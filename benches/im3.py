@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches import model, trim
-from benches.operating import model_circuit
+from benches.operating import LOAD, model_circuit
 from secleap.intermod import read_intermod
 from secleap.model import compile_unit, filter_netlist, node_alters
 from secleap.spice import run
@@ -71,12 +71,7 @@ csn inn 0 0.2p
 xdut inp inn outp outn 0 {pins} iref vdd 0 secleap
 
 * next-stage input, current read in each half
-vlp outp lp 0
-vln outn ln 0
-xrlp lp lm 0 rppd w=2u l=17.5u
-xrln ln lm 0 rppd w=2u l=17.5u
-clp outp 0 0.2p
-cln outn 0 0.2p
+{load}
 
 .control
 {transient}
@@ -111,7 +106,7 @@ def transistor_tones(folder, header, netlist, root, code):
     """Tones and products of the transistor filter at one wide-band code, from a supply ramp."""
     plan = PLANS["wide"]
     pins = " ".join("vdd" if bit else "0" for bit in model.bits(code))
-    deck = TRANSISTOR.format(code=code, header=header, netlist=netlist, root=root, pins=pins,
+    deck = TRANSISTOR.format(load=LOAD, code=code, header=header, netlist=netlist, root=root, pins=pins,
                              tones=tones(plan, TONES_START), transient=transient(plan, "im3_transistor", TONES_START))
     run(deck, folder, "im3_transistor")
     return read_intermod(folder / "im3_transistor.dat", plan.f1, plan.f2, plan.base)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from secleap.cutoff import cutoff
-from benches.operating import circuit, node_levels, nodesets, rail_faults
+from benches.operating import CODE_PINS, circuit, node_levels, nodesets, rail_faults
 from secleap.spice import read_vectors, run
 
 TARGET = 10e6
@@ -35,14 +35,7 @@ SEARCH = """\
 setplot const
 let code_index = 0
 while code_index < {codes}
-  let bit0 = code_index - 2*floor(code_index/2)
-  let bit1 = floor(code_index/2) - 2*floor(code_index/4)
-  let bit2 = floor(code_index/4) - 2*floor(code_index/8)
-  let bit3 = floor(code_index/8) - 2*floor(code_index/16)
-  alter etrim0 gain = $&bit0
-  alter etrim1 gain = $&bit1
-  alter etrim2 gain = $&bit2
-  alter etrim3 gain = $&bit3
+{code_pins}
   ac dec 50 10k 40meg
   let iout = (i(vlp) - i(vln)) / 2
   wrdata search_{{$&code_index}}.dat iout
@@ -170,7 +163,7 @@ def main():
     guesses.write_text(nodesets(levels_at_op) + "\n")
 
     # best wide-band code
-    search = SEARCH.format(codes=CODES)
+    search = SEARCH.format(codes=CODES, code_pins=CODE_PINS)
     checked_run(deck("wide-band code search", 0, search, header, netlist, root, guesses), folder, "search",
                 fallback=False)
     cutoffs = []

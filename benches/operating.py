@@ -5,6 +5,26 @@ from pathlib import Path
 RAIL_MARGIN = 0.1
 SOURCE = "iin inn inp dc 0 ac 1"
 
+# control lines that set the trim pins to the bits of code_index, for a loop over the codes
+CODE_PINS = """\
+  let bit0 = code_index - 2*floor(code_index/2)
+  let bit1 = floor(code_index/2) - 2*floor(code_index/4)
+  let bit2 = floor(code_index/4) - 2*floor(code_index/8)
+  let bit3 = floor(code_index/8) - 2*floor(code_index/16)
+  alter etrim0 gain = $&bit0
+  alter etrim1 gain = $&bit1
+  alter etrim2 gain = $&bit2
+  alter etrim3 gain = $&bit3"""
+
+# next-stage input of the specification, current read in each half
+LOAD = """\
+vlp outp lp 0
+vln outn ln 0
+xrlp lp lm 0 rppd w=2u l=17.5u
+xrln ln lm 0 rppd w=2u l=17.5u
+clp outp 0 0.2p
+cln outn 0 0.2p"""
+
 CIRCUIT = """\
 * {title}
 {includes}
@@ -32,12 +52,7 @@ etrim3 trim3 0 vdd 0 {bits[3]}
 xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 {dut}
 
 * load, current read in each half
-vlp outp lp 0
-vln outn ln 0
-xrlp lp lm 0 rppd w=2u l=17.5u
-xrln ln lm 0 rppd w=2u l=17.5u
-clp outp 0 0.2p
-cln outn 0 0.2p
+{load}
 
 {guesses}
 
@@ -64,7 +79,7 @@ def model_circuit(title, control, header, model, code=0, source=SOURCE):
 def _environment(title, control, includes, dut, guesses, code, source=SOURCE):
     bits = [(code >> bit) & 1 for bit in range(4)]
     include = f".include {guesses}" if guesses else ""
-    return CIRCUIT.format(title=title, includes=includes, dut=dut, bits=bits, guesses=include, control=control,
+    return CIRCUIT.format(load=LOAD, title=title, includes=includes, dut=dut, bits=bits, guesses=include, control=control,
                           source=source)
 
 

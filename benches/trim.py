@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from secleap.cutoff import cutoff, gain_at
-from benches.operating import circuit, node_levels, nodesets, rail_faults
+from benches.operating import CODE_PINS, circuit, node_levels, nodesets, rail_faults
 from secleap.spice import read_vectors, run
 from secleap.synthesis import butterworth_db
 
@@ -39,20 +39,18 @@ SWEEPS = """\
 alter eband gain = {band}
 let code_index = 0
 while code_index < {codes}
-  let bit0 = code_index - 2*floor(code_index/2)
-  let bit1 = floor(code_index/2) - 2*floor(code_index/4)
-  let bit2 = floor(code_index/4) - 2*floor(code_index/8)
-  let bit3 = floor(code_index/8) - 2*floor(code_index/16)
-  alter etrim0 gain = $&bit0
-  alter etrim1 gain = $&bit1
-  alter etrim2 gain = $&bit2
-  alter etrim3 gain = $&bit3
+{code_pins}
   ac dec 100 10k 100meg
   let iout = (i(vlp) - i(vln)) / 2
   wrdata trim_{band}_{{$&code_index}}.dat iout
   let code_index = code_index + 1
 end
 """
+
+
+def sweeps(band):
+    """Control lines of the ac sweeps at every code of one band (0 wide, 1 narrow)."""
+    return SWEEPS.format(band=band, codes=CODES, code_pins=CODE_PINS)
 
 
 def deck(title, control, header, netlist, root, guesses=None):
@@ -162,7 +160,7 @@ def main():
     # On some mismatch seeds the narrow band's operating point at codes with trim bits set converges only
     # by ngspice's transient fallback. Those points are checked by their low-frequency gain below.
     for band, index in BANDS.items():
-        run(deck(f"ac at every code, {band} band", SWEEPS.format(band=index, codes=CODES), header, netlist, root,
+        run(deck(f"ac at every code, {band} band", sweeps(index), header, netlist, root,
                  guesses[band]), folder, f"trim_{band}", fallback=band == "narrow")
 
     responses, cutoffs = {}, {}

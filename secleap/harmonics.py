@@ -36,6 +36,29 @@ def waveform(t, y):
     return t, y
 
 
+def line_amplitudes(t, y, base, cycles, multiples):
+    """Amplitudes of the lines at whole multiples of base, over the last whole cycles of base,
+    in a waveform with uneven time steps (checked by waveform)."""
+    span = cycles / base
+    start = t[-1] - span
+    if start < t[0] - 1e-9 * span:
+        held = (t[-1] - t[0]) * base
+        raise ValueError(f"record holds {held:.3f} cycles of {base:.6g} Hz, {cycles} asked")
+
+    # spline over the window only, uniform grid of 64 points per cycle of the highest line
+    first = max(int(np.searchsorted(t, start)) - 3, 0)
+    points = max(1024, 64 * max(multiples) * cycles)
+    grid = start + span * np.arange(points) / points
+    uniform = CubicSpline(t[first:], y[first:])(np.clip(grid, t[0], t[-1]))
+    uniform -= uniform.mean()
+
+    phase = 2j * np.pi * np.arange(points) / points
+    return np.array([
+        2 * abs(np.dot(uniform, np.exp(-phase * n * cycles))) / points
+        for n in multiples
+    ])
+
+
 def harmonics(t, y, f0, cycles, count=5):
     """Harmonic amplitudes over the last whole cycles of f0 in a waveform with uneven time steps."""
     t, y = waveform(t, y)
@@ -46,23 +69,4 @@ def harmonics(t, y, f0, cycles, count=5):
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive whole number, got {cycles}")
     cycles = int(cycles)
-
-    span = cycles / f0
-    start = t[-1] - span
-    if start < t[0] - 1e-9 * span:
-        held = (t[-1] - t[0]) * f0
-        raise ValueError(f"record holds {held:.3f} cycles of {f0:.4g} Hz, {cycles} asked")
-
-    # spline over the window only, uniform grid of 64 points per cycle of the top harmonic
-    first = max(int(np.searchsorted(t, start)) - 3, 0)
-    points = max(1024, 64 * count * cycles)
-    grid = start + span * np.arange(points) / points
-    uniform = CubicSpline(t[first:], y[first:])(np.clip(grid, t[0], t[-1]))
-    uniform -= uniform.mean()
-
-    phase = 2j * np.pi * np.arange(points) / points
-    amplitudes = np.array([
-        2 * abs(np.dot(uniform, np.exp(-phase * n * cycles))) / points
-        for n in range(1, count + 1)
-    ])
-    return Harmonics(amplitudes)
+    return Harmonics(line_amplitudes(t, y, f0, cycles, range(1, count + 1)))

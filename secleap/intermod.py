@@ -1,13 +1,10 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
-from secleap.harmonics import waveform
+from secleap.harmonics import line_amplitudes, waveform
 from secleap.spice import read_table
 
-POINTS_PER_CYCLE = 64
-MIN_POINTS = 1024
 ON_BASE = 1e-6
 
 
@@ -52,26 +49,8 @@ def intermod(t, y, f1, f2, base, cycles=1):
     if not 0 < 2 * low - high < low < high:
         raise ValueError(f"tones {f1:.6g} and {f2:.6g} Hz must satisfy 0 < 2 f1 - f2 < f1 < f2")
 
-    span = cycles / base
-    start = t[-1] - span
-    if start < t[0] - 1e-9 * span:
-        held = (t[-1] - t[0]) * base
-        raise ValueError(f"record holds {held:.3f} cycles of the {base:.6g} Hz base, {cycles} asked")
-
-    # spline over the window only, onto a uniform grid fine enough for the upper product
-    first = max(int(np.searchsorted(t, start)) - 3, 0)
-    points = max(MIN_POINTS, POINTS_PER_CYCLE * (2 * high - low) * cycles)
-    grid = start + span * np.arange(points) / points
-    uniform = CubicSpline(t[first:], y[first:])(np.clip(grid, t[0], t[-1]))
-    uniform -= uniform.mean()
-
-    phase = 2j * np.pi * np.arange(points) / points
-
-    def amplitude(multiple):
-        return float(2 * abs(np.dot(uniform, np.exp(-phase * multiple * cycles))) / points)
-
-    return Intermod(tones=(amplitude(low), amplitude(high)),
-                    products=(amplitude(2 * low - high), amplitude(2 * high - low)))
+    lines = [float(a) for a in line_amplitudes(t, y, base, cycles, (low, high, 2 * low - high, 2 * high - low))]
+    return Intermod(tones=tuple(lines[:2]), products=tuple(lines[2:]))
 
 
 def read_intermod(path, f1, f2, base, cycles=1):

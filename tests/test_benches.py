@@ -84,10 +84,11 @@ def test_missing_operating_points_raise():
 
 
 def test_trim_decks_hold_paths_and_codes():
-    control = trim.SWEEPS.format(band=1, codes=trim.CODES)
+    control = trim.sweeps(1)
     text = trim.deck("sweeps", control, "/a/header.spice", "/a/cells.spice", "/root", "/a/nodesets.spice")
     assert "alter eband gain = 1" in text
     assert "wrdata trim_1_{$&code_index}.dat iout" in text
+    assert "alter etrim3 gain = $&bit3" in text
     assert ".include /a/header.spice" in text
     assert ".include /root/cells/secleap.spice" in text
     assert ".include /a/nodesets.spice" in text
