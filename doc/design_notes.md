@@ -92,4 +92,4 @@ The first model filter read its cutoff 3.17 % above the transistors at ff_cold a
 
 ## CI time and the operating points of the mismatch seeds
 
-With the model testbenches added, `.ci/run` took 1902 s on a clean clone, over its 30 minutes. Two causes were found in the run folders. The headroom testbench solved the filter's operating point from zero before each of its four transients, at about 30 s each. It now solves it once and starts every transient from it as nodesets. The transients now settle and hold for half a microsecond each, where they had taken a microsecond for each, and the figures at tt, ss_hot and ff_hot are unchanged. Some trim runs on the mismatch seeds took 450 to 700 s, against 130 s at tt. Their narrow-band sweeps started from the wide band's operating point, and at the codes with trim3 set ngspice failed gmin and source stepping and took its transient fallback, which no check saw. Each band now starts from its own operating point, which shortens some seeds and lengthens others, because on a few seeds the narrow band's operating point at codes with trim bits set is hard to reach from either. The wide-band sweeps (trim, noise, model) now fail when an operating point falls back to a transient. The narrow-band sweeps still fall back on a few seeds (seed 9 at most of its codes), so every trim sweep is checked instead by its gain at 10 kHz, which must lie within 1 dB of unity. Every sweep of those runs, the fallen-back ones included, lay within 0.23 dB of it. With both changes `.ci/run` took 1669 s on a clean clone (commit 4ea1a4a, 2026-12-22), and the least headroom on the mismatch seeds moved from 13.6 to 13.5 mV at ss_hot seed 5.
+With the model testbenches added, `.ci/run` took 1902 s on a clean clone, over its 30 minutes. Two causes were found in the run folders. The headroom testbench solved the filter's operating point from zero before each of its four transients, at about 30 s each. It now solves it once and starts every transient from it as nodesets. The transients now settle and hold for half a microsecond each, where they had taken a microsecond for each, and the figures at tt, ss_hot and ff_hot are unchanged. Some trim runs on the mismatch seeds took 450 to 700 s, against 130 s at tt. Their narrow-band sweeps started from the wide band's operating point, and at the codes with trim3 set ngspice failed gmin and source stepping and took its transient fallback, which no check saw. Each band now starts from its own operating point, which shortens some seeds and lengthens others, because on a few seeds the narrow band's operating point at codes with trim bits set is hard to reach from either. The wide-band sweeps (trim, noise, model) now fail when an operating point falls back to a transient. The narrow-band sweeps still fall back on a few seeds (seed 9 at most of its codes), so every trim sweep is checked instead by its gain at 10 kHz, which must lie within 1 dB of unity. Every sweep of those runs, the fallen-back ones included, lay within 0.23 dB of it. With both changes `.ci/run` took 1669 s on a clean clone (commit 4ea1a4a, 2026-12-22), and the least headroom on the mismatch seeds moved from 13.6 to 13.5 mV at ss_hot seed 5. A second clean-clone run (commit 521c12d), with the same decks and figures, took 1780 s, so the margin to 30 minutes is small and moves with the machine by about 100 s.
