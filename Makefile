@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout model check tables plots crossings trim-sweep im3 im3-transistor clean
+.PHONY: all deps test layout model check release tables plots crossings trim-sweep im3 im3-transistor clean
 
 all: deps
 	signoff sim signoff/secleap.toml function --corner tt
@@ -28,6 +28,13 @@ build/model/ota.osdi: model/ota.va
 check: test layout model
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# the release bars, under which only an out-of-reach row may stay open
+release: test layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff run --release $$config"; \
 		signoff run --release $$config || exit 1; \

@@ -1,0 +1,137 @@
+// successive-approximation controller of the master-slave tuning loop
+module tuner (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       tune,
+    input  logic       auto,
+    input  logic [3:0] trim,
+    input  logic       comp,
+    output logic [3:0] code,
+    output logic [3:0] master_code,
+    output logic       reset,
+    output logic       chop,
+    output logic       zero,
+    output logic       strobe,
+    output logic       rest,
+    output logic       done
+);
+
+    // periods of the 40 MHz reference
+    localparam int WAIT = 240;
+    localparam int ZEROING = 16;
+    localparam int WINDOW = 8;
+    localparam int TRIAL = ZEROING + WINDOW + 1;
+
+    typedef enum logic [1:0] {IDLE, SETTLE, TRIALS, ABANDONED} state_t;
+
+    state_t     state;
+    logic [7:0] count;
+    logic [1:0] bit_index;
+    logic [3:0] result;
+    logic [3:0] tuned;
+    logic       auto_held;
+
+    // input synchronisers
+    logic [1:0] reset_sync;
+    logic [2:0] tune_sync;
+    logic [1:0] auto_sync;
+    logic       in_reset;
+    logic       tune_edge;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    always_ff @(posedge clk) begin
+        tune_sync <= {tune_sync[1:0], tune};
+        auto_sync <= {auto_sync[0], auto};
+    end
+
+    assign in_reset = !reset_sync[1];
+    assign tune_edge = tune_sync[1] && !tune_sync[2];
+
+    // sequence
+    // The state and the tuned code take a synchronous reset. A reset that arrives during a run moves the
+    // state to ABANDONED, which keeps the code, so the banks stay on the last code a run finished with.
+    always_ff @(posedge clk) begin
+        if (in_reset) begin
+            count <= '0;
+            bit_index <= 2'd3;
+            result <= '0;
+            master_code <= '0;
+            reset <= 1'b1;
+            chop <= 1'b0;
+            zero <= 1'b1;
+            strobe <= 1'b0;
+            rest <= 1'b1;
+            done <= 1'b0;
+            if (state == SETTLE || state == TRIALS || state == ABANDONED) begin
+                state <= ABANDONED;
+            end else begin
+                state <= IDLE;
+                tuned <= 4'd6;
+                auto_held <= 1'b0;
+            end
+        end else begin
+            case (state)
+                ABANDONED: begin
+                    state <= IDLE;
+                end
+
+                IDLE: begin
+                    auto_held <= auto_sync[1];
+                    if (auto_sync[1] && (!done || tune_edge)) begin
+                        // the first run after reset waits for the bias, a requested run starts at once
+                        if (done) state <= TRIALS;
+                        else      state <= SETTLE;
+                        count <= '0;
+                        bit_index <= 2'd3;
+                        result <= '0;
+                        master_code <= 4'b1000;
+                        rest <= 1'b0;
+                        done <= 1'b0;
+                    end
+                end
+
+                SETTLE: begin
+                    count <= count + 8'd1;
+                    if (count == 8'(WAIT - 1)) begin
+                        state <= TRIALS;
+                        count <= '0;
+                    end
+                end
+
+                TRIALS: begin
+                    count <= count + 8'd1;
+                    reset <= count < 8'(ZEROING - 1) || count == 8'(TRIAL - 1);
+                    zero <= count < 8'(ZEROING - 1) || count == 8'(TRIAL - 1);
+                    chop <= count >= 8'(ZEROING + WINDOW / 2 - 1) && count < 8'(TRIAL - 1);
+                    strobe <= count == 8'(ZEROING + WINDOW - 1);
+
+                    // decision at the end of the strobe period
+                    // A high comparator means the master's capacitance is too small, so the trial bit stays.
+                    if (count == 8'(TRIAL - 1)) begin
+                        count <= '0;
+                        if (comp) result[bit_index] <= 1'b1;
+                        if (bit_index == 2'd0) begin
+                            state <= IDLE;
+                            tuned <= result | (comp ? 4'b0001 : 4'b0000);
+                            master_code <= result | (comp ? 4'b0001 : 4'b0000);
+                            rest <= 1'b1;
+                            done <= 1'b1;
+                        end else begin
+                            bit_index <= bit_index - 2'd1;
+                            master_code <= result | (comp ? 4'b1 << bit_index : 4'b0) | 4'b1 << (bit_index - 2'd1);
+                        end
+                    end
+                end
+            endcase
+        end
+    end
+
+    // bank code
+    // With auto low the trim pins reach the banks through one register, so a code change is glitch-free.
+    always_ff @(posedge clk)
+        code <= auto_held ? tuned : trim;
+
+endmodule
