@@ -15,7 +15,7 @@ csp inp 0 0.2p
 csn inn 0 0.2p
 
 * wide band, code 6
-xdut inp inn outp outn 0 0 vdd vdd 0 iref vdd 0 secleap
+xdut inp inn outp outn 0 0 vdd vdd 0 iref vdd 0 secleap_filter
 
 * next-stage input, current read in each half
 vlp outp lp 0

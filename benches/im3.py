@@ -68,7 +68,7 @@ rsn inn 0 200k
 csp inp 0 0.2p
 csn inn 0 0.2p
 
-xdut inp inn outp outn 0 {pins} iref vdd 0 secleap
+xdut inp inn outp outn 0 {pins} iref vdd 0 secleap_filter
 
 * next-stage input, current read in each half
 {load}

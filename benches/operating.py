@@ -67,7 +67,7 @@ def circuit(title, control, header, netlist, root, guesses=None, code=0):
     """The whole filter in its test environment, wide band at a trim code, with a control block."""
     includes = "\n".join(f".include {path}" for path in
                          (header, netlist, f"{root}/cells/integrator.spice", f"{root}/cells/secleap.spice"))
-    return _environment(title, control, includes, "secleap", guesses, code)
+    return _environment(title, control, includes, "secleap_filter", guesses, code)
 
 
 def model_circuit(title, control, header, model, code=0, source=SOURCE):

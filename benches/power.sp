@@ -13,7 +13,7 @@ rsn inn 0 200k
 csp inp 0 0.2p
 csn inn 0 0.2p
 
-xdut inp inn outp outn 0 0 vdd vdd 0 iref vdd 0 secleap
+xdut inp inn outp outn 0 0 vdd vdd 0 iref vdd 0 secleap_filter
 
 * load
 vlp outp lp 0

@@ -21,7 +21,7 @@ etrim1 trim1 0 vdd 0 1
 etrim2 trim2 0 vdd 0 1
 etrim3 trim3 0 vdd 0 0
 
-xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 secleap
+xdut inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd 0 secleap_filter
 
 * load
 vlp outp lp 0

@@ -53,8 +53,8 @@ def sweeps(band):
     return SWEEPS.format(band=band, codes=CODES, code_pins=CODE_PINS)
 
 
-def deck(title, control, header, netlist, root, guesses=None):
-    return circuit(f"trim: {title}", control, header, netlist, root, guesses)
+def deck(title, control, header, netlist, root, guesses=None, code=0):
+    return circuit(f"trim: {title}", control, header, netlist, root, guesses, code)
 
 
 def operating_point():
@@ -125,14 +125,14 @@ def passband_deviation_db(freq, gain, fc, edge):
     return float(np.max(np.abs(measured - ideal)))
 
 
-def starting_point(folder, header, netlist, root):
-    """Nodesets of the filter's operating point in each band, both checked."""
+def starting_point(folder, header, netlist, root, code=0):
+    """Nodesets of the filter's operating point in each band at a trim code, both checked."""
     # Every ac analysis solves its own operating point, which takes seconds from zero. One run finds it in
     # both bands, and the sweeps start from it as nodesets, so most of them converge in a few iterations.
     # Source stepping alone can end on a solution far outside the rails, so the default homotopy is kept.
     for stale in ("op_wide.txt", "op_narrow.txt", "levels.txt"):
         (folder / stale).unlink(missing_ok=True)
-    run(deck("operating point in both bands", operating_point(), header, netlist, root), folder, "op")
+    run(deck("operating point in both bands", operating_point(), header, netlist, root, code=code), folder, "op")
     faults = common_mode_faults((folder / "levels.txt").read_text())
     wide = node_levels((folder / "op_wide.txt").read_text())
     narrow = node_levels((folder / "op_narrow.txt").read_text())
@@ -147,6 +147,31 @@ def starting_point(folder, header, netlist, root):
         guesses[band] = folder / f"nodesets_{band}.spice"
         guesses[band].write_text(nodesets(levels) + "\n")
     return guesses
+
+
+def code_sweeps():
+    """Control lines of one ac sweep at the deck's own code."""
+    return ("ac dec 100 10k 100meg\n"
+            "let iout = (i(vlp) - i(vln)) / 2\n"
+            "wrdata code_sweep.dat iout\n")
+
+
+def cutoffs_at(code, folder, header, netlist, root):
+    """Cutoff of the filter in each band with its trim pins on code, from checked operating points."""
+    folder = Path(folder)
+    guesses = starting_point(folder, header, netlist, root, code)
+    found = {}
+    for band, index in BANDS.items():
+        control = f"alter eband gain = {index}\n" + code_sweeps()
+        (folder / "code_sweep.dat").unlink(missing_ok=True)
+        run(deck(f"ac at code {code}, {band} band", control, header, netlist, root, guesses[band], code),
+            folder, f"code_{band}")
+        freq, gain = read_vectors(folder / "code_sweep.dat", 1, complex_values=True)
+        faults = gain_faults({(band, code): gain[0, 0]})
+        if faults:
+            raise RuntimeError("false operating point suspected, " + "; ".join(faults))
+        found[band] = cutoff(freq, gain[:, 0])
+    return found
 
 
 def main():

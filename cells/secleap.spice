@@ -1,7 +1,7 @@
 * secleap: fourth-order current-mode leap-frog lowpass
 * Minus signs are crossed input wires. The core brings out each integrator's
 * vcm so that the cmfb testbench can break one loop at a time.
-.subckt secleap_core inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss vcmb vcm1 vcm2 vcm3 vcm4 vcmo
+.subckt secleap_core inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss vcmb vcm1 vcm2 vcm3 vcm4 vcmo vbp vbpc vbn vbnc
 xbias iref vcmb vbp vbpc vbn vbnc vdd vss bias
 
 * node 1: U1d (damping) and U2b
@@ -24,6 +24,17 @@ xwc cmco vss cparasitic c=10f
 xwv vcmb vss cparasitic c=50f
 .ends secleap_core
 
-.subckt secleap inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss
-xcore inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss vcm vcm vcm vcm vcm vcm secleap_core
+* the filter alone, as every filter testbench runs it
+.subckt secleap_filter inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss
+xcore inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss vcm vcm vcm vcm vcm vcm vbp vbpc vbn vbnc secleap_core
+.ends secleap_filter
+
+* top: the filter with its tuning loop
+* The banks take the controller's code, which is the trim pins with auto low.
+.subckt secleap inp inn outp outn band trim0 trim1 trim2 trim3 iref clk rst_n tune auto done vdd vss
+xcore inp inn outp outn band code0 code1 code2 code3 iref vdd vss vcm vcm vcm vcm vcm vcm vbp vbpc vbn vbnc secleap_core
+xladder vr_p vr_n vr_c th_p th_n rest vcm vbp vbn vdd vss tuner_ladder
+xmaster vr_p vr_n vr_c mp mn master_code0 master_code1 master_code2 master_code3 reset chop strobe vcm vbp vbpc vbn vbnc vdd vss tuner_master
+xcomparator mp mn th_p th_n zero strobe rest comp vbp vbn vdd vss tuner_comparator
+xlogic clk rst_n tune auto trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done vdd vss tuner
 .ends secleap

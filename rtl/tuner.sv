@@ -50,6 +50,14 @@ module tuner (
     assign in_reset = !reset_sync[1];
     assign tune_edge = tune_sync[1] && !tune_sync[2];
 
+    // trial decision
+    // A high comparator means the master's capacitance is too small, so the trial bit stays.
+    logic [3:0] trial_bit;
+    logic [3:0] kept;
+
+    assign trial_bit = 4'b0001 << bit_index;
+    assign kept = comp ? result | trial_bit : result;
+
     // sequence
     // The state and the tuned code take a synchronous reset. A reset that arrives during a run moves the
     // state to ABANDONED, which keeps the code, so the banks stay on the last code a run finished with.
@@ -70,7 +78,7 @@ module tuner (
             end else begin
                 state <= IDLE;
                 tuned <= 4'd6;
-                auto_held <= 1'b0;
+                auto_held <= auto_sync[1];
             end
         end else begin
             case (state)
@@ -78,8 +86,8 @@ module tuner (
                     state <= IDLE;
                 end
 
+                // auto_held follows auto only between runs, so the banks never see a code change during a run
                 IDLE: begin
-                    auto_held <= auto_sync[1];
                     if (auto_sync[1] && (!done || tune_edge)) begin
                         // the first run after reset waits for the bias, a requested run starts at once
                         if (done) state <= TRIALS;
@@ -90,6 +98,8 @@ module tuner (
                         master_code <= 4'b1000;
                         rest <= 1'b0;
                         done <= 1'b0;
+                    end else begin
+                        auto_held <= auto_sync[1];
                     end
                 end
 
@@ -109,19 +119,19 @@ module tuner (
                     strobe <= count == 8'(ZEROING + WINDOW - 1);
 
                     // decision at the end of the strobe period
-                    // A high comparator means the master's capacitance is too small, so the trial bit stays.
                     if (count == 8'(TRIAL - 1)) begin
                         count <= '0;
-                        if (comp) result[bit_index] <= 1'b1;
+                        result <= kept;
                         if (bit_index == 2'd0) begin
                             state <= IDLE;
-                            tuned <= result | (comp ? 4'b0001 : 4'b0000);
-                            master_code <= result | (comp ? 4'b0001 : 4'b0000);
+                            tuned <= kept;
+                            master_code <= kept;
+                            auto_held <= auto_sync[1];
                             rest <= 1'b1;
                             done <= 1'b1;
                         end else begin
                             bit_index <= bit_index - 2'd1;
-                            master_code <= result | (comp ? 4'b1 << bit_index : 4'b0) | 4'b1 << (bit_index - 2'd1);
+                            master_code <= kept | trial_bit >> 1;
                         end
                     end
                 end

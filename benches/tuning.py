@@ -1,0 +1,126 @@
+"""One tuning run of the loop as transistors after a supply ramp and reset, then the filter's cutoff at
+the code it chose, in both bands."""
+import os
+import sys
+from pathlib import Path
+
+from benches import trim
+from secleap.spice import run, values
+
+PERIOD = 25e-9
+EDGE = 200e-12
+RAMP = 1e-6
+CLOCK_START = 1.2e-6
+RELEASE = 1.5e-6
+STOP = 10.6e-6
+LOGIC_OHMS = 50
+CLOCK_OHMS = 50
+STANDARD_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOGIC_NETLIST = "build/tuner/tuner.spice"
+
+DECK = """\
+* tuning: one run after a supply ramp and reset
+.include {header}
+.include {netlist}
+.include {cells}
+.include {logic}
+
+* supply and reference
+vsup vdd 0 pwl(0 0 {ramp} {{vdd}})
+iref vdd iref pwl(0 0 {ramp} 10u)
+rref vdd iref 10meg
+xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+
+* reference clock and pins, through their drivers' resistance
+vclk clk_drive 0 pulse(0 {{vdd}} {clock_start} {edge} {edge} {high} {period})
+rclk clk_drive clk {clock_ohms}
+vrst rst_drive 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+rrst rst_drive rst_n {logic_ohms}
+vauto auto_drive 0 pwl(0 0 {ramp} {{vdd}})
+rauto auto_drive auto {logic_ohms}
+vtune tune 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+
+xladder vr_p vr_n vr_c th_p th_n rest vcm vbp vbn vdd 0 tuner_ladder
+xmaster vr_p vr_n vr_c mp mn master_code0 master_code1 master_code2 master_code3 reset chop strobe vcm vbp vbpc vbn vbnc vdd 0 tuner_master
+xcomparator mp mn th_p th_n zero strobe rest comp vbp vbn vdd 0 tuner_comparator
+xlogic clk rst_n tune auto trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done vdd 0 tuner
+
+* next-stage load of the code pins, four banks' buffers
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+cdone done 0 10f
+
+.control
+save code0 code1 code2 code3 done rst_n mp mn comp strobe
+tran 1n {stop}
+meas tran code0_v find v(code0) at={stop}
+meas tran code1_v find v(code1) at={stop}
+meas tran code2_v find v(code2) at={stop}
+meas tran code3_v find v(code3) at={stop}
+meas tran done_v find v(done) at={stop}
+meas tran supply find v(vdd) at={stop}
+meas tran done_at when v(done)=0.6 rise=1
+rusage time
+.endc
+.end
+"""
+
+
+def deck(header, netlist, cells, logic):
+    return DECK.format(header=header, netlist=netlist, cells=cells, logic=logic, ramp=RAMP, clock_start=CLOCK_START,
+                       edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, clock_ohms=CLOCK_OHMS, release=RELEASE,
+                       release_end=RELEASE + EDGE, logic_ohms=LOGIC_OHMS, stop=STOP)
+
+
+def read_code(found):
+    """Code and done at the transient's end from their measured levels, raising on a level between the rails."""
+    supply = found["supply"]
+    levels = {}
+    for name in ("code0_v", "code1_v", "code2_v", "code3_v", "done_v"):
+        level = found[name] / supply
+        if 0.1 < level < 0.9:
+            raise ValueError(f"{name} ends at {found[name]:.3f} V, between the rails")
+        levels[name] = int(level >= 0.5)
+    code = sum(levels[f"code{bit}_v"] << bit for bit in range(4))
+    return code, levels["done_v"]
+
+
+def main():
+    root = Path.cwd().resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / STANDARD_CELLS
+    logic = root / LOGIC_NETLIST
+    for path in (cells, logic):
+        if not path.is_file():
+            sys.exit(f"missing {path}; make logic writes the controller's netlist")
+
+    log = run(deck(header, netlist, cells, logic), folder, "run")
+    found = values(log)
+    missing = [name for name in ("code0_v", "code1_v", "code2_v", "code3_v", "done_v", "supply") if name not in found]
+    if missing:
+        sys.exit(f"run.log lacks {', '.join(missing)}")
+    code, done = read_code(found)
+    if not done or "done_at" not in found:
+        sys.exit("done never rose")
+
+    print(f"code = {code}")
+    print(f"done = {done}")
+    print(f"tune_us = {(found['done_at'] - RELEASE) * 1e6:.6g}")
+
+    # An ac analysis would solve the latches afresh, so the filter runs in a deck of its own with the
+    # trim pins on the code read here.
+    found = trim.cutoffs_at(code, folder, header, netlist, root)
+    print(f"fc_tuned_wide_mhz = {found['wide'] / 1e6:.6g}")
+    print(f"fc_tuned_narrow_mhz = {found['narrow'] / 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    main()
