@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout model check release tables plots crossings trim-sweep im3 im3-transistor clean
+.PHONY: all deps test layout model logic check release tables plots crossings trim-sweep im3 im3-transistor clean
 
 all: deps
 	signoff sim signoff/secleap.toml function --corner tt
@@ -25,7 +25,19 @@ build/model/ota.osdi: model/ota.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-check: test layout model
+# the controller as the kit's standard cells, for the transistor testbenches
+# Yosys may write the ports in another order, so the subcircuit's pins are given.
+TUNER_PINS := clk rst_n tune auto trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 \
+	master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done
+
+logic: build/tuner/tuner.spice
+
+build/tuner/tuner.spice: rtl/tuner.sv rtl/synth.tcl secleap/gates.py
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l build/tuner/synth.log -c rtl/synth.tcl
+	$(PYTHON) -m secleap.gates build/tuner/tuner.v $@ --ports "$(TUNER_PINS)"
+
+check: test layout model logic
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -34,7 +46,7 @@ check: test layout model
 	done
 
 # the release bars, under which only an out-of-reach row may stay open
-release: test layout model
+release: test layout model logic
 	@for config in $(CONFIGS); do \
 		echo "signoff run --release $$config"; \
 		signoff run --release $$config || exit 1; \

@@ -16,7 +16,9 @@ ZEROING = 16
 WINDOW = 8
 TRIAL = ZEROING + WINDOW + 1
 EDGE = 200e-12
-SETTLE = 1e-6
+RAMP = 1e-6
+WAKE = 1.1e-6
+SETTLE = WAKE + 6e-6
 LOGIC_OHMS = 50
 
 DECK = """\
@@ -24,9 +26,11 @@ DECK = """\
 .include {header}
 .include {netlist}
 
-* supply and reference
-vsup vdd 0 {{vdd}}
-iref vdd iref 10u
+* supply and reference, ramped as at power-up
+* The tree's operating point at ss_cold is hard to solve directly, so every run starts from zero and
+* the first trial comes as long after the wake as the controller's wait.
+vsup vdd 0 pwl(0 0 {ramp} {{vdd}})
+iref vdd iref pwl(0 0 {ramp} 10u)
 rref vdd iref 10meg
 xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
 
@@ -85,7 +89,7 @@ def control_edges(codes):
         edges["chop"] += [fall + WINDOW // 2 * PERIOD, fall + (WINDOW + 1) * PERIOD]
         edges["strobe"] += [fall + WINDOW * PERIOD, fall + (WINDOW + 1) * PERIOD]
         strobes.append(fall + WINDOW * PERIOD)
-    edges["rest"] = [SETTLE / 2]
+    edges["rest"] = [WAKE]
     return edges, strobes
 
 
@@ -111,7 +115,7 @@ def measures(strobes):
 def deck(header, netlist, codes, with_comparator=True):
     text, strobes = sources(codes)
     stop = strobes[-1] + 2 * PERIOD
-    return DECK.format(header=header, netlist=netlist, sources=text, stop=f"{stop:.12g}",
+    return DECK.format(header=header, netlist=netlist, sources=text, ramp=RAMP, stop=f"{stop:.12g}",
                        comparator=COMPARATOR if with_comparator else IDLE_COMP, measures=measures(strobes))
 
 

@@ -10,9 +10,9 @@ from secleap.spice import run, values
 PERIOD = 25e-9
 EDGE = 200e-12
 RAMP = 1e-6
-CLOCK_START = 1.2e-6
-RELEASE = 1.5e-6
-STOP = 10.6e-6
+CLOCK_START = 0.9e-6
+RELEASE = 1.1e-6
+STOP = 9.9e-6
 LOGIC_OHMS = 50
 CLOCK_OHMS = 50
 STANDARD_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -24,6 +24,10 @@ DECK = """\
 .include {netlist}
 .include {cells}
 .include {logic}
+
+* The run is judged by the code it ends on, which the master testbench checks at the tighter tolerance,
+* so this transient takes a looser one to stay inside CI's time.
+.options reltol=1e-3
 
 * supply and reference
 vsup vdd 0 pwl(0 0 {ramp} {{vdd}})
@@ -58,7 +62,7 @@ cdone done 0 10f
 
 .control
 save code0 code1 code2 code3 done rst_n mp mn comp strobe
-tran 1n {stop}
+tran 5n {stop}
 meas tran code0_v find v(code0) at={stop}
 meas tran code1_v find v(code1) at={stop}
 meas tran code2_v find v(code2) at={stop}

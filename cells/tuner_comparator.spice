@@ -2,13 +2,13 @@
 .subckt tuner_comparator mp mn th_p th_n zero strobe rest comp vbp vbn vdd vss
 
 * rest inverter
-xmrn rest_n rest vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmrn rest_n rest vss vss sg13_lv_nmos w=0.5u l=0.13u       ; static, so near minimum
 xmrp rest_n rest vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * zero phases
 * The phases fall one after another, so each stage's switch injection is stored by the next
 * stage's offset capacitors before those open, and the plates move last.
-xmz0n zero_n zero vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmz0n zero_n zero vss vss sg13_lv_nmos w=0.5u l=0.13u       ; each phase drives two small gates
 xmz0p zero_n zero vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmz1n zero1 zero_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmz1p zero1 zero_n vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -39,7 +39,7 @@ xmz6p zero6 zero5_n vdd vdd sg13_lv_pmos w=1u l=2u
 * plate phases, break before make
 * The threshold side needs both late phases high and the bank side both low, so the ladder
 * is never shorted to the bank in either direction.
-xmna sample_n zero5 stack_a vss sg13_lv_nmos w=1u l=0.13u
+xmna sample_n zero5 stack_a vss sg13_lv_nmos w=1u l=0.13u  ; twice the inverter for the series pair
 xmnb stack_a zero6 vss vss sg13_lv_nmos w=1u l=0.13u
 xmnc sample_n zero5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmnd sample_n zero6 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -83,14 +83,16 @@ xcl level vss cap_cmim w=25u l=25u                         ; 0.95 pF holds it wh
 xcll latch_level vss cap_cmim w=14u l=14u                  ; 0.3 pF
 
 * stage 1
-xmt1 tail1 vbn vss vss sg13_lv_nmos w=6u l=2u ng=2         ; 12 uA
+xmt1 tail1 vbn vss vss sg13_lv_nmos w=6u l=2u ng=2         ; 12 uA, sink density of the units
 xmo1 source1 rest_n tail1 vss sg13_lv_nmos w=2u l=0.13u    ; series rest switch
 xma1 out1_n in1_p source1 vss sg13_lv_nmos w=2u l=0.25u    ; gm/id 17, offset stored
 xmb1 out1_p in1_n source1 vss sg13_lv_nmos w=2u l=0.25u
-xrp1 vdd out1_p vss rppd w=0.5u l=90u                      ; 50 kOhm, gain near 5
+xrp1 vdd out1_p vss rppd w=0.5u l=90u                      ; 50 kOhm, gain near 4
 xrn1 vdd out1_n vss rppd w=0.5u l=90u
-xmz1a in1_p zero1_n level vdd sg13_lv_pmos w=0.5u l=0.13u  ; pmos passes the level at 0.85 V
-xmz1b in1_n zero1_n level vdd sg13_lv_pmos w=0.5u l=0.13u
+* Keep the reset switches long, because minimum-length ones leak enough at ff_hot to move the
+* held gates by a quarter millivolt over the window.
+xmz1a in1_p zero1_n level vdd sg13_lv_pmos w=0.5u l=1u    ; pmos passes the level near 0.9 V
+xmz1b in1_n zero1_n level vdd sg13_lv_pmos w=0.5u l=1u
 
 * offset capacitors 1
 xcc1p out1_p in2_p cap_cmim w=5.7u l=5.7u                  ; 50 fF, six times the next gate
@@ -103,8 +105,8 @@ xma2 out2_n in2_p source2 vss sg13_lv_nmos w=2u l=0.25u
 xmb2 out2_p in2_n source2 vss sg13_lv_nmos w=2u l=0.25u
 xrp2 vdd out2_p vss rppd w=0.5u l=90u
 xrn2 vdd out2_n vss rppd w=0.5u l=90u
-xmz2a in2_p zero2_n level vdd sg13_lv_pmos w=0.5u l=0.13u
-xmz2b in2_n zero2_n level vdd sg13_lv_pmos w=0.5u l=0.13u
+xmz2a in2_p zero2_n level vdd sg13_lv_pmos w=0.5u l=1u
+xmz2b in2_n zero2_n level vdd sg13_lv_pmos w=0.5u l=1u
 
 * offset capacitors 2
 xcc2p out2_p in3_p cap_cmim w=5.7u l=5.7u
@@ -117,8 +119,8 @@ xma3 out3_n in3_p source3 vss sg13_lv_nmos w=2u l=0.25u
 xmb3 out3_p in3_n source3 vss sg13_lv_nmos w=2u l=0.25u
 xrp3 vdd out3_p vss rppd w=0.5u l=90u
 xrn3 vdd out3_n vss rppd w=0.5u l=90u
-xmz3a in3_p zero3_n level vdd sg13_lv_pmos w=0.5u l=0.13u
-xmz3b in3_n zero3_n level vdd sg13_lv_pmos w=0.5u l=0.13u
+xmz3a in3_p zero3_n level vdd sg13_lv_pmos w=0.5u l=1u
+xmz3b in3_n zero3_n level vdd sg13_lv_pmos w=0.5u l=1u
 
 * offset capacitors 3
 xcc3p out3_p in4_p cap_cmim w=5.7u l=5.7u
@@ -131,37 +133,37 @@ xma4 out4_n in4_p source4 vss sg13_lv_nmos w=2u l=0.25u
 xmb4 out4_p in4_n source4 vss sg13_lv_nmos w=2u l=0.25u
 xrp4 vdd out4_p vss rppd w=0.5u l=90u
 xrn4 vdd out4_n vss rppd w=0.5u l=90u
-xmz4a in4_p zero4_n level vdd sg13_lv_pmos w=0.5u l=0.13u
-xmz4b in4_n zero4_n level vdd sg13_lv_pmos w=0.5u l=0.13u
+xmz4a in4_p zero4_n level vdd sg13_lv_pmos w=0.5u l=1u
+xmz4b in4_n zero4_n level vdd sg13_lv_pmos w=0.5u l=1u
 
 * offset capacitors 4
 xcc4p out4_p latch_p cap_cmim w=8u l=8u                    ; 100 fF against the larger latch gate
 xcc4n out4_n latch_n cap_cmim w=8u l=8u
-xmz5a latch_p zero4 latch_level vss sg13_lv_nmos w=0.5u l=0.13u
-xmz5b latch_n zero4 latch_level vss sg13_lv_nmos w=0.5u l=0.13u
+xmz5a latch_p zero4 latch_level vss sg13_lv_nmos w=0.5u l=1u
+xmz5b latch_n zero4 latch_level vss sg13_lv_nmos w=0.5u l=1u
 
 * latch, pmos inputs
 * The tail is current limited, so the inputs integrate at high gm/id before the cross pairs
 * take over, which keeps their share of the offset small.
 xmlt latch_tail vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=3   ; 10 uA while deciding, tail density
-xmlc latch_source clock_n latch_tail vdd sg13_lv_pmos w=2u l=0.13u
+xmlc latch_source clock_n latch_tail vdd sg13_lv_pmos w=2u l=0.13u ; clock switch, also the series rest switch
 xmla drain_p latch_p latch_source latch_source sg13_lv_pmos w=4u l=0.25u  ; 1 um2 a side, 2.2 mV sigma
 xmlb drain_n latch_n latch_source latch_source sg13_lv_pmos w=4u l=0.25u
-xmxa decide_n decide_p drain_p vdd sg13_lv_pmos w=2u l=0.5u
+xmxa decide_n decide_p drain_p vdd sg13_lv_pmos w=2u l=0.5u ; 1 um2, their offset divides by the input pair's gain
 xmxb decide_p decide_n drain_n vdd sg13_lv_pmos w=2u l=0.5u
 xmya decide_n decide_p vss vss sg13_lv_nmos w=1u l=0.5u
 xmyb decide_p decide_n vss vss sg13_lv_nmos w=1u l=0.5u
-xmra decide_n clock_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmra decide_n clock_n vss vss sg13_lv_nmos w=0.5u l=0.13u  ; off while deciding, so minimum
 xmrb decide_p clock_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmrc drain_p clock_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmrd drain_n clock_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * output, with a matching load on the other side
-xmqa decided decide_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmqa decided decide_p vss vss sg13_lv_nmos w=0.5u l=0.13u  ; light load on the latch node
 xmqb decided decide_p vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmqc spare decide_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmqd spare decide_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmqn comp decided vss vss sg13_lv_nmos w=1u l=0.13u
+xmqn comp decided vss vss sg13_lv_nmos w=1u l=0.13u        ; a flip-flop input and its wire
 xmqp comp decided vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire loads

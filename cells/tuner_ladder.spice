@@ -1,5 +1,5 @@
 * tuner_ladder: one rppd string between a source and a sink, centred on vcm
-.subckt tuner_ladder vr_p vr_n vr_c th_p th_n rest vcm vbp vbn vdd vss lr=31u lth=36u
+.subckt tuner_ladder vr_p vr_n vr_c th_p th_n rest vcm vbp vbn vdd vss lr=31u lth=36.47u
 
 * rest inverter
 xmrn rest_n rest vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan, and who worked concrete cases through it. Row 8 came from the first cut's own testbenches, and a second review of the plan after the first cut added rows 9 to 13. Each finding is listed with the fix that went into the design and the test or run in this repository that covers it. Where that run does not exist yet, the row says so.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan, and who worked concrete cases through it. Row 8 came from the first cut's own testbenches, and a second review of the plan after the first cut added rows 9 to 13, and a third review of the tuning loop added rows 14 to 18. Each finding is listed with the fix that went into the design and the test or run in this repository that covers it. Where that run does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,28 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - serious
      - The fold nodes, pair sources and cascode sources of U1d and U2b are labelled on metal in the drawn cell. The testbench reads them by name, finds the cascode fingers by their nets, and fails when a listed net or cascode is missing.
      - ``headroom`` testbench under ``signoff run`` on the extracted integrator 1, and its tests in ``tests/test_benches.py`` with a net removed and a cascode missing.
+   * - 14
+     - With the tuner inside the filter's top cell, every filter transient also evaluates about 1,800 idle standard-cell devices, several times the filter's own 410, and 35 tuning runs would take about 53 minutes on eight cores.
+     - serious
+     - The filter's testbenches instantiate ``secleap_filter``, the filter without the tuner. Only the ``tuning`` testbench holds the controller's standard cells (189 cells, 2,204 transistors), with the tree and the three analog cells and no filter, and it runs once at each corner. The mismatch seeds are left to the short ``master`` testbench in the next stage of the work.
+     - CI wall time and the time of one ``tuning`` run in the closing record of this stage. The agreement of the master's code with the tuning run's is not yet held by a row.
+   * - 15
+     - With the master's input held at Vr during the bank reset, the reset switches carry G Vr and the window starts from G Vr R_on, about a quarter of the threshold, which moves with G and the switch's overdrive over the corners.
+     - serious
+     - During the reset both inputs of the master unit sit on the ladder's centre, so the reset switch carries only the unit's offset current. The inputs also return to the centre while the strobe is high, so the bank holds Vd while the latch decides. k is set from a transistor run of the master at tt.
+     - ``master`` testbench at every corner, ``master_wide`` and ``master_narrow``. The ``tuning`` testbench at every corner, ``tuned_wide`` and ``tuned_narrow``.
+   * - 16
+     - An ac analysis after the tuning transient solves a fresh operating point at the sources' time-zero values and re-solves the flip-flops, so it measures a reset or arbitrary code and not the tuned one.
+     - serious
+     - The ``tuning`` testbench reads code and done from the transient's last point and runs the filter's ac in decks of their own, with DC supplies and the trim pins on that code.
+     - ``tuning`` testbench, and ``tests/test_benches.py``, whose test checks that the ac deck carries the code read from the transient.
+   * - 17
+     - A second input pair that subtracts kVr decides at the pairs' transconductance ratio times kVr, which auto-zeroing cannot store, and separately mirrored tails move the threshold by 1.4 to 2.9 mV at three sigma.
+     - serious
+     - kVr is subtracted as charge. The comparator's input capacitors sample kVr while zero is high and move to the bank when zero falls, and its preamplifier stores its own offset at the same time.
+     - ``comparator`` testbench on the cell alone. The ten mismatch seeds of the ``master`` testbench at tt, ss_cold and ff_hot wait for the next stage of the work.
+   * - 18
+     - Resting the master by parking its gates on the filter's bias lines would lift vbp by about 53 mV and pull vbn by about 45 mV at each wake, halving every unit's current for about 0.3 us during a tune request.
+     - serious
+     - The master unit stays biased from the filter's lines. The ladder and the comparator rest by series switches in their own branches, driven by rest.
+     - The recorded run of the filter's output across a tune request with a tone present waits for the next stage of the work.

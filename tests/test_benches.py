@@ -247,3 +247,59 @@ def test_extracted_unit_without_its_cascode_fails():
 def test_netlist_without_the_drawn_cell_fails():
     with pytest.raises(RuntimeError, match="integrator1"):
         headroom.unit_probes(".subckt ota a b\n.ends\n")
+
+
+# tuner testbenches
+
+def test_code_deck_carries_the_code_read_from_the_transient():
+    from benches import trim, tuning
+
+    levels = {"supply": 1.2, "code0_v": 0.0, "code1_v": 1.19, "code2_v": 1.2, "code3_v": 0.01, "done_v": 1.2}
+    code, done = tuning.read_code(levels)
+    assert (code, done) == (6, 1)
+    deck = trim.deck("ac", "op", "h.spice", "n.spice", "/root", code=code)
+    gains = {pin: line.split()[-1] for line in deck.splitlines() for pin in ("etrim0", "etrim1", "etrim2", "etrim3")
+             if line.startswith(pin + " ")}
+    assert gains == {"etrim0": "0", "etrim1": "1", "etrim2": "1", "etrim3": "0"}
+
+
+def test_code_read_fails_between_the_rails():
+    from benches import tuning
+
+    levels = {"supply": 1.2, "code0_v": 0.6, "code1_v": 0.0, "code2_v": 0.0, "code3_v": 0.0, "done_v": 1.2}
+    with pytest.raises(ValueError):
+        tuning.read_code(levels)
+
+
+def test_code_read_fails_on_a_missing_level():
+    from benches import tuning
+
+    with pytest.raises(KeyError):
+        tuning.read_code({"supply": 1.2, "code0_v": 0.0})
+
+
+def test_search_follows_the_decisions():
+    from benches import master
+
+    # a threshold between codes 6 and 7 keeps the bit on codes 0 to 6
+    assert master.search([code <= 6 for code in range(16)]) == 6
+    assert master.search([code <= 9 for code in range(16)]) == 9
+    assert master.search([True] * 16) == 15
+    assert master.search([False] * 16) == 0
+
+
+def test_search_reads_only_the_trial_codes():
+    from benches import master
+
+    # codes off the search path do not count: 8 kept, 12 dropped, 10 kept, 11 dropped
+    decisions = [False] * 16
+    for code in (8, 10):
+        decisions[code] = True
+    assert master.search(decisions) == 10
+
+
+def test_search_fails_on_a_short_list():
+    from benches import master
+
+    with pytest.raises(ValueError):
+        master.search([True] * 15)

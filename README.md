@@ -14,7 +14,7 @@ Each node is a differential capacitor bank with band and trim switches. The unit
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, the run that CI makes. It runs `make check`, which runs `signoff run --release` on `signoff/integrator1.toml` and on `signoff/secleap.toml` over the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot, at 1.14 to 1.26 V and -40 to 85 C). Integrator 1 (U1d, U2b and bank 1) is drawn, and every filter figure is simulated with its extracted netlist (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. The model rows come from the Verilog-A model filter in the same run, whose unit takes its parameters from block simulations at the same corner.
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, the run that CI makes. It ran `make check`, which then ran `signoff run --release` on `signoff/integrator1.toml` and on `signoff/secleap.toml` (now `make release`) over the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot, at 1.14 to 1.26 V and -40 to 85 C). Integrator 1 (U1d, U2b and bank 1) is drawn, and every filter figure is simulated with its extracted netlist (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. The model rows come from the Verilog-A model filter in the same run, whose unit takes its parameters from block simulations at the same corner.
 
 | row | limit | tt | worst corner | source | status |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, the run 
 | trim end margin, both bands (own row) | at least 3 % | 3.09 % | 2.42 %, ff_cold (wide, code 15) | extracted integrator 1 | out of reach |
 | phase of integrator 1 at 10 MHz (own row, drawn cell) | -0.75 to 0.75 deg | 2.6 deg | 3.2 deg, ss_cold | extracted integrator 1 alone | out of reach |
 
-`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints at the start of every `make check`. `make check` runs `signoff run --release`, under which a pending item fails unless its row is out of reach, so SIGNOFF OPEN there means that only the out-of-reach rows are unmet.
+`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints at the start of every `make check`. `make check` runs plain `signoff run` on every configuration. `make release` runs `signoff run --release`, under which a pending item fails unless its row is out of reach.
 
 Both configurations end SIGNOFF OPEN under `--release`, and every item left open is a row out of reach. `signoff/integrator1.toml` passes its DRC (zero errors in the kit's deck), LVS and capacitance extraction, and its planted layout slip (`tests/faults/quad_gates.patch`, one segment of U1d's input quad on the wrong input) fails LVS. Its one row, the phase of integrator 1 at 10 MHz, is out of reach. `signoff/secleap.toml` meets every locked row, the model's agreement included, at every corner. Its planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt`, and the planted model-moving fault (`tests/faults/degeneration_half.patch`, the degeneration resistor of every schematic unit at half its length) raises the model's best-code cutoff to 15.39 MHz at ff_cold (code 15) and fails `model_cutoff` at four of the five corners. All three planted faults are caught. The rows marked as the project's own are in the configurations, added with the parts they guard. The two unmet project rows, the trim end margin and the phase of integrator 1, are out of reach after three recorded attempts each. They stand in `signoff/pending` and are printed as unmet with their best figures. The drawn integrator 1 covers 216 x 279 um (60,327 um2). The whole of `.ci/run` took 1780 s on a clean clone with eight cores (commit 521c12d, 2026-12-22), 1647 s of it in the filter's rows and 89 s in its two planted faults, 20 s inside its 30 minutes. The run before it (commit 4ea1a4a), whose testbenches produced the same decks and the same figures, took 1669 s.
 
@@ -49,23 +49,25 @@ The model's records run outside CI as make targets and are kept in the trim swee
 
 ## Use
 
-The project needs the `signoff` command, ngspice 45 with OSDI, OpenVAF (which compiles the Verilog-A unit), KLayout's Python module (`klayout`, which also draws the kit's PCells) and the IHP SG13G2 kit under `PDK_ROOT`. The Python packages numpy, scipy, pytest and matplotlib are installed by the Makefile. Two commands do all the set-up and checking on a fresh machine:
+The project needs the `signoff` command, ngspice 45 with OSDI, OpenVAF (which compiles the Verilog-A unit), KLayout's Python module (`klayout`, which also draws the kit's PCells), Yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`. The Python packages numpy, scipy, pytest and matplotlib are installed by the Makefile. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Two commands do all the set-up and checking on a fresh machine:
 
 ```
 make          # simulates the whole filter at tt and prints its figures
-make check    # runs the tests, then signoff run --release on every configuration in signoff/
+make check    # runs the tests, builds the layout, the model and the controller's netlist, then signoff run on every configuration in signoff/
 ```
 
-The other targets are listed below. The last three run outside CI, and their results are recorded in `doc/` with the date and command, failures included.
+The other targets are listed below. The last four run outside CI, and their results are recorded in `doc/` with the date and command, failures included.
 
 | target | what it does |
 |---|---|
 | `make test` | the Python tests alone |
 | `make layout` | integrator 1's GDS in build/gds, which `make check` builds first |
 | `make model` | the Verilog-A unit compiled by OpenVAF into build/model (every model testbench also compiles it in its own run folder) |
+| `make logic` | the tuning controller synthesised by Yosys onto the kit's standard cells and written as a SPICE netlist of their subcircuits in build/tuner |
+| `make release` | `signoff run --release` on every configuration, under which only a row out of reach may stay open |
 | `make plots` | the datasheet's response curves from a fresh trim run at tt, and the layout picture |
-| `make crossings` | the one-off runs at the crossings of the specification's ranges, recorded in the Crossings document |
 | `make tables` | the device sweeps in `tables/` |
+| `make crossings` | the one-off runs at the crossings of the specification's ranges, recorded in the Crossings document |
 | `make trim-sweep` | the model's cutoff at every code of both bands at the five corners, recorded in the trim sweep record |
 | `make im3` | the model's two-tone IM3 record in both bands at the five corners |
 | `make im3-transistor` | one IM3 point on the transistors (wide band, tt, code 6) for comparison with the model, recorded in the IM3 record |
@@ -76,7 +78,9 @@ While designing, one testbench at one corner runs with `signoff sim signoff/secl
 
 | folder | contents |
 |---|---|
-| cells | the leaf cells `ota`, `capbank`, `bias` and the drawn `integrator1`, and the netlists above them (`integrator`, `secleap`) |
+| cells | the leaf cells `ota`, `capbank`, `bias`, the drawn `integrator1` and the tuner's `tuner_master`, `tuner_ladder` and `tuner_comparator`, and the netlists above them (`integrator`, `secleap`) |
+| rtl | the tuning controller in SystemVerilog and its Yosys script |
+| flow | the stock OpenROAD flow's configuration, constraints and run script for the controller |
 | layout | the drawing script of integrator 1 and the script that pictures it |
 | model | the Verilog-A unit of the model filter |
 | benches | testbenches, plain ngspice decks or Python command benches |

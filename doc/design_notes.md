@@ -93,3 +93,27 @@ The first model filter read its cutoff 3.17 % above the transistors at ff_cold a
 ## CI time and the operating points of the mismatch seeds
 
 With the model testbenches added, `.ci/run` took 1902 s on a clean clone, over its 30 minutes. Two causes were found in the run folders. The headroom testbench solved the filter's operating point from zero before each of its four transients, at about 30 s each. It now solves it once and starts every transient from it as nodesets. The transients now settle and hold for half a microsecond each, where they had taken a microsecond for each, and the figures at tt, ss_hot and ff_hot are unchanged. Some trim runs on the mismatch seeds took 450 to 700 s, against 130 s at tt. Their narrow-band sweeps started from the wide band's operating point, and at the codes with trim3 set ngspice failed gmin and source stepping and took its transient fallback, which no check saw. Each band now starts from its own operating point, which shortens some seeds and lengthens others, because on a few seeds the narrow band's operating point at codes with trim bits set is hard to reach from either. The wide-band sweeps (trim, noise, model) now fail when an operating point falls back to a transient. The narrow-band sweeps still fall back on a few seeds (seed 9 at most of its codes), so every trim sweep is checked instead by its gain at 10 kHz, which must lie within 1 dB of unity. Every sweep of those runs, the fallen-back ones included, lay within 0.23 dB of it. With both changes `.ci/run` took 1669 s on a clean clone (commit 4ea1a4a, 2026-12-22), and the least headroom on the mismatch seeds moved from 13.6 to 13.5 mV at ss_hot seed 5. A second clean-clone run (commit 521c12d), with the same decks and figures, took 1780 s, so the margin to 30 minutes is small and moves with the machine by about 100 s.
+
+## Comparator deciding on a moving bank
+
+In the first master the unit kept integrating after the window, so the bank's Vd still rose by about 0.45 mV/ns while the latch resolved. At tt the search kept its bit up to code 8 (9.49 MHz), where Vd at the strobe's edge lay 3.3 mV below kVr (`master` testbench at tt). The master's inputs now return to the ladder's centre while strobe is high, as during the bank reset, so the bank holds Vd while the latch decides and the comparator's delay drops out of the threshold. The search then picked code 6 at tt.
+
+## Threshold of the loop
+
+k was set from the master's own decisions at tt (`master` testbench, schematic cells), not from the formula. The trim testbench at tt gives the wide cutoff at every code, and 10 MHz falls at code 6.20 when 1/fc is taken as linear in the code. Half a step below the ratio that hits the target is the master's Vd at code 6.70, from 1/Vd interpolated between codes 6 and 7 (91.1 and 88.4 mV held at the strobe), which is 89.2 mV. The ladder's threshold strips were lengthened from 36 um to 36.47 um to put kVr there, k = 1 + 36.47/31 by strip length (2.18 with the strips' end resistance).
+
+## Code register in the first controller
+
+The logic testbench found two faults in the first controller. The register that selects the tuned code for the banks was cleared by reset and set only when a run began, so with auto high the banks' code moved from the trim pins to 6 one period after a run had started, and when auto fell during a run the banks showed the new tuned code for one period. The selection now changes only between runs, at done and at a reset while idle.
+
+## Operating point of the master testbench
+
+At ss_cold the master testbench's operating point failed gmin and source stepping and then ngspice's transient fallback, with the bias tree's reference node named. Every master run now starts from zero with the supply and the reference ramped in 1 us, and its first trial comes 6 us after the ladder and comparator wake, as in a tuning run.
+
+## Time of the tuning transient
+
+One tuning run holds the controller's 2,204 standard-cell transistors, the tree and the three analog cells for about 350 clock periods. At the project's tolerance (reltol 1e-4) the first 2.5 us, with 1.3 us of clock, took 760 s for 5,938 time points, about 128 ms a point, which puts a whole run over an hour. With reltol 1e-3 the same stretch took 2,423 points and 348 s. KLU brought that to 281 s but stopped the ss_cold run on a time step too small at the bias tree's reference during the supply ramp, so it is not used. The tuning run keeps reltol 1e-3 and is judged by its code, while the master testbench makes the same decisions at reltol 1e-4.
+
+## Pin order of the controller's netlist
+
+A change to the synthesis script made Yosys write the reset port second, and the netlist writer takes the pins in the order of the Verilog header, so the analog cells would have been wired to the wrong controller pins. The Makefile now gives the subcircuit's pins to the writer in a fixed order.
