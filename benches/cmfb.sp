@@ -80,8 +80,8 @@ foreach setting 0 1
     if cmerr > 0.06
       echo "Error: a common mode lies $&cmerr V from vcm"
     end
-    let biaslow = min(min(v(xdut.vbn), v(xdut.vbnc)), min(v(xdut.vbp), v(xdut.vbpc)))
-    let biashigh = max(max(v(xdut.vbn), v(xdut.vbnc)), max(v(xdut.vbp), v(xdut.vbpc)))
+    let biaslow = min(min(v(vbn), v(vbnc)), min(v(vbp), v(vbpc)))
+    let biashigh = max(max(v(vbn), v(vbnc)), max(v(vbp), v(vbpc)))
     if biaslow < 0.1 or biashigh > v(vdd)
       echo "Error: a bias line lies outside 0.1 V to vdd"
     end

@@ -149,9 +149,6 @@ def trial_figures(time, columns, supply):
     threshold = columns["v(th_p)"] - columns["v(th_n)"]
     edge = crossing(time, strobe, supply / 2, after=STROBE - PERIOD)
 
-    # The threshold is read once the plates have left the taps, so the ladder's own settled
-    # value is the reference and the comparator's load on it counts as its error.
-
     before = value_at(time, comp, edge)
     if before > 0.1 * supply:
         raise ValueError(f"comp is {before:.3f} V before the strobe, not low")
@@ -160,6 +157,8 @@ def trial_figures(time, columns, supply):
         raise ValueError(f"comp is {sampled:.3f} V when the strobe period ends, not a logic level")
     high = sampled >= 0.9 * supply
 
+    # The threshold is read once the plates have left the taps, so the ladder's own settled
+    # value is the reference and the comparator's load on it counts as its error.
     figures = {
         "vd": value_at(time, vd, edge),
         "kvr": value_at(time, threshold, edge),

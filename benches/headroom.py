@@ -184,7 +184,7 @@ def main():
     voltages = sorted({net for nets, _ in probes.values() for net in nets.values()})
     currents = sorted({probe for _, branch in probes.values() for side in branch.values() for probe in side})
     vdsat = [f"@n.xref.{device}[vdss]" for _, device, _ in DEVICES]
-    levels = ["v(xdut.vcm)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)"]
+    levels = ["v(xdut.vcm)", "v(xdut.vbn)", "v(xdut.vbp)"]
     vectors = [f"v({net})" for net in voltages] + currents + vdsat + levels
 
     # The operating point takes about 30 s from zero, so it is found once and each transient starts from it.

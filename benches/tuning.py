@@ -68,7 +68,6 @@ meas tran code1_v find v(code1) at={stop}
 meas tran code2_v find v(code2) at={stop}
 meas tran code3_v find v(code3) at={stop}
 meas tran done_v find v(done) at={stop}
-meas tran supply find v(vdd) at={stop}
 meas tran done_at when v(done)=0.6 rise=1
 rusage time
 .endc
@@ -108,12 +107,13 @@ def main():
 
     log = run(deck(header, netlist, cells, logic), folder, "run")
     found = values(log)
-    missing = [name for name in ("code0_v", "code1_v", "code2_v", "code3_v", "done_v", "supply") if name not in found]
+    missing = [name for name in ("code0_v", "code1_v", "code2_v", "code3_v", "done_v") if name not in found]
     if missing:
         sys.exit(f"run.log lacks {', '.join(missing)}")
+    found["supply"] = float(os.environ["SIGNOFF_VDD"])
     code, done = read_code(found)
     if not done or "done_at" not in found:
-        sys.exit("done never rose")
+        sys.exit(f"done never rose, code {code} at {STOP * 1e6:.3g} us")
 
     print(f"code = {code}")
     print(f"done = {done}")

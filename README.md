@@ -12,9 +12,36 @@ secleap is a fourth-order current-mode leap-frog OTA-C Butterworth lowpass for t
 
 Each node is a differential capacitor bank with band and trim switches. The units that drive a node form its integrator and share one common-mode loop. U1d damps node 1, the feedback units (U2b, U3b, U4b) read a node and drive the one before it with crossed wires, and U4o is the output stage.
 
+## Tuning loop
+
+A master-slave loop sets the trim code on the chip. A ninth unit on the filter's bias lines integrates a ladder voltage into a copy of node 2's bank for eight periods of the 40 MHz reference clock, a comparator compares the result with a threshold from the same rppd string, and a synchronous controller runs four successive-approximation trials over the master's code and hands the result to the four filter banks when done rises. The filter is never touched during a search.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 40 MHz reference clock |
+| rst_n | input | low resets the controller, sampled by clk |
+| tune | input | a rising edge with auto high starts a run at once |
+| auto | input | 1 gives the banks the tuned code, 0 gives them trim0 to trim3 |
+| done | output | high once a run has finished |
+| trim0 to trim3 | input | the manual code, used with auto low |
+
+After rst_n rises with auto high, the controller waits 240 periods (6 us) for the bias and the common-mode loops, then runs the four trials, 25 periods each (16 of bank reset and comparator zeroing, 8 of integration with the chopper swapped after 4, and one strobe). A run after reset takes about 8.6 us. The datasheet gives the cells, the sequence and the rules for tune, auto and rst_n during a run.
+
+The master testbench runs the master, ladder and comparator alone, one trial at each of the 16 codes with bench sources for the controls, takes the code that the four trials reach, and runs the filter's AC at that code in both bands. In `.ci/run` on a clean clone of commit fe4b1b6 (2026-12-22; schematic tuner cells, filter AC with the extracted integrator 1) it picked the trim testbench's best code at every corner, and master_wide and master_narrow were met at all five.
+
+| corner | code | wide cutoff | narrow cutoff |
+|---|---|---|---|
+| tt | 6 | 10.06 MHz | 2.018 MHz |
+| ss_cold | 3 | 10.02 MHz | 2.046 MHz |
+| ss_hot | 0 | 9.90 MHz | 1.992 MHz |
+| ff_cold | 15 | 10.16 MHz | 2.029 MHz |
+| ff_hot | 10 | 10.09 MHz | 2.005 MHz |
+
+The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, then the filter's AC at the code read at the transient's end. In the same CI run at tt it reached the end of its transient, 8.8 us after rst_n rose, with done still low and the code at its reset value 6, after 2,238 s of simulation, so tuned_wide and tuned_narrow are not met and stand in `signoff/pending`. The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
+
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, the run that CI makes. It ran `make check`, which then ran `signoff run --release` on `signoff/integrator1.toml` and on `signoff/secleap.toml` (now `make release`) over the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot, at 1.14 to 1.26 V and -40 to 85 C). Integrator 1 (U1d, U2b and bank 1) is drawn, and every filter figure is simulated with its extracted netlist (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. The model rows come from the Verilog-A model filter in the same run, whose unit takes its parameters from block simulations at the same corner.
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-22 (commit 521c12d), the run that CI made before the tuning loop was added. The filter's netlists did not change with the loop, which the filter testbenches now instantiate as `secleap_filter`. It ran `make check`, which then ran `signoff run --release` on `signoff/integrator1.toml` and on `signoff/secleap.toml` (now `make release`) over the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot, at 1.14 to 1.26 V and -40 to 85 C). Integrator 1 (U1d, U2b and bank 1) is drawn, and every filter figure is simulated with its extracted netlist (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. The model rows come from the Verilog-A model filter in the same run, whose unit takes its parameters from block simulations at the same corner.
 
 | row | limit | tt | worst corner | source | status |
 |---|---|---|---|---|---|

@@ -11,10 +11,15 @@ secleap is a fourth-order Butterworth lowpass for the I or Q baseband of a recei
 | band | input | static CMOS | 0 selects the wide band (10 MHz), 1 the narrow band (2 MHz) |
 | trim0 to trim3 | input | static CMOS | binary trim code, trim3 most significant, a larger code lowers the cutoff |
 | iref | input | 10 uA into the pin | reference current of the bias tree |
+| clk | input | CMOS, 40 MHz | reference clock of the tuning loop |
+| rst_n | input | CMOS, sampled by clk | low resets the tuning controller, held low for at least four periods |
+| tune | input | CMOS | a rising edge with auto high starts a tuning run |
+| auto | input | CMOS | 1 gives the banks the tuned code, 0 gives them trim0 to trim3 |
+| done | output | CMOS | high once a run has finished, until the next run starts |
 | vdd | supply | 1.14 to 1.26 V | supply of every block |
 | vss | supply | 0 V | ground |
 
-Band and trim are buffered inside every bank, so they can come straight from a register. The common-mode levels are from the operating point of the transistor filter in `signoff sim signoff/secleap.toml model --corner tt` on 2026-12-22, with the extracted integrator 1.
+Band and trim are buffered inside every bank, so they can come straight from a register. The top cell `secleap` holds the filter and its tuning loop. The filter alone, without the loop and with trim0 to trim3 on the banks, is the subcircuit `secleap_filter`, which every filter testbench runs. The common-mode levels are from the operating point of the transistor filter in `signoff sim signoff/secleap.toml model --corner tt` on 2026-12-22, with the extracted integrator 1.
 
 ## Operation
 
@@ -48,9 +53,32 @@ No pin needs a sequence at power-up. In the start-up testbench the supply and th
 
 Each integrator holds one common-mode loop. The cmc ports of its units are joined, so their two error amplifiers act as one loop with an averaged offset and do not fight over the node. U4o has a loop of its own on the outputs. Every loop senses its outputs through 2 MOhm rhigh resistors bypassed by 0.35 pF, compares the average with vcm, and drives 20 uA of each fold sink through cmc. U4o drives only the load, so its loop crosses over highest and keeps the least phase margin of the five loops, which the row cmfb_output_stage holds on its own.
 
+### Tuning loop
+
+A master-slave loop sets the trim code without a code for each part. A ninth unit, biased from the filter's own lines, integrates a ladder voltage Vr into a copy of node 2's bank in the narrow band for eight clock periods, and a comparator compares the bank's voltage Vd = Vr T / tau_m with a threshold kVr from the same rppd string. The absolute Vr cancels, so only the strip ratio k and the clock period set the result. A trial keeps its bit when Vd exceeds kVr, because the master's capacitance is then too small. Four trials from the most significant bit give the code, and the banks of all four nodes take it when done rises. k is set half a step below the ratio that hits 10 MHz at tt, so the search lands on the nearest code. One code serves both bands, because the trim scales with the band.
+
+| cell | contents |
+|---|---|
+| tuner_master | the ninth unit, node 2's bank with its band pin tied high, input switches (Vr straight, Vr crossed, both inputs on the ladder's centre), output chopper switches with break-before-make phases and the bank reset switch |
+| tuner_ladder | one rppd string of one strip width carrying 2.5 uA from each of vbp and vbn, centred on vcm, giving Vr (about 41 mV), its centre and kVr (about 89 mV at tt), with series rest switches in its own branches |
+| tuner_comparator | input capacitors that sample kVr while zero is high and move to the bank when zero falls, four auto-zeroed gain stages and a strobed latch, with series rest switches in its own branches |
+| tuner | synchronous successive-approximation controller, synthesised to the kit's standard cells (189 cells, 2,204 transistors) |
+
+During the bank reset both master inputs sit on the ladder's centre, so the reset switch carries only the unit's offset current and the window starts from zero. The chopper swaps the unit's inputs and outputs together halfway through the window, so its offset current integrates to zero. The inputs return to the centre while the strobe is high, so the bank holds Vd while the latch decides. The master unit stays biased between runs, because its gates sit on the filter's bias lines. The ladder and the comparator rest with rest high.
+
+| step | periods of clk | reset, zero | chop | strobe |
+|---|---|---|---|---|
+| wait after rst_n rises (auto high) | 240 | high | low | low |
+| bank reset and comparator zeroing, each trial | 16 | high | low | low |
+| integration, first half | 4 | low | low | low |
+| integration, second half | 4 | low | high | low |
+| decision | 1 | low | high | high |
+
+A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. rst_n during a run abandons it and leaves the banks on the last code that a run finished with. A reset while idle sets the tuned code to 6. With auto low the trim pins reach the banks through one register and the loop rests.
+
 ## Characteristics
 
-The figures of the tables below come from `.ci/run` on a clean clone on 2026-12-22, which runs `make check` and so `signoff run --release` on `signoff/integrator1.toml` and `signoff/secleap.toml`. The filter is simulated with the extracted netlist of integrator 1 (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. Figures are in the wide band unless a row says otherwise. The passives take their worst case at the slow corners and their best case at the fast ones.
+The figures of the tables below come from `.ci/run` on a clean clone on 2026-12-22, which ran `make check` and so `signoff run --release` (now `make release`) on `signoff/integrator1.toml` and `signoff/secleap.toml`. The filter is simulated with the extracted netlist of integrator 1 (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. Figures are in the wide band unless a row says otherwise. The passives take their worst case at the slow corners and their best case at the fast ones.
 
 | corner | process | vdd (V) | temperature (C) |
 |---|---|---|---|
@@ -174,4 +202,4 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## What has not been run
 
-Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The filter holds no logic, so the check's logic items have nothing to judge.
+Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run holds at tt only, because one run takes over half an hour. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row does not count the master unit's 0.25 mA, and no power-down mode exists yet.

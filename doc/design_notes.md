@@ -117,3 +117,11 @@ One tuning run holds the controller's 2,204 standard-cell transistors, the tree 
 ## Pin order of the controller's netlist
 
 A change to the synthesis script made Yosys write the reset port second, and the netlist writer takes the pins in the order of the Verilog header, so the analog cells would have been wired to the wrong controller pins. The Makefile now gives the subcircuit's pins to the writer in a fixed order.
+
+## Bias lines renamed by the top cell
+
+Once secleap_core brought out vbp, vbpc, vbn and vbnc for the tuner, those nets took the name of the level above, so the headroom testbench's check of v(xdut.xcore.vbn) and the cmfb testbench's check of v(xdut.vbn) named vectors that no longer existed, and both testbenches gave no value on a clean clone of fe4b1b6. They now read the lines where the level above names them (v(xdut.vbn) under secleap_filter, v(vbn) in the cmfb testbench, which instantiates the core itself).
+
+## Tuning run without done
+
+On a clean clone of fe4b1b6 the tuning run at tt reached the end of its transient, 8.8 us after rst_n rose, with done low and the banks' code at its reset value 6. The controller's netlist alone, run at reltol 1e-4 with rst_n released 0.3 us after the start, reached done 8.555 us after rst_n. The run at reltol 1e-3 is therefore either late or stuck, and the transient's last 0.2 us left no room to tell which. The rows stand in signoff/pending until a longer run decides it.
