@@ -166,7 +166,7 @@ def check_levels(column, frequency):
     """Fail on an operating point that ngspice left in a false state: bias lines off or a node far from vcm."""
     supply = column["v(vdd)"]
     for line in ("vbn", "vbp"):
-        level = column[f"v(xdut.xcore.{line})"]
+        level = column[f"v(xdut.{line})"]
         if np.min(level) < 0.1 or np.max(level - supply) > 0:
             raise RuntimeError(f"{line} leaves 0.1 V to vdd at {frequency:g} Hz")
     for _, _, out_p, out_n in UNITS:

@@ -81,7 +81,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - With the tuner inside the filter's top cell, every filter transient also evaluates about 1,800 idle standard-cell devices, several times the filter's own 410, and 35 tuning runs would take about 53 minutes on eight cores.
      - serious
      - The filter's testbenches instantiate ``secleap_filter``, the filter without the tuner. Only the ``tuning`` testbench holds the controller's standard cells (189 cells, 2,204 transistors), with the tree and the three analog cells and no filter, and it runs once at each corner. The mismatch seeds are left to the short ``master`` testbench in the next stage of the work.
-     - CI wall time and the time of one ``tuning`` run in the closing record of this stage. The agreement of the master's code with the tuning run's is not yet held by a row.
+     - CI wall time (about 60 minutes on a clean clone of fe4b1b6) and the tuning run at tt (2,238 s of simulation). The agreement of the master's code with the tuning run's is not yet held by a row.
    * - 15
      - With the master's input held at Vr during the bank reset, the reset switches carry G Vr and the window starts from G Vr R_on, about a quarter of the threshold, which moves with G and the switch's overdrive over the corners.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - A second input pair that subtracts kVr decides at the pairs' transconductance ratio times kVr, which auto-zeroing cannot store, and separately mirrored tails move the threshold by 1.4 to 2.9 mV at three sigma.
      - serious
      - kVr is subtracted as charge. The comparator's input capacitors sample kVr while zero is high and move to the bank when zero falls, and its preamplifier stores its own offset at the same time.
-     - ``comparator`` testbench on the cell alone. The ten mismatch seeds of the ``master`` testbench at tt, ss_cold and ff_hot wait for the next stage of the work.
+     - ``comparator`` testbench on the cell alone, run outside CI at tt, ss_cold and ff_hot and on ten seeds at tt (residue within 0.08 mV, sigma 0.036 mV, schematic). The ten mismatch seeds of the ``master`` testbench at tt, ss_cold and ff_hot wait for the next stage of the work.
    * - 18
      - Resting the master by parking its gates on the filter's bias lines would lift vbp by about 53 mV and pull vbn by about 45 mV at each wake, halving every unit's current for about 0.3 us during a tune request.
      - serious
