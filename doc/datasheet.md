@@ -202,4 +202,4 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## What has not been run
 
-Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run holds at tt only, because one run takes over half an hour. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row does not count the master unit's 0.25 mA, and no power-down mode exists yet.
+Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes over half an hour, and at tt it ended its transient with done still low, so its rows stand in `signoff/pending`. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row does not count the master unit's 0.25 mA, and no power-down mode exists yet.
