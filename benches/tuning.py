@@ -5,14 +5,16 @@ import sys
 from pathlib import Path
 
 from benches import trim
-from secleap.spice import run, values
+import numpy as np
+
+from secleap.spice import read_vectors, run
 
 PERIOD = 25e-9
 EDGE = 200e-12
 RAMP = 1e-6
 CLOCK_START = 0.9e-6
 RELEASE = 1.1e-6
-STOP = 9.9e-6
+STOP = 10.2e-6
 LOGIC_OHMS = 50
 CLOCK_OHMS = 50
 STANDARD_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -35,9 +37,15 @@ iref vdd iref pwl(0 0 {ramp} 10u)
 rref vdd iref 10meg
 xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
 
-* reference clock and pins, through their drivers' resistance
+* reference clock through its source resistance and a kit clock buffer
+* A source that drives the 41 flip-flops' clock pins straight had edges that the transient stepped
+* across in one step, and flip-flops missed them; the buffer's own edges are resolved.
 vclk clk_drive 0 pulse(0 {{vdd}} {clock_start} {edge} {edge} {high} {period})
-rclk clk_drive clk {clock_ohms}
+rclk clk_drive clk_ref {clock_ohms}
+xclkbuf clk clk_ref vdd 0 sg13g2_buf_4
+cclk clk_ref 0 0.2p                       ; the reference line's wiring, which also keeps the 50 Ohm node from being stiff
+
+* pins, through their drivers' resistance
 vrst rst_drive 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 rrst rst_drive rst_n {logic_ohms}
 vauto auto_drive 0 pwl(0 0 {ramp} {{vdd}})
@@ -63,12 +71,7 @@ cdone done 0 10f
 .control
 save code0 code1 code2 code3 done rst_n mp mn comp strobe
 tran 5n {stop}
-meas tran code0_v find v(code0) at={stop}
-meas tran code1_v find v(code1) at={stop}
-meas tran code2_v find v(code2) at={stop}
-meas tran code3_v find v(code3) at={stop}
-meas tran done_v find v(done) at={stop}
-meas tran done_at when v(done)=0.6 rise=1
+wrdata levels.dat v(done) v(code0) v(code1) v(code2) v(code3)
 rusage time
 .endc
 .end
@@ -94,6 +97,31 @@ def read_code(found):
     return code, levels["done_v"]
 
 
+def final_levels(time, volts, stop):
+    """done and the code pins at the transient's last point, which must be its stop time."""
+    if abs(time[-1] - stop) > 1e-12:
+        raise ValueError(f"the transient ends at {time[-1]:.6g} s, not at {stop:.6g} s")
+    names = ("done_v", "code0_v", "code1_v", "code2_v", "code3_v")
+    if volts.shape[1] != len(names):
+        raise ValueError(f"expected {len(names)} vectors, got {volts.shape[1]}")
+    return {name: float(volts[-1, k]) for k, name in enumerate(names)}
+
+
+def first_rise(time, volts, level, after):
+    """Time at which volts first rises through level after the time `after`, interpolated, or None."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.shape != volts.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time and volts must be equal-length series with time rising")
+    below = volts < level
+    for k in np.flatnonzero(below[:-1] & ~below[1:]):
+        if time[k + 1] <= after:
+            continue
+        t = time[k] + (level - volts[k]) * (time[k + 1] - time[k]) / (volts[k + 1] - volts[k])
+        return max(t, after)
+    return None
+
+
 def main():
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -105,19 +133,18 @@ def main():
         if not path.is_file():
             sys.exit(f"missing {path}; make logic writes the controller's netlist")
 
-    log = run(deck(header, netlist, cells, logic), folder, "run")
-    found = values(log)
-    missing = [name for name in ("code0_v", "code1_v", "code2_v", "code3_v", "done_v") if name not in found]
-    if missing:
-        sys.exit(f"run.log lacks {', '.join(missing)}")
+    run(deck(header, netlist, cells, logic), folder, "run")
+    time, volts = read_vectors(folder / "levels.dat", 5)
+    found = final_levels(time, volts, STOP)
     found["supply"] = float(os.environ["SIGNOFF_VDD"])
     code, done = read_code(found)
-    if not done or "done_at" not in found:
+    done_at = first_rise(time, volts[:, 0], found["supply"] / 2, RELEASE)
+    if not done or done_at is None:
         sys.exit(f"done never rose, code {code} at {STOP * 1e6:.3g} us")
 
     print(f"code = {code}")
     print(f"done = {done}")
-    print(f"tune_us = {(found['done_at'] - RELEASE) * 1e6:.6g}")
+    print(f"tune_us = {(done_at - RELEASE) * 1e6:.6g}")
 
     # An ac analysis would solve the latches afresh, so the filter runs in a deck of its own with the
     # trim pins on the code read here.

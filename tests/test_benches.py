@@ -303,3 +303,50 @@ def test_search_fails_on_a_short_list():
 
     with pytest.raises(ValueError):
         master.search([True] * 15)
+
+
+def test_done_rise_is_interpolated_after_the_release():
+    from benches import tuning
+
+    time = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+    volts = [0.0, 1.2, 0.0, 0.0, 0.4, 1.2]
+    # the glitch before the release does not count, the rise through 0.6 V lands at 4.25 us
+    assert tuning.first_rise(time, volts, 0.6, 1.5e-6) == pytest.approx(4.25e-6, rel=1e-9)
+    assert tuning.first_rise(time, volts, 0.6, 0.0) == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_done_that_never_rises_gives_none():
+    from benches import tuning
+
+    assert tuning.first_rise([0.0, 1e-6, 2e-6], [0.0, 0.1, 0.0], 0.6, 0.0) is None
+    # a fall is not a rise
+    assert tuning.first_rise([0.0, 1e-6, 2e-6], [1.2, 1.2, 0.0], 0.6, 0.0) is None
+
+
+def test_done_series_garbled_fails():
+    from benches import tuning
+
+    with pytest.raises(ValueError):
+        tuning.first_rise([0.0, 1e-6], [0.0, 1.2, 0.0], 0.6, 0.0)
+    with pytest.raises(ValueError):
+        tuning.first_rise([2e-6, 1e-6], [0.0, 1.2], 0.6, 0.0)
+
+
+def test_final_levels_read_the_last_point():
+    from benches import tuning
+
+    time = np.array([0.0, 5e-6, 10.2e-6])
+    volts = np.array([[0.0, 0.0, 0.0, 0.0, 0.0], [0.0, 1.2, 0.0, 0.0, 0.0], [1.2, 0.0, 1.2, 1.2, 0.0]])
+    levels = tuning.final_levels(time, volts, 10.2e-6)
+    levels["supply"] = 1.2
+    assert tuning.read_code(levels) == (6, 1)
+
+
+def test_final_levels_of_a_stopped_transient_fail():
+    from benches import tuning
+
+    volts = np.zeros((2, 5))
+    with pytest.raises(ValueError):
+        tuning.final_levels(np.array([0.0, 6.55e-6]), volts, 10.2e-6)
+    with pytest.raises(ValueError):
+        tuning.final_levels(np.array([0.0, 10.2e-6]), np.zeros((2, 4)), 10.2e-6)

@@ -59,7 +59,7 @@ Every figure below comes from `.ci/run` on a clean clone on 2026-12-22 (commit 5
 | headroom at the peak swing | at least 0 mV | 25.6 mV | 17.9 mV, ff_hot | extracted integrator 1 | met |
 | cmfb phase margin, weakest loop | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot (U4o) | extracted integrator 1 | met |
 | start-up, common modes within 20 mV | at most 20 us | 4.0 us | 4.3 us, ss_hot | extracted integrator 1 | met |
-| power | at most 7 mW at tt | 2.20 mW | | extracted integrator 1 | met |
+| power, tuner's analog cells at rest included | at most 7 mW at tt | 2.47 mW (`signoff sim`, 2026-12-23) | | extracted integrator 1, schematic tuner cells | met |
 | model against transistors, wide cutoff (model_agreement) | at most 3 % | 0.31 % | 1.01 %, ff_hot | model against extracted integrator 1 | met |
 | model cutoff at its own best code (own row, model_cutoff) | 9.6 to 10.4 MHz | 10.09 MHz (code 6) | 10.22 MHz, ff_cold (code 15) | model | met |
 | U4o's cmfb phase margin (own row) | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot | extracted integrator 1 | met |

@@ -106,7 +106,7 @@ The figures of the tables below come from `.ci/run` on a clean clone on 2026-12-
 | least headroom at the peak swing, mV (headroom) | at least 0 | 25.6 | 33.7 | 18.6 | 27.8 | 17.9 | ff_hot | extracted integrator 1 |
 | phase margin of the weakest common-mode loop, deg (cmfb_phase_margin) | at least 50 | 71.6 | 72.6 | 69.8 | 72.2 | 70.0 | ss_hot | extracted integrator 1 |
 | start-up to 20 mV, us (startup) | at most 20 | 4.01 | 4.06 | 4.27 | 3.71 | 3.85 | ss_hot | extracted integrator 1 |
-| supply power, mW (power) | at most 7 at tt | 2.20 | | | | | tt | extracted integrator 1 |
+| supply power, mW (power) | at most 7 at tt | 2.47 | | | | | tt | extracted integrator 1, schematic tuner cells at rest |
 | model against transistors, wide cutoff, % (model_agreement) | at most 3 | 0.31 | 0.28 | 0.49 | 0.65 | 1.01 | ff_hot | model against extracted integrator 1 |
 
 The best code of each corner is given in parentheses. Every locked row of the transistor filter was met in that run, and the stretch dynamic range of 52 dB was missed. The model figures come from the same run.
@@ -175,7 +175,7 @@ The layout of integrator 1 is pictured from the GDS that `layout/integrator1.py`
 
 Integrator 1 is drawn and covers 216 x 279 um (60,327 um2). The other integrators, U4o and the bias tree exist only as schematics, so no total area is given.
 
-The power testbench gives 2.20 mW at tt, the average supply power from 10 to 12 us with the reference included, no input signal, wide band and code 6 (`make check`, 2026-12-22, extracted integrator 1). Each unit is biased at 220 uA, about 0.26 mW at 1.2 V.
+The power testbench gives 2.47 mW at tt, the average supply power from 10 to 12 us with the reference included, no input signal, wide band and code 6, and the tuner's analog cells between runs: the master unit biased, the ladder and the comparator resting (`signoff sim` of the power testbench at tt, 2026-12-23, schematic tuner cells and extracted integrator 1). Without the tuner the same testbench gave 2.20 mW (`make check`, 2026-12-22), so the master adds 0.27 mW. Each unit is biased at 220 uA, about 0.26 mW at 1.2 V. The controller's clocked power is not in the testbench: the stock flow's power report, with its default switching activity at 40 MHz, gives 0.100 mW at the slow corner and 0.152 mW at the fast corner (the `flow` testbench's run, 2026-12-22, Liberty estimate).
 
 ## Circuit
 
@@ -202,4 +202,4 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## What has not been run
 
-Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes over half an hour, and at tt it ended its transient with done still low, so its rows stand in `signoff/pending`. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row does not count the master unit's 0.25 mA, and no power-down mode exists yet.
+Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes over half an hour, and at tt it ended its transient with done still low, so its rows stand in `signoff/pending`. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate, and no power-down mode exists yet.

@@ -124,4 +124,12 @@ Once secleap_core brought out vbp, vbpc, vbn and vbnc for the tuner, those nets 
 
 ## Tuning run without done
 
-On a clean clone of fe4b1b6 the tuning run at tt reached the end of its transient, 8.8 us after rst_n rose, with done low and the banks' code at its reset value 6. The controller's netlist alone, run at reltol 1e-4 with rst_n released 0.3 us after the start, reached done 8.555 us after rst_n. The run at reltol 1e-3 is therefore either late or stuck, and the transient's last 0.2 us left no room to tell which. The rows stand in signoff/pending until a longer run decides it.
+On a clean clone of fe4b1b6 the tuning run at tt reached the end of its transient, 8.8 us after rst_n rose, with done low and the banks' code at its reset value 6. A 12 us rerun of the same deck with the controller's state and counter saved (outside CI, tt) showed the cause. After a quiet stretch of 4 to 5 ns steps, the transient crossed some of the clock source's 200 ps rising edges in one step of 0.24 to 0.31 ns (64 of the run's edges, from 0.93 us on). The flip-flops clocked by such an edge kept their state, so the 240-period wait counter lost or gained counts 21 times (from 223 to 72 at 7.02 us, for one), the wait ended at 11.3 us instead of 7.1 us and done could not rise before the transient ended. The controller alone at reltol 1e-4 had not shown it. The clock now reaches the controller through a kit clock buffer (sg13g2_buf_4) behind the source's 50 Ohm, whose own edges the transient resolves: a 3.2 us run at tt counted all 80 periods with no clock edge taken in one step, at about 51 time points a period instead of 38.
+
+## Time steps at the clock's edges
+
+With the buffer alone, the tuning run at tt stopped at 7.275 us on a time step too small at the buffer's input, on a rising clock edge, where the 50 Ohm source drove only the buffer's few femtofarads. Five clock drives were then run once each at tt, outside CI, over the whole transient. Four stopped on a time step too small at a clock edge: the buffer with trapezoidal integration (5.85 us), a source with 1 ns edges straight into clk (1.84 us), a smooth tanh clock with no breakpoints (1.99 us), and the straight 200 ps source at the project's reltol 1e-4 (6.55 us, after 3,549 s). The buffer with 0.2 pF on its input, the reference line's wiring, ran to the end, and done rose 8.5506 us after rst_n, as the controller alone had done at reltol 1e-4. That is the tuning testbench's clock now. The run took 3,763 s with five other transients sharing the machine. Its code and done are read from the last point of a written table, because a measure at the stop time itself missed the last point and failed.
+
+## Tuning run's supply ramp at the cold corners
+
+With the buffered clock, the tuning runs at ss_cold and ff_cold (outside CI, gear integration as the other testbenches) stopped on a time step too small during the supply ramp, at 0.51 us and 0.35 us, with the tree's reference node named. At ff_cold the stop is repeatable at 0.3464 us (vdd 0.416 V) and stays with reltol 1e-4, gmin 1e-10, a looser vntol and abstol, a 1 pF capacitor on iref, a higher iteration limit (itl4 100) or a 1e12 Ohm shunt on every node (which moves it to 0.3664 us). Without the controller the same deck passes the ramp, and with the analog tuner cells left out it still stops, so the failing solution involves the standard cells below half the supply. With trapezoidal integration the ff_cold ramp passes, but the ss_cold run still stops at 0.5114 us, where the gear run stopped. The tuning rows therefore stay at tt in CI, and the cold corners' ramp is still open.
