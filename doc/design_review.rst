@@ -80,13 +80,13 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 14
      - With the tuner inside the filter's top cell, every filter transient also evaluates about 1,800 idle standard-cell devices, several times the filter's own 410, and 35 tuning runs would take about 53 minutes on eight cores.
      - serious
-     - The filter's testbenches instantiate ``secleap_filter``, the filter without the tuner. Only the ``tuning`` testbench holds the controller's standard cells (189 cells, 2,204 transistors), with the tree and the three analog cells and no filter, and it runs once at each corner. The mismatch seeds are left to the short ``master`` testbench in the next stage of the work.
-     - CI wall time (about 60 minutes on a clean clone of fe4b1b6) and the tuning run at tt (2,238 s of simulation). The agreement of the master's code with the tuning run's is not yet held by a row.
+     - The filter's testbenches instantiate ``secleap_filter``, the filter without the tuner. Only the ``tuning`` testbench holds the controller's standard cells (189 cells, 2,204 transistors), with the tree and the three analog cells and no filter, and it runs once, at tt, because at ss_cold and ff_cold it stops during the supply ramp. The mismatch seeds are left to the short ``master`` testbench in the next stage of the work.
+     - CI wall time (about 83 minutes on a clean clone of 9f32173) and the tuning run at tt (3,280 s of simulation). The agreement of the master's code with the tuning run's is not yet held by a row.
    * - 15
      - With the master's input held at Vr during the bank reset, the reset switches carry G Vr and the window starts from G Vr R_on, about a quarter of the threshold, which moves with G and the switch's overdrive over the corners.
      - serious
      - During the reset both inputs of the master unit sit on the ladder's centre, so the reset switch carries only the unit's offset current. The inputs also return to the centre while the strobe is high, so the bank holds Vd while the latch decides. k is set from a transistor run of the master at tt.
-     - ``master`` testbench at every corner, ``master_wide`` and ``master_narrow``. The ``tuning`` testbench at every corner, ``tuned_wide`` and ``tuned_narrow``.
+     - ``master`` testbench at every corner, ``master_wide`` and ``master_narrow``. The ``tuning`` testbench at tt, ``tuned_wide`` and ``tuned_narrow``.
    * - 16
      - An ac analysis after the tuning transient solves a fresh operating point at the sources' time-zero values and re-solves the flip-flops, so it measures a reset or arbitrary code and not the tuned one.
      - serious

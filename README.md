@@ -37,7 +37,7 @@ The master testbench runs the master, ladder and comparator alone, one trial at 
 | ff_cold | 15 | 10.16 MHz | 2.029 MHz |
 | ff_hot | 10 | 10.09 MHz | 2.005 MHz |
 
-The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, then the filter's AC at the code read at the transient's end. In the same CI run at tt it reached the end of its transient, 8.8 us after rst_n rose, with done still low and the code at its reset value 6, after 2,238 s of simulation, so tuned_wide and tuned_narrow are not met and stand in `signoff/pending`. The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
+The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, with the clock through 50 Ohm and a kit clock buffer, then the filter's AC at the code read at the transient's end. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1) the run at tt ended with done high 8.551 us after rst_n and code 6: 10.06 MHz wide and 2.018 MHz narrow, so tuned_wide and tuned_narrow are met at tt. The transient took 3,280 s, the longest step of CI. The other corners stand in `signoff/pending`. The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
 
 ## Results
 
@@ -59,7 +59,7 @@ Every figure below comes from `.ci/run` on a clean clone on 2026-12-22 (commit 5
 | headroom at the peak swing | at least 0 mV | 25.6 mV | 17.9 mV, ff_hot | extracted integrator 1 | met |
 | cmfb phase margin, weakest loop | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot (U4o) | extracted integrator 1 | met |
 | start-up, common modes within 20 mV | at most 20 us | 4.0 us | 4.3 us, ss_hot | extracted integrator 1 | met |
-| power, tuner's analog cells at rest included | at most 7 mW at tt | 2.47 mW (`signoff sim`, 2026-12-23) | | extracted integrator 1, schematic tuner cells | met |
+| power, tuner's analog cells at rest included | at most 7 mW at tt | 2.47 mW (`.ci/run`, 9f32173) | | extracted integrator 1, schematic tuner cells | met |
 | model against transistors, wide cutoff (model_agreement) | at most 3 % | 0.31 % | 1.01 %, ff_hot | model against extracted integrator 1 | met |
 | model cutoff at its own best code (own row, model_cutoff) | 9.6 to 10.4 MHz | 10.09 MHz (code 6) | 10.22 MHz, ff_cold (code 15) | model | met |
 | U4o's cmfb phase margin (own row) | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot | extracted integrator 1 | met |

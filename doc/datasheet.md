@@ -76,6 +76,8 @@ During the bank reset both master inputs sit on the ladder's centre, so the rese
 
 A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. rst_n during a run abandons it and leaves the banks on the last code that a run finished with. A reset while idle sets the tuned code to 6. With auto low the trim pins reach the banks through one register and the loop rests.
 
+The tuning testbench drives clk from a 200 ps pulse source through 50 Ohm and a kit clock buffer (sg13g2_buf_4) with 0.2 pF on its input, which stand in for the reference line and for the clock tree that the flow builds and the gate netlist lacks. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1), the run at tt ended with done high 8.551 us after rst_n rose and code 6, which gives 10.06 MHz in the wide band and 2.018 MHz in the narrow band. The master testbench picks code 6 at tt in the same run. The transient took 3,280 s. It runs at tt only. Outside CI, at ss_cold and ff_cold the same transient stopped during the supply ramp on a time step too small, and ss_hot and ff_hot were not run with this clock.
+
 ## Characteristics
 
 The figures of the tables below come from `.ci/run` on a clean clone on 2026-12-22, which ran `make check` and so `signoff run --release` (now `make release`) on `signoff/integrator1.toml` and `signoff/secleap.toml`. The filter is simulated with the extracted netlist of integrator 1 (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. Figures are in the wide band unless a row says otherwise. The passives take their worst case at the slow corners and their best case at the fast ones.
@@ -175,7 +177,7 @@ The layout of integrator 1 is pictured from the GDS that `layout/integrator1.py`
 
 Integrator 1 is drawn and covers 216 x 279 um (60,327 um2). The other integrators, U4o and the bias tree exist only as schematics, so no total area is given.
 
-The power testbench gives 2.47 mW at tt, the average supply power from 10 to 12 us with the reference included, no input signal, wide band and code 6, and the tuner's analog cells between runs: the master unit biased, the ladder and the comparator resting (`signoff sim` of the power testbench at tt, 2026-12-23, schematic tuner cells and extracted integrator 1). Without the tuner the same testbench gave 2.20 mW (`make check`, 2026-12-22), so the master adds 0.27 mW. Each unit is biased at 220 uA, about 0.26 mW at 1.2 V. The controller's clocked power is not in the testbench: the stock flow's power report, with its default switching activity at 40 MHz, gives 0.100 mW at the slow corner and 0.152 mW at the fast corner (the `flow` testbench's run, 2026-12-22, Liberty estimate).
+The power testbench gives 2.47 mW at tt in `.ci/run` on a clean clone of 9f32173 (2026-12-23), the average supply power from 10 to 12 us with the reference included, no input signal, wide band and code 6, and the tuner's analog cells between runs: the master unit biased, the ladder and the comparator resting (schematic tuner cells and extracted integrator 1). Without the tuner the same testbench gave 2.20 mW (`make check`, 2026-12-22), so the master adds 0.27 mW. Each unit is biased at 220 uA, about 0.26 mW at 1.2 V. The controller's clocked power is not in the testbench: the stock flow's power report, with its default switching activity at 40 MHz, gives 0.100 mW at the slow corner and 0.152 mW at the fast corner (the `flow` testbench's run, 2026-12-22, Liberty estimate).
 
 ## Circuit
 
@@ -202,4 +204,4 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## What has not been run
 
-Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes over half an hour, and at tt it ended its transient with done still low, so its rows stand in `signoff/pending`. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate, and no power-down mode exists yet.
+Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes about an hour and at ss_cold and ff_cold it stops during the supply ramp, so the tuning run at the other corners stands in `signoff/pending`. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate, and no power-down mode exists yet.
