@@ -4,9 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from benches import trim
 import numpy as np
 
+from benches import trim
 from secleap.spice import read_vectors, run
 
 PERIOD = 25e-9
@@ -43,7 +43,7 @@ xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
 vclk clk_drive 0 pulse(0 {{vdd}} {clock_start} {edge} {edge} {high} {period})
 rclk clk_drive clk_ref {clock_ohms}
 xclkbuf clk clk_ref vdd 0 sg13g2_buf_4
-cclk clk_ref 0 0.2p                       ; the reference line's wiring, which also keeps the 50 Ohm node from being stiff
+cclk clk_ref 0 0.2p                       ; the reference line's wiring; the buffer without it stopped on a clock edge
 
 * pins, through their drivers' resistance
 vrst rst_drive 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
