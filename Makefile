@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout model logic check release tables plots crossings trim-sweep im3 im3-transistor clean
+.PHONY: all deps test layout model logic check release tables plots crossings trim-sweep im3 im3-transistor tune-tone clean
 
 all: deps
 	signoff sim signoff/secleap.toml function --corner tt
@@ -27,15 +27,18 @@ build/model/ota.osdi: model/ota.va
 
 # the controller as the kit's standard cells, for the transistor testbenches
 # Yosys may write the ports in another order, so the subcircuit's pins are given.
+# Every net carries an estimated wire load, because the gate netlist has none and without one the
+# tuning transient stopped on a time step too small at the cold corners' supply ramp.
 TUNER_PINS := clk rst_n tune auto trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 \
 	master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done
+TUNER_WIRE_FF := 2
 
 logic: build/tuner/tuner.spice
 
 build/tuner/tuner.spice: rtl/tuner.sv rtl/synth.tcl secleap/gates.py
 	mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -l build/tuner/synth.log -c rtl/synth.tcl
-	$(PYTHON) -m secleap.gates build/tuner/tuner.v $@ --ports "$(TUNER_PINS)"
+	$(PYTHON) -m secleap.gates build/tuner/tuner.v $@ --ports "$(TUNER_PINS)" --wire-ff $(TUNER_WIRE_FF)
 
 check: test layout model logic
 	@echo "open items (signoff/pending):"
@@ -96,6 +99,15 @@ im3-transistor: deps
 	mkdir -p $(dir $(out))
 	-$(command) > $(out).log 2>&1
 	$(PYTHON) -m benches.records im3-transistor $(out) "$(command)" "$$(date -u +%F)" doc/im3.md
+
+# the filter's tone across a requested tuning run, with the whole top cell as transistors, outside CI
+tune-tone: out ?= build/records/tune_tone
+tune-tone: command = signoff sim benches/records.toml tune_tone --corner tt --samples 0 -j 1 --out $(out)
+tune-tone: deps logic
+	rm -rf $(out)
+	mkdir -p $(dir $(out))
+	-$(command) > $(out).log 2>&1
+	$(PYTHON) -m benches.tune_tone --record $(out) "$(command)" "$$(date -u +%F)" "$$(git rev-parse --short HEAD)" doc/tune_tone.md
 
 clean:
 	rm -rf build

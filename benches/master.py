@@ -131,6 +131,21 @@ def search(decisions):
     return code
 
 
+def trials(folder, header, netlist, supply, with_comparator=True):
+    """One trial at each code: the master's vd and the threshold in volts, and the comparator's
+    decisions (true keeps the trial bit), or None for the decisions without the comparator."""
+    codes = list(range(CODES))
+    log = run(deck(header, netlist, codes, with_comparator), folder, "trials")
+    found = values(log)
+    try:
+        vd = np.array([found[f"vd_{code}"] for code in codes])
+        vth = np.array([found[f"vth_{code}"] for code in codes])
+        comp = np.array([found[f"comp_{code}"] for code in codes]) if with_comparator else None
+    except KeyError as missing:
+        raise ValueError(f"trial measure {missing} missing from trials.log") from None
+    return vd, vth, None if comp is None else comp > supply / 2
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--no-comparator", action="store_true")
@@ -142,22 +157,16 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    codes = list(range(CODES))
-    log = run(deck(header, netlist, codes, not arguments.no_comparator), folder, "trials")
-    found = values(log)
     try:
-        vd = np.array([found[f"vd_{code}"] for code in codes])
-        vth = np.array([found[f"vth_{code}"] for code in codes])
-        comp = np.array([found[f"comp_{code}"] for code in codes])
-    except KeyError as missing:
-        sys.exit(f"trial measure {missing} missing from trials.log")
-    for code in codes:
+        vd, vth, decisions = trials(folder, header, netlist, supply, not arguments.no_comparator)
+    except ValueError as error:
+        sys.exit(str(error))
+    for code in range(CODES):
         print(f"vd_mv_{code} = {vd[code] * 1e3:.6g}")
     print(f"vth_mv = {np.mean(vth) * 1e3:.6g}")
     if arguments.no_comparator:
         return
 
-    decisions = comp > supply / 2
     chosen = search(list(decisions))
     print(f"code = {chosen}")
     print(f"kept_bits = {int(''.join('1' if d else '0' for d in reversed(decisions)), 2)}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import trim
+from benches import master, trim
 from secleap.spice import read_vectors, run
 
 PERIOD = 25e-9
@@ -145,6 +145,15 @@ def main():
     print(f"code = {code}")
     print(f"done = {done}")
     print(f"tune_us = {(done_at - RELEASE) * 1e6:.6g}")
+
+    # the master testbench's trials at the same corner, which must reach the same code
+    try:
+        _, _, decisions = master.trials(folder / "master", header, netlist, found["supply"])
+    except ValueError as error:
+        sys.exit(str(error))
+    code_master = master.search(list(decisions))
+    print(f"code_master = {code_master}")
+    print(f"code_difference = {abs(code - code_master)}")
 
     # An ac analysis would solve the latches afresh, so the filter runs in a deck of its own with the
     # trim pins on the code read here.

@@ -350,3 +350,45 @@ def test_final_levels_of_a_stopped_transient_fail():
         tuning.final_levels(np.array([0.0, 6.55e-6]), volts, 10.2e-6)
     with pytest.raises(ValueError):
         tuning.final_levels(np.array([0.0, 10.2e-6]), np.zeros((2, 4)), 10.2e-6)
+
+
+def test_tone_amplitude_of_a_known_sine():
+    from benches import tune_tone
+    time = np.linspace(0, 4e-6, 4001)
+    current = 15e-6 * np.sin(2 * np.pi * 1e6 * time + 0.3) + 2e-6
+    current[time >= 2e-6] *= 0.5
+    found = tune_tone.tone_amplitudes(time, current, 0.0, 4e-6)
+    assert [begin for begin, _ in found] == pytest.approx([0, 1e-6, 2e-6, 3e-6])
+    assert [amplitude for _, amplitude in found] == pytest.approx([15e-6, 15e-6, 7.5e-6, 7.5e-6], rel=1e-3)
+
+
+def test_tone_amplitude_needs_covered_periods():
+    from benches import tune_tone
+    time = np.linspace(0, 2e-6, 201)
+    with pytest.raises(ValueError, match="cover"):
+        tune_tone.tone_amplitudes(time, np.zeros_like(time), 0.0, 3e-6)
+    with pytest.raises(ValueError, match="equal-length"):
+        tune_tone.tone_amplitudes(time, np.zeros(10), 0.0, 1e-6)
+
+
+def test_largest_tone_change_keeps_its_sign_in_both_orders():
+    from benches import tune_tone
+    rising = [(0.0, 10.0), (1.0, 10.0), (2.0, 10.2), (3.0, 9.7)]
+    falling = [(0.0, 10.0), (1.0, 10.0), (2.0, 9.7), (3.0, 10.2)]
+    assert tune_tone.largest_change_pct(rising, 2.0) == (pytest.approx(-3.0), pytest.approx(10.0))
+    assert tune_tone.largest_change_pct(falling, 2.0) == (pytest.approx(-3.0), pytest.approx(10.0))
+    assert tune_tone.largest_change_pct([(0.0, 10.0), (2.0, 10.4), (3.0, 9.9)], 2.0)[0] == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        tune_tone.largest_change_pct(rising, 5.0)
+
+
+def test_common_mode_drift_of_each_node():
+    from benches import tune_tone
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    levels = {"a": (np.array([0.5, 0.5, 0.51, 0.48, 0.5]), np.array([0.5, 0.5, 0.51, 0.48, 0.5])),
+              "b": (np.array([0.6, 0.6, 0.6, 0.6, 0.61]), np.array([0.6, 0.6, 0.6, 0.6, 0.61]))}
+    drift = tune_tone.common_mode_drift_mv(time, levels, 0.0, 2.0)
+    assert drift["a"] == pytest.approx(-20.0)
+    assert drift["b"] == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        tune_tone.common_mode_drift_mv(time, levels, 0.0, 10.0)

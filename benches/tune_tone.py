@@ -1,0 +1,243 @@
+"""The filter's output tone and node common modes across the power-up run and one requested run of the
+tuning loop, with the whole top cell as transistors, and the record written from that run."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import tuning
+from secleap.spice import read_vectors, run, values
+
+TONE = 1e6
+TONE_START = 3e-6
+REFERENCE = (4e-6, 7e-6)
+REQUEST = 10.25e-6
+STOP = 13.5e-6
+NODES = {
+    "node 1": ("inp", "inn"),
+    "node 2": ("xdut.xcore.n2p", "xdut.xcore.n2n"),
+    "node 3": ("xdut.xcore.n3p", "xdut.xcore.n3n"),
+    "node 4": ("xdut.xcore.n4p", "xdut.xcore.n4n"),
+    "output": ("outp", "outn"),
+}
+
+DECK = """\
+* tune_tone: a 1 MHz tone through the filter across two runs of the tuning loop
+.include {header}
+.include {netlist}
+.include {cells}
+.include {logic}
+.include {root}/cells/integrator.spice
+.include {root}/cells/secleap.spice
+
+* The record judges a change of about a percent, so this transient takes the tuning run's tolerance.
+.options reltol=1e-3
+
+* supply and reference
+vsup vdd 0 pwl(0 0 {ramp} {{vdd}})
+iref vdd iref pwl(0 0 {ramp} 10u)
+rref vdd iref 10meg
+
+* mixer source, 15 uA peak
+iin inn inp sin(0 15u {tone} {tone_start})
+rsp inp 0 200k
+rsn inn 0 200k
+csp inp 0 0.2p
+csn inn 0 0.2p
+
+* reference clock and pins, as in the tuning run
+vclk clk_drive 0 pulse(0 {{vdd}} {clock_start} {edge} {edge} {high} {period})
+rclk clk_drive clk_ref {clock_ohms}
+xclkbuf clk clk_ref vdd 0 sg13g2_buf_4
+cclk clk_ref 0 0.2p
+vrst rst_drive 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+rrst rst_drive rst_n {logic_ohms}
+vauto auto_drive 0 pwl(0 0 {ramp} {{vdd}})
+rauto auto_drive auto {logic_ohms}
+vtune tune_drive 0 pwl(0 0 {request} 0 {request_end} {{vdd}})
+rtune tune_drive tune {logic_ohms}
+
+* wide band, trim pins at 0, so the banks take the tuned code
+xdut inp inn outp outn 0 0 0 0 0 iref clk rst_n tune auto done vdd 0 secleap
+cdone done 0 10f
+
+* next-stage input, current read in each half
+vlp outp lp 0
+vln outn ln 0
+xrlp lp lm 0 rppd w=2u l=17.5u
+xrln ln lm 0 rppd w=2u l=17.5u
+clp outp 0 0.2p
+cln outn 0 0.2p
+
+.control
+save {saved}
+tran 5n {stop}
+let iout = (i(vlp) - i(vln)) / 2
+wrdata tone.dat iout v(done) {levels}
+rusage time
+.endc
+.end
+"""
+
+
+def deck(header, netlist, cells, logic, root):
+    pins = [pin for pair in NODES.values() for pin in pair]
+    levels = " ".join(f"v({pin})" for pin in pins)
+    saved = " ".join(["vlp#branch", "vln#branch", "done", *pins])
+    return DECK.format(header=header, netlist=netlist, cells=cells, logic=logic, root=root, ramp=tuning.RAMP,
+                       tone=TONE, tone_start=TONE_START, clock_start=tuning.CLOCK_START, edge=tuning.EDGE,
+                       high=tuning.PERIOD / 2 - tuning.EDGE, period=tuning.PERIOD, clock_ohms=tuning.CLOCK_OHMS,
+                       release=tuning.RELEASE, release_end=tuning.RELEASE + tuning.EDGE,
+                       logic_ohms=tuning.LOGIC_OHMS, request=REQUEST, request_end=REQUEST + tuning.EDGE,
+                       saved=saved, stop=STOP, levels=levels)
+
+
+def tone_amplitudes(time, current, start, stop, frequency=TONE):
+    """Start time and amplitude of the tone in each whole period from start to stop, by a least-squares fit
+    of a sine, a cosine and an offset to the samples of that period."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time and current must be equal-length series with time rising")
+    period = 1 / frequency
+    count = int(round((stop - start) / period))
+    if count < 1 or start < time[0] or start + count * period > time[-1] * (1 + 1e-9):
+        raise ValueError(f"the samples do not cover {start:.3g} to {stop:.3g} s")
+    found = []
+    for k in range(count):
+        begin = start + k * period
+        inside = (time >= begin) & (time < begin + period)
+        if np.count_nonzero(inside) < 16:
+            raise ValueError(f"the period from {begin:.3g} s holds too few samples for a fit")
+        t = time[inside]
+        basis = np.column_stack([np.sin(2 * np.pi * frequency * t), np.cos(2 * np.pi * frequency * t), np.ones_like(t)])
+        weights = np.linalg.lstsq(basis, current[inside], rcond=None)[0]
+        found.append((begin, float(np.hypot(weights[0], weights[1]))))
+    return found
+
+
+def largest_change_pct(amplitudes, reference_stop):
+    """Largest change of a period's amplitude after reference_stop against the mean of the periods before it,
+    in percent, with its sign, and the reference amplitude."""
+    before = [amplitude for begin, amplitude in amplitudes if begin < reference_stop]
+    after = [amplitude for begin, amplitude in amplitudes if begin >= reference_stop]
+    if not before or not after:
+        raise ValueError("the record needs periods both before and after the reference's end")
+    reference = float(np.mean(before))
+    changes = [100 * (amplitude / reference - 1) for amplitude in after]
+    return max(changes, key=abs), reference
+
+
+def common_mode_drift_mv(time, levels, start, reference_stop):
+    """For each node, the largest departure of its common mode after reference_stop from its mean over
+    the reference periods, in mV with its sign."""
+    time = np.asarray(time, dtype=float)
+    before = (time >= start) & (time < reference_stop)
+    after = time >= reference_stop
+    if not before.any() or not after.any():
+        raise ValueError("the record needs samples both before and after the reference's end")
+    drift = {}
+    for name, (positive, negative) in levels.items():
+        common = (np.asarray(positive) + np.asarray(negative)) / 2
+        departure = common[after] - np.mean(common[before])
+        drift[name] = 1e3 * float(departure[np.argmax(np.abs(departure))])
+    return drift
+
+
+def main():
+    root = Path.cwd().resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / tuning.STANDARD_CELLS
+    logic = root / tuning.LOGIC_NETLIST
+    for path in (cells, logic):
+        if not path.is_file():
+            sys.exit(f"missing {path}; make logic writes the controller's netlist")
+
+    run(deck(header, netlist, cells, logic, root), folder, "run")
+    time, columns = read_vectors(folder / "tone.dat", 2 + 2 * len(NODES))
+    if abs(time[-1] - STOP) > 1e-12:
+        sys.exit(f"the transient ends at {time[-1]:.6g} s, not at {STOP:.6g} s")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    rises = []
+    after = tuning.RELEASE
+    while (rise := tuning.first_rise(time, columns[:, 1], supply / 2, after)) is not None:
+        rises.append(rise)
+        after = rise + 0.1e-6
+    if len(rises) < 2:
+        sys.exit(f"done rose {len(rises)} times, and the record needs the power-up run and the requested one")
+
+    amplitudes = tone_amplitudes(time, columns[:, 0], REFERENCE[0], STOP - 0.5e-6)
+    change, reference = largest_change_pct(amplitudes, REFERENCE[1])
+    levels = {name: (columns[:, 2 + 2 * k], columns[:, 3 + 2 * k]) for k, name in enumerate(NODES)}
+    drift = common_mode_drift_mv(time, levels, REFERENCE[0], REFERENCE[1])
+
+    print(f"done_first_us = {(rises[0] - tuning.RELEASE) * 1e6:.6g}")
+    print(f"done_request_us = {(rises[1] - REQUEST) * 1e6:.6g}")
+    print(f"tone_ua = {reference * 1e6:.6g}")
+    print(f"tone_change_pct = {change:.6g}")
+    for begin, amplitude in amplitudes:
+        print(f"tone_ua_{begin * 1e6:.0f}us = {amplitude * 1e6:.6g}")
+    for name, value in drift.items():
+        print(f"cm_drift_mv_{name.replace(' ', '')} = {value:.6g}")
+
+
+def record(out, command, date, commit, output):
+    """The record page from the run folder's command log."""
+    log = Path(out) / "spec" / "tune_tone" / "tt" / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"{log} does not exist, so the run gave no figures")
+    found = values(log.read_text())
+    needed = ["done_first_us", "done_request_us", "tone_ua", "tone_change_pct"]
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise SystemExit(f"{log} lacks {', '.join(missing)}")
+    periods = sorted((name, value) for name, value in found.items() if name.startswith("tone_ua_"))
+    drifts = [(name, value) for name, value in found.items() if name.startswith("cm_drift_mv_")]
+    rows = "\n".join(f"| {name[8:-2]} us | {value:.4g} uA |" for name, value in
+                     sorted(periods, key=lambda item: float(item[0][8:-2])))
+    drift_rows = "\n".join(f"| {name[12:]} | {value:+.3g} mV |" for name, value in drifts)
+    text = f"""# Tone across a tuning run
+
+This page is written by benches/tune_tone.py from the output of `make tune-tone`.
+
+The whole top cell runs as transistors at tt: the filter in the wide band with the schematic cells and the \
+extracted integrator 1, the tree, the tuner's analog cells as schematics and the controller as the kit's \
+standard cells. A 1 MHz tone of 15 uA peak enters at 3 us. After the supply ramp and rst_n the power-up run \
+sets the code, and a tune edge at {REQUEST * 1e6:.2f} us requests a second run. The output tone's amplitude is \
+fitted in every period, and the common mode of every node is read over the whole run.
+
+## Results
+
+Run on {date} at commit {commit} with `make tune-tone`, which executes the command below.
+
+    {command}
+
+The power-up run ended {found['done_first_us']:.3g} us after rst_n and the requested run \
+{found['done_request_us']:.3g} us after the tune edge. The tone's amplitude over the reference periods \
+(4 to 7 us, before the power-up run's trials) is {found['tone_ua']:.4g} uA, and the largest change of any \
+later period against it is {found['tone_change_pct']:+.3g} %.
+
+| period from | tone amplitude |
+|---|---|
+{rows}
+
+Largest departure of each node's common mode after 7 us from its mean over the reference periods:
+
+| node | departure |
+|---|---|
+{drift_rows}
+"""
+    Path(output).write_text(text)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1] == "--record":
+        parser = argparse.ArgumentParser()
+        parser.add_argument("--record", nargs=5, metavar=("OUT", "COMMAND", "DATE", "COMMIT", "OUTPUT"))
+        record(*parser.parse_args().record)
+    else:
+        main()
