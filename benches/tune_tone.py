@@ -32,8 +32,8 @@ DECK = """\
 .include {root}/cells/integrator.spice
 .include {root}/cells/secleap.spice
 
-* The record judges a change of about a percent, so this transient takes the tuning run's tolerance.
-.options reltol=1e-3
+* The record judges a change of about a percent, so this transient takes the tuning run's options.
+.options reltol=1e-3 cshunt=1f
 
 * supply and reference
 vsup vdd 0 pwl(0 0 {ramp} {{vdd}})
