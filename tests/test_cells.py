@@ -37,3 +37,44 @@ def test_drawn_integrator_joins_units_as_the_schematic_integrator():
     schematic = [nets([field for field in fields if "=" not in field])
                  for fields in devices("integrator.spice", "integrator")]
     assert drawn == schematic
+
+
+def ports(path, name):
+    for line in (CELLS / path).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return [field for field in fields[2:] if "=" not in field]
+    raise AssertionError(f"{name} not found in {path}")
+
+
+def without_sizes(lines):
+    return [fields[:-3] if fields[-1].startswith("ng=") else fields[:-2] for fields in lines]
+
+
+def test_drawn_tuner_blocks_are_their_schematics_without_wire_loads():
+    master = devices("tuner_analog.spice", "tuner_analog_master")
+    schematic = devices("tuner_master.spice", "tuner_master")
+    def nets(fields):
+        return [field for field in fields if "=" not in field][:-1]
+
+    drawn = {fields[0]: nets(fields) for fields in master if fields[0] in ("xunit", "xbank")}
+    assert drawn == {fields[0]: nets(fields) for fields in schematic if fields[0] in ("xunit", "xbank")}
+    assert [fields for fields in master if fields[0] not in ("xunit", "xbank")] == \
+        [fields for fields in schematic if fields[0] not in ("xunit", "xbank")]
+    ladder = [[field.replace("{lth}", "36.47u").replace("{lr}", "31u") for field in fields]
+              for fields in devices("tuner_ladder.spice", "tuner_ladder")]
+    assert devices("tuner_analog.spice", "tuner_analog_ladder") == ladder
+    assert devices("tuner_analog.spice", "tuner_analog_comparator") == devices("tuner_comparator.spice", "tuner_comparator")
+    assert devices("tuner_analog.spice", "tuner_analog_unit") == devices("ota.spice", "ota")
+    assert without_sizes(devices("tuner_analog.spice", "tuner_analog_bank")) == without_sizes(devices("capbank.spice", "capbank"))
+
+
+def test_drawn_tuner_joins_its_blocks_on_their_own_port_names():
+    for fields in devices("tuner_analog.spice", "tuner_analog"):
+        cell = fields[-1].replace("tuner_analog_", "tuner_")
+        assert fields[1:-1] == ports(f"{cell}.spice", cell)
+    inner = {"vr_p", "vr_n", "vr_c", "th_p", "th_n", "mp", "mn"}
+    outer = set()
+    for cell in ("tuner_master", "tuner_ladder", "tuner_comparator"):
+        outer |= set(ports(f"{cell}.spice", cell))
+    assert sorted(ports("tuner_analog.spice", "tuner_analog")) == sorted(outer - inner)
