@@ -107,7 +107,6 @@ class Sheet:
         self.label(name, net, box.center().x, box.center().y, PIN_PURPOSE)
 
 
-
 def read_sizes(schematic, subckt):
     """Instance sizes of one subcircuit of the schematic: name to w, l (um) and ng."""
     sizes, inside = {}, False
@@ -126,7 +125,6 @@ def read_sizes(schematic, subckt):
     if not sizes:
         sys.exit(f"{schematic}: no subcircuit {subckt}")
     return sizes
-
 
 
 def unit_sizes(sizes):
@@ -236,8 +234,6 @@ def device_width(size, parts=1):
 
 def row_top(y_active, size):
     return snap(y_active + finger(size) + 1.08)
-
-
 
 
 def draw_unit(layout, sizes, name="unit"):
@@ -561,7 +557,6 @@ UNIT_BITS = "0123abcd"
 
 GATES = ["band_on", "trim_on0", "trim_on1", "trim_on2", "trim_on3",
          "band_trim_on0", "band_trim_on1", "band_trim_on2", "band_trim_on3"]
-
 
 
 def ceil_to(value, step):
