@@ -733,6 +733,9 @@ class Bank:
             drain, gate = self.switch(half, self.switch_x[slot], self.unit_switches[bit], self.gate_y[line])
             taps[gate_name(bit)].append(gate)
             half.stack(drain, self.rail_y + 1.4, "m2", "m4", 2, 2)
+            if self.unit_switches[bit]["ng"] > 2:
+                # fills the notch between the stack and a drain bar that runs on past it
+                half.box("m2", drain - 0.35, self.rail_y + 1.4, drain + 0.35, self.switch_y + 0.205)
             half.box("m4", drain - 0.15, self.collector_y[bit] - 0.1, drain + 0.15, self.rail_y + 1.5)
             half.box("m2", drain - 0.15, self.rail_y + 1.3, drain + 0.15, self.switch_y + 0.2)
             half.stack(drain, self.collector_y[bit], "m3", "m4")
