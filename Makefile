@@ -17,6 +17,7 @@ test: deps
 
 layout:
 	$(PYTHON) layout/integrator1.py
+	$(PYTHON) layout/tuner_analog.py
 
 # the Verilog-A unit, which every model testbench also compiles in its own run folder
 model: build/model/ota.osdi
@@ -55,11 +56,12 @@ release: test layout model logic
 tables:
 	$(PYTHON) tables/sweep.py
 
-# datasheet curves from a fresh trim run at tt, and the drawn integrator
+# datasheet curves from a fresh trim run at tt, and the drawn cells
 plots: deps layout
 	signoff sim signoff/secleap.toml trim --corner tt --out build/plots
 	$(PYTHON) -m doc.plots build/plots/spec/trim/tt doc/response.png
 	$(PYTHON) layout/plot.py
+	$(PYTHON) layout/plot.py build/gds/tuner_analog.gds doc/tuner_analog.png
 
 # every block's shortest testbench once at the crossings of the ranges, outside CI
 # A failed run must still reach the document, so signoff's exit status is ignored here.

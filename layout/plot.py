@@ -1,4 +1,4 @@
-# picture of the drawn integrator 1 for the documentation, from its GDS in the kit's layer colours
+# picture of a drawn cell for the documentation, from its GDS in the kit's layer colours
 import os
 import sys
 

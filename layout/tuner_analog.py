@@ -11,6 +11,9 @@ PORTS = ["code0", "code1", "code2", "code3", "reset", "chop", "strobe", "zero", 
 INNER = ["vr_p", "vr_n", "vr_c", "th_p", "th_n", "mp", "mn"]
 BLOCKS = {"master": "tuner_analog_master", "ladder": "tuner_analog_ladder", "comparator": "tuner_analog_comparator"}
 
+# the master's switches, placed first so that they sit under the unit's pins
+SWITCHES = ["xsip_s", "xsin_s", "xsip_x", "xsin_x", "xsip_c", "xsin_c", "xsop_s", "xson_s", "xsop_x", "xson_x", "xsres"]
+
 # switch gates and comparator inputs, kept apart in the channel by vss tracks
 SWITCH_GATES = ["master.straight", "master.crossed", "master.reset_on", "master.hold_on",
                 "master.in_straight", "master.in_crossed"]
@@ -80,7 +83,8 @@ class Channel:
             x1 = max(xs) if net not in PORTS else right
             self.sheet.line("m3", min(xs), self.y[net], x1, self.y[net], TRACK)
             if net in PORTS:
-                self.sheet.pin("m3", net, pya.DBox(right - 1.0, self.y[net] - TRACK / 2, right, self.y[net] + TRACK / 2))
+                y = self.y[net]
+                self.sheet.pin("m3", net, pya.DBox(right - 1.0, y - TRACK / 2, right, y + TRACK / 2))
             elif net in INNER:
                 self.sheet.label("m3", net, (min(xs) + x1) / 2, self.y[net])
 
@@ -96,11 +100,11 @@ class Channel:
                     if other[0] - x > 0.5:
                         break
                     if other[3] != net and other[1] < y1 + 0.3 and y0 < other[2] + 0.3:
-                        sys.exit(f"{layer} drops of {net} and {other[3]} meet near x = {x:.2f}: {(x, y0, y1)} {other[:3]}")
+                        sys.exit(f"{layer} drops of {net} and {other[3]} meet near x = {x:.2f} um")
 
 
 def mos(sheet, device, x, edge, facing):
-    """A device with its strips and gate brought to the channel side; returns drops and the right edge.
+    """A device with its strips and gate brought to the channel side; returns its drops and right edge.
     facing is +1 for an nmos below the channel (active top at edge), -1 for a pmos above it (bottom at edge)."""
     kind = "nmos" if device["model"].endswith("nmos") else "pmos"
     ng = int(device.get("ng", 1))
@@ -128,11 +132,11 @@ def mos(sheet, device, x, edge, facing):
     sheet.box("m1", contact - 0.13, bar_y - 0.13, lane + 0.145, bar_y + 0.13)
     sheet.stack(lane, bar_y, "m1", "m2")
     drops.append((gate, lane, bar_y))
-    return drops, snap(lane + 0.3), height
+    return drops, snap(lane + 0.3)
 
 
 def serpentine(sheet, width, length, segments, x, top):
-    """rppd segments in series hanging from top, linked at alternate ends; returns both end pads and the right edge."""
+    """rppd segments in series hanging from top, linked at alternate ends; returns the end pads and the right edge."""
     piece = snap(length / segments)
     pitch = snap(width + RES_GAP)
     y = snap(top - 0.45 - piece)
@@ -145,7 +149,7 @@ def serpentine(sheet, width, length, segments, x, top):
     ends = [snap(x + width / 2), snap(x + (segments - 1) * pitch + width / 2)]
     for end in ends:
         sheet.stack(end, high, "m1", "m2")
-    return ends, high, snap(x + segments * pitch), y
+    return ends, high, snap(x + segments * pitch)
 
 
 def ladder_string(sheet, resistors, x, top):
@@ -235,16 +239,39 @@ def draw_tuner(layout):
     p_edge = snap(channel.top + 1.5)
 
     width = unit.cell.dbbox().width()
+    # the unit sits at the left end, so that its drops and the bank's never share an x
     unit_x = -150.0
-    unit_y = snap(channel.top + 8.0)
-    top.place(unit, pya.DTrans(unit_x, unit_y))
 
-    # resistors under the unit
-    x = snap(unit_x - 4.0)
+    # transistors from under the unit's pins, nmos and pmos in lanes of their own
+    x = snap(unit_x + 8.0)
+    n_start = x
+    placed = sorted(nmos + pmos, key=lambda device: (device["name"] not in SWITCHES or device["block"] != "master",
+                                                      SWITCHES.index(device["name"]) if device["name"] in SWITCHES
+                                                      else devices.index(device)))
+    for device in placed:
+        facing = 1 if device in nmos else -1
+        drops, right = mos(top, device, x, n_edge if facing > 0 else p_edge, facing)
+        for net, lane, y in drops:
+            channel.drop(net, lane, y, "m2")
+        x = snap(right + DEVICE_GAP)
+    row_end = x
+
+    # latch input pair in a well of its own on latch_source
+    island = snap(x + 3.0)
+    x = island
+    for device in latch_pair:
+        drops, right = mos(top, device, x, p_edge, -1)
+        for net, lane, y in drops:
+            channel.drop(net, lane, y, "m2")
+        x = snap(right + DEVICE_GAP)
+    island_end = x
+
+    # resistors beyond the rows
+    x = snap(island_end + 4.0)
     res_top = snap(channel.y[order[0]] - 1.5)
     for resistor in resistors:
         segments = 2 * max(1, round(resistor["l"] / SEGMENT / 2))
-        ends, pad_y, x, _ = serpentine(top, resistor["w"], resistor["l"], segments, x, res_top)
+        ends, pad_y, x = serpentine(top, resistor["w"], resistor["l"], segments, x, res_top)
         for net, end in zip(resistor["nets"][:2], ends):
             channel.drop(net, end, pad_y, "m2")
         x = snap(x + 1.0)
@@ -263,30 +290,6 @@ def draw_tuner(layout):
         x = snap(segment_x + resistor["w"] + 1.0)
     resistor_end = x
 
-    # transistors right of the unit, nmos and pmos in lanes of their own
-    x = snap(max(resistor_end, unit_x + width) + 3.0)
-    n_start = x
-    p_spans = []
-    for device in sorted(nmos + pmos, key=lambda device: devices.index(device)):
-        facing = 1 if device in nmos else -1
-        drops, right, _ = mos(top, device, x, n_edge if facing > 0 else p_edge, facing)
-        for net, lane, y in drops:
-            channel.drop(net, lane, y, "m2")
-        if facing < 0:
-            p_spans.append((x, right))
-        x = snap(right + DEVICE_GAP)
-    row_end = x
-
-    # latch input pair in a well of its own on latch_source
-    island = snap(x + 3.0)
-    x = island
-    for device in latch_pair:
-        drops, right, _ = mos(top, device, x, p_edge, -1)
-        for net, lane, y in drops:
-            channel.drop(net, lane, y, "m2")
-        x = snap(right + DEVICE_GAP)
-    island_end = x
-
     # taps and wells
     n_tap = snap(n_edge - tallest_n - 2.2)
     top.pcell("ptap1", {"w": f"{row_end - n_start:.3f}u", "l": "1u"}, n_start, n_tap)
@@ -298,16 +301,19 @@ def draw_tuner(layout):
     top.box("nwell", island - 0.6, p_edge - 0.31, island_end + 0.3, p_tap + 1.31)
     top.box("psd", n_start - 0.3, p_edge - 0.3, row_end, p_edge + tallest_p + 0.3)
     top.box("psd", island - 0.3, p_edge - 0.3, island_end, p_edge + tallest_p + 0.3)
-    tap_lanes = {"vss": (n_tap + 0.5, snap(n_start - 0.6)), "vdd": (p_tap + 0.5, snap(row_end + 0.6)),
-                 "comparator.latch_source": (p_tap + 0.5, snap(island_end + 0.6))}
-    for net, (y, lane) in tap_lanes.items():
-        start = n_start if net == "vss" else (island if net != "vdd" else row_end - 1.0)
+    # each tap strip reaches its net's track by one drop at its end
+    tap_lanes = {"vss": (n_tap + 0.5, snap(n_start - 0.6), n_start),
+                 "vdd": (p_tap + 0.5, snap(row_end + 0.6), row_end - 1.0),
+                 "comparator.latch_source": (p_tap + 0.5, snap(island_end + 0.6), island)}
+    for net, (y, lane, start) in tap_lanes.items():
         top.box("m1", min(lane, start) - 0.15, y - 0.4, max(lane, start + 1.0) + 0.15, y + 0.4)
         top.stack(lane, y, "m1", "m2")
         channel.drop(net, lane, y, "m2")
 
-    # capacitors above the pmos row
-    x = snap(n_start)
+    # unit above the pmos row, capacitors beside it
+    unit_y = snap(p_tap + 3.0)
+    top.place(unit, pya.DTrans(unit_x, unit_y))
+    x = snap(unit_x + width + 3.0)
     cap_y = snap(p_tap + 6.0)
     for device in caps:
         drops, x = cap(top, device, x, cap_y)
@@ -315,7 +321,7 @@ def draw_tuner(layout):
             channel.drop(net, drop_x, y, "m4")
 
     # unit ports into the channel
-    for port, net in list(unit_nets.items()):
+    for port, net in unit_nets.items():
         layer, box = unit.ports[port]
         centre = snap(unit_x + box.center().x)
         top.via(centre, unit_y + 0.4, "m3", "m4", PAD)
@@ -350,10 +356,8 @@ def draw_tuner(layout):
             top.via(centre, plan.top - 0.4, layer, "m4")
             channel.drop(net, centre, plan.top - 0.4, "m4")
 
-    # shields
-    for net in ("vss_shield_a", "vss_shield_b", "vss_shield_c", "vss_shield_d"):
-        channel.reach[net] = []
-    right = snap(max(island_end, x) + 4.0)
+    # shields joined to vss at the channel's left end
+    right = snap(max(resistor_end, x) + 4.0)
     channel.check()
     channel.draw(right)
     shields = [channel.y[net] for net in ("vss_shield_a", "vss_shield_b", "vss_shield_c", "vss_shield_d")]
