@@ -59,13 +59,18 @@ def net_names(block, ports, devices):
 
 
 class Channel:
-    """One metal3 track for each net between the nmos and pmos rows, with straight drops onto it."""
+    """Metal3 tracks between the nmos and pmos rows, with straight drops onto them. Shared nets run the
+    whole length above the local ones, and the blocks, which never overlap in x, reuse the local tracks."""
 
-    def __init__(self, sheet, order, y0):
+    def __init__(self, sheet, shared, local, y0):
         self.sheet = sheet
-        self.y = {net: snap(y0 + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(order)}
-        self.top = snap(y0 + len(order) * TRACK_PITCH)
-        self.reach = {net: [] for net in order}
+        depth = max(len(nets) for nets in local)
+        self.y = {net: snap(y0 + (depth + index + 0.5) * TRACK_PITCH) for index, net in enumerate(shared)}
+        for nets in local:
+            self.y.update({net: snap(y0 + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(nets)})
+        self.bottom = y0
+        self.top = snap(y0 + (depth + len(shared)) * TRACK_PITCH)
+        self.reach = {net: [] for net in self.y}
         self.drops = []
 
     def drop(self, net, x, y, layer):
@@ -77,16 +82,23 @@ class Channel:
         self.drops.append((layer, x, min(y, track), max(y, track), net))
 
     def draw(self, right):
+        spans = {}
         for net, xs in self.reach.items():
             if not xs:
                 continue
             x1 = max(xs) if net not in PORTS else right
+            spans.setdefault(self.y[net], []).append((min(xs), x1, net))
             self.sheet.line("m3", min(xs), self.y[net], x1, self.y[net], TRACK)
             if net in PORTS:
                 y = self.y[net]
                 self.sheet.pin("m3", net, pya.DBox(right - 1.0, y - TRACK / 2, right, y + TRACK / 2))
             elif net in INNER:
                 self.sheet.label("m3", net, (min(xs) + x1) / 2, self.y[net])
+        for y, runs in spans.items():
+            runs.sort()
+            for first, second in zip(runs, runs[1:]):
+                if second[0] < first[1] + 1.0:
+                    sys.exit(f"tracks of {first[2]} and {second[2]} meet at y = {y:.2f} um")
 
     def check(self):
         # drops of different nets on one layer must keep a lane apart where they overlap in y
@@ -226,16 +238,16 @@ def draw_tuner(layout):
                 nets.append(net)
     unit_nets = {"inp": "master.inp", "inn": "master.inn", "outp": "master.outp", "outn": "master.outn"}
     others = [net for net in nets if net not in PORTS + INNER + SWITCH_GATES + COMPARATOR_INPUTS]
-    order = (PORTS + ["vss_shield_a"] + SWITCH_GATES + ["vss_shield_b"] + INNER + ["vss_shield_c"]
-             + COMPARATOR_INPUTS + ["vss_shield_d"] + [net for net in others if net not in unit_nets.values()]
-             + list(unit_nets.values()))
+    shared = (PORTS + ["vss_shield_a"] + SWITCH_GATES + ["vss_shield_b"] + INNER + ["vss_shield_c"]
+              + COMPARATOR_INPUTS + ["vss_shield_d"] + [net for net in others if "." not in net])
+    local = [[net for net in others if net.startswith(block + ".")] for block in BLOCKS]
 
     # rows, bottom up: nmos and resistors, channel, pmos, capacitors
     row_base = snap(plan.top + 5.0)
     tallest_n = max(snap(device["w"] / device.get("ng", 1)) for device in nmos)
     n_edge = snap(row_base + 2.2 + tallest_n)
     longest = max(max(device["l"] / 2 for device in string), SEGMENT)
-    channel = Channel(top, order, snap(max(n_edge + 1.5, row_base + longest + 6.0)))
+    channel = Channel(top, shared, local, snap(max(n_edge + 1.5, row_base + longest + 6.0)))
     p_edge = snap(channel.top + 1.5)
 
     width = unit.cell.dbbox().width()
@@ -248,7 +260,9 @@ def draw_tuner(layout):
     placed = sorted(nmos + pmos, key=lambda device: (device["name"] not in SWITCHES or device["block"] != "master",
                                                       SWITCHES.index(device["name"]) if device["name"] in SWITCHES
                                                       else devices.index(device)))
+    starts = {}
     for device in placed:
+        starts.setdefault(device["block"], x)
         facing = 1 if device in nmos else -1
         drops, right = mos(top, device, x, n_edge if facing > 0 else p_edge, facing)
         for net, lane, y in drops:
@@ -268,7 +282,7 @@ def draw_tuner(layout):
 
     # resistors beyond the rows
     x = snap(island_end + 4.0)
-    res_top = snap(channel.y[order[0]] - 1.5)
+    res_top = snap(channel.bottom - 1.2)
     for resistor in resistors:
         segments = 2 * max(1, round(resistor["l"] / SEGMENT / 2))
         ends, pad_y, x = serpentine(top, resistor["w"], resistor["l"], segments, x, res_top)
@@ -310,10 +324,10 @@ def draw_tuner(layout):
         top.stack(lane, y, "m1", "m2")
         channel.drop(net, lane, y, "m2")
 
-    # unit above the pmos row, capacitors beside it
+    # unit above the pmos row, capacitors over the comparator's part of it
     unit_y = snap(p_tap + 3.0)
     top.place(unit, pya.DTrans(unit_x, unit_y))
-    x = snap(unit_x + width + 3.0)
+    x = snap(max(unit_x + width + 3.0, starts["comparator"]))
     cap_y = snap(p_tap + 6.0)
     for device in caps:
         drops, x = cap(top, device, x, cap_y)
