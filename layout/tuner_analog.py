@@ -26,6 +26,7 @@ LANE = 0.2
 SEGMENT = 15.0      # rppd segment length in the comparator
 DEVICE_GAP = 0.9
 RES_GAP = 1.0
+BLOCK_GAP = 1.5     # room for a block's vdd tap lane before the next block
 
 
 def read_devices(subckt):
@@ -60,16 +61,18 @@ def net_names(block, ports, devices):
 
 class Channel:
     """Metal3 tracks between the nmos and pmos rows, with straight drops onto them. Shared nets run the
-    whole length above the local ones, and the blocks, which never overlap in x, reuse the local tracks."""
+    whole length below the local ones, and the blocks, which never overlap in x, reuse the local tracks,
+    so each block's channel is only as deep as its own nets."""
 
     def __init__(self, sheet, shared, local, y0):
         self.sheet = sheet
-        depth = max(len(nets) for nets in local)
-        self.y = {net: snap(y0 + (depth + index + 0.5) * TRACK_PITCH) for index, net in enumerate(shared)}
-        for nets in local:
-            self.y.update({net: snap(y0 + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(nets)})
+        self.y = {net: snap(y0 + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(shared)}
+        self.block_top = {}
+        for block, nets in local.items():
+            self.y.update({net: snap(y0 + (len(shared) + index + 0.5) * TRACK_PITCH) for index, net in enumerate(nets)})
+            self.block_top[block] = snap(y0 + (len(shared) + len(nets)) * TRACK_PITCH)
         self.bottom = y0
-        self.top = snap(y0 + (depth + len(shared)) * TRACK_PITCH)
+        self.top = max(self.block_top.values())
         self.reach = {net: [] for net in self.y}
         self.drops = []
 
@@ -247,38 +250,39 @@ def draw_tuner(layout):
     tallest_n = max(snap(device["w"] / device.get("ng", 1)) for device in nmos)
     n_edge = snap(row_base + 2.2 + tallest_n)
     longest = max(max(device["l"] / 2 for device in string), SEGMENT)
-    channel = Channel(top, shared, local, snap(max(n_edge + 1.5, row_base + longest + 6.0)))
-    p_edge = snap(channel.top + 1.5)
+    channel = Channel(top, shared, dict(zip(BLOCKS, local)), snap(max(n_edge + 1.5, row_base + longest + 6.0)))
+    p_edge = {block: snap(channel.block_top[block] + 1.5) for block in BLOCKS}
 
     width = unit.cell.dbbox().width()
     # the unit sits at the left end, so that its drops and the bank's never share an x
     unit_x = -150.0
 
-    # transistors from under the unit's pins, nmos and pmos in lanes of their own
+    # transistors from under the unit's pins, nmos and pmos in lanes of their own, block by block
     x = snap(unit_x + 8.0)
     n_start = x
     placed = sorted(nmos + pmos, key=lambda device: (device["name"] not in SWITCHES or device["block"] != "master",
                                                       SWITCHES.index(device["name"]) if device["name"] in SWITCHES
                                                       else devices.index(device)))
-    starts = {}
-    for device in placed:
-        starts.setdefault(device["block"], x)
+    spans = {}
+    for device in placed + latch_pair:
+        block = device["block"]
+        if device is latch_pair[0]:
+            x = snap(x + 3.0)
+            block = "latch"
+        elif device in latch_pair:
+            block = "latch"
+        elif block not in spans and spans:
+            x = snap(x + BLOCK_GAP)
+        start = spans.get(block, (x, x))[0]
         facing = 1 if device in nmos else -1
-        drops, right = mos(top, device, x, n_edge if facing > 0 else p_edge, facing)
+        edge = n_edge if facing > 0 else p_edge[device["block"]]
+        drops, right = mos(top, device, x, edge, facing)
         for net, lane, y in drops:
             channel.drop(net, lane, y, "m2")
+        spans[block] = (start, right)
         x = snap(right + DEVICE_GAP)
-    row_end = x
-
-    # latch input pair in a well of its own on latch_source
-    island = snap(x + 3.0)
-    x = island
-    for device in latch_pair:
-        drops, right = mos(top, device, x, p_edge, -1)
-        for net, lane, y in drops:
-            channel.drop(net, lane, y, "m2")
-        x = snap(right + DEVICE_GAP)
-    island_end = x
+    row_end = spans["comparator"][1]
+    island, island_end = spans["latch"]
 
     # resistors beyond the rows
     x = snap(island_end + 4.0)
@@ -304,31 +308,34 @@ def draw_tuner(layout):
         x = snap(segment_x + resistor["w"] + 1.0)
     resistor_end = x
 
-    # taps and wells
+    # taps and wells, the pmos row stepping with each block's channel
     n_tap = snap(n_edge - tallest_n - 2.2)
     top.pcell("ptap1", {"w": f"{row_end - n_start:.3f}u", "l": "1u"}, n_start, n_tap)
-    tallest_p = max(snap(device["w"] / device.get("ng", 1)) for device in pmos + latch_pair)
-    p_tap = snap(p_edge + tallest_p + 1.2)
-    top.pcell("ntap1", {"w": f"{row_end - n_start:.3f}u", "l": "1u"}, n_start, p_tap)
-    top.pcell("ntap1", {"w": f"{island_end - island:.3f}u", "l": "1u"}, island, p_tap)
-    top.box("nwell", n_start - 0.6, p_edge - 0.31, row_end + 0.3, p_tap + 1.31)
-    top.box("nwell", island - 0.6, p_edge - 0.31, island_end + 0.3, p_tap + 1.31)
-    top.box("psd", n_start - 0.3, p_edge - 0.3, row_end, p_edge + tallest_p + 0.3)
-    top.box("psd", island - 0.3, p_edge - 0.3, island_end, p_edge + tallest_p + 0.3)
+    tap_lanes = [("vss", n_tap + 0.5, snap(n_start - 0.6), n_start)]
+    p_tap = {}
+    for block, (x0, x1) in spans.items():
+        owner = "comparator" if block == "latch" else block
+        members = [device for device in pmos + latch_pair if device["block"] == owner]
+        tallest = max(snap(device["w"] / device.get("ng", 1)) for device in members)
+        edge = p_edge[owner]
+        p_tap[block] = snap(edge + tallest + 1.2)
+        top.pcell("ntap1", {"w": f"{x1 - x0:.3f}u", "l": "1u"}, x0, p_tap[block])
+        top.box("nwell", x0 - 0.6, edge - 0.31, x1 + 0.3, p_tap[block] + 1.31)
+        top.box("psd", x0 - 0.3, edge - 0.3, x1, edge + tallest + 0.3)
+        net = "comparator.latch_source" if block == "latch" else "vdd"
+        tap_lanes.append((net, p_tap[block] + 0.5, snap(x1 + 0.6), x1 - 1.0))
+
     # each tap strip reaches its net's track by one drop at its end
-    tap_lanes = {"vss": (n_tap + 0.5, snap(n_start - 0.6), n_start),
-                 "vdd": (p_tap + 0.5, snap(row_end + 0.6), row_end - 1.0),
-                 "comparator.latch_source": (p_tap + 0.5, snap(island_end + 0.6), island)}
-    for net, (y, lane, start) in tap_lanes.items():
+    for net, y, lane, start in tap_lanes:
         top.box("m1", min(lane, start) - 0.15, y - 0.4, max(lane, start + 1.0) + 0.15, y + 0.4)
         top.stack(lane, y, "m1", "m2")
         channel.drop(net, lane, y, "m2")
 
     # unit above the pmos row, capacitors over the comparator's part of it
-    unit_y = snap(p_tap + 3.0)
+    unit_y = snap(p_tap["master"] + 3.0)
     top.place(unit, pya.DTrans(unit_x, unit_y))
-    x = snap(max(unit_x + width + 3.0, starts["comparator"]))
-    cap_y = snap(p_tap + 6.0)
+    x = snap(max(unit_x + width + 3.0, spans["comparator"][0]))
+    cap_y = snap(max(p_tap.values()) + 6.0)
     for device in caps:
         drops, x = cap(top, device, x, cap_y)
         for net, drop_x, y in drops:
