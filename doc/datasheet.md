@@ -173,9 +173,13 @@ The model's two-tone IM3 at the five corners in both bands comes from `make im3`
 
 The layout of integrator 1 is pictured from the GDS that `layout/integrator1.py` writes, by `layout/plot.py` in `make plots` on 2026-12-22. The two units sit above the bank, whose unit plates fill the centre and whose band and fixed plates fill the sides.
 
+![layout of the tuner's analog cells](tuner_analog.png)
+
+The tuner's analog cells are pictured from the GDS that `layout/tuner_analog.py` writes (commit 22e377a), by `layout/plot.py build/gds/tuner_analog.gds doc/tuner_analog.png`. The master bank fills the bottom. Above it, one channel of metal3 tracks runs between a row of nmos devices and rppd strips below and a row of pmos devices above, which steps down where a block needs fewer tracks. The master unit sits above the left end, over the master's switches, and the capacitors of the comparator and the ladder sit above the comparator's devices.
+
 ## Area and power
 
-Integrator 1 is drawn and covers 216 x 279 um (60,327 um2). The other integrators, U4o and the bias tree exist only as schematics, so no total area is given.
+Integrator 1 is drawn and covers 216 x 279 um (60,327 um2). The tuner's analog cells are drawn as tuner_analog and cover 641 x 419 um (268,613 um2, `signoff run signoff/tuner_analog.toml` on commit 22e377a). The other integrators, U4o and the bias tree exist only as schematics, so no total area is given.
 
 The power testbench gives 2.47 mW at tt in `.ci/run` on a clean clone of 9f32173 (2026-12-23), the average supply power from 10 to 12 us with the reference included, no input signal, wide band and code 6, and the tuner's analog cells between runs: the master unit biased, the ladder and the comparator resting (schematic tuner cells and extracted integrator 1). Without the tuner the same testbench gave 2.20 mW (`make check`, 2026-12-22), so the master adds 0.27 mW. Each unit is biased at 220 uA, about 0.26 mW at 1.2 V. The controller's clocked power is not in the testbench: the stock flow's power report, with its default switching activity at 40 MHz, gives 0.100 mW at the slow corner and 0.152 mW at the fast corner (the `flow` testbench's run, 2026-12-22, Liberty estimate).
 

@@ -133,3 +133,28 @@ With the buffer alone, the tuning run at tt stopped at 7.275 us on a time step t
 ## Tuning run's supply ramp at the cold corners
 
 With the buffered clock, the tuning runs at ss_cold and ff_cold (outside CI, gear integration as the other testbenches) stopped on a time step too small during the supply ramp, at 0.51 us and 0.35 us, with the tree's reference node named. At ff_cold the stop is repeatable at 0.3464 us (vdd 0.416 V) and stays with reltol 1e-4, gmin 1e-10, a looser vntol and abstol, a 1 pF capacitor on iref, a higher iteration limit (itl4 100) or a 1e12 Ohm shunt on every node (which moves it to 0.3664 us). Without the controller the same deck passes the ramp, and with the analog tuner cells left out it still stops, so the failing solution involves the standard cells below half the supply. With trapezoidal integration the ff_cold ramp passes, but the ss_cold run still stops at 0.5114 us, where the gear run stopped. The tuning rows therefore stay at tt in CI, and the cold corners' ramp is still open.
+
+## First checks of the drawn tuner cells
+
+The first LVS run of tuner_analog found six ports without a label. The drawing script took each block's port list from the last subcircuit of the schematic file, so the master's and the comparator's control pins were given prefixed names and no pin. It now keeps the port list of the subcircuit that it reads.
+
+The next run found mp and mn split from the master bank. The via stack at the top of each bank riser sat 0.6 um below the start of the metal4 line that takes the node to the channel, which left a 0.15 um gap, so the bank's top plates formed nets of their own and DRC flagged the gap as a Metal4 notch (M4.b). The TopMetal1 tabs of the comparator's and the ladder's capacitors had the same gap to their lines. Each line now starts at the centre of its stack.
+
+The same run flagged M2.b twice inside the master bank. At node 2's values the band_trim3 switch has four fingers, so its metal2 drain bar runs on past the metal2 to metal4 stack on its first drain and leaves a 0.1 um notch between the two. The bank now fills that notch with metal2 for every switch of more than two fingers. Node 1's switches have at most two, so integrator 1's GDS is unchanged. The 0.3 um metal3 pads of the vias from the bank's pins to metal4 were under the minimum Metal3 area (M3.d) and are now 0.4 um.
+
+## Master margin on the drawn tuner cells
+
+The row of tuner_analog holds one trial of the master at code 6 at tt (`benches/tuner_analog.sp`), where Vd must lie above kVr by less than one step. On the schematic Vd is 2.89 % above kVr (`signoff sim signoff/tuner_analog.toml tuner_analog --corner tt --schematic`, commit a638338). On the first extraction it was 5.88 % below (`signoff run signoff/tuner_analog.toml`, tt, commit a638338), so the search would not keep code 6.
+
+A copy of the testbench that reads Vd at more points (`signoff sim` at tt on the schematic and on the extraction of a638338, outside CI) placed the loss. The window's first 20 ns gave 1.6 mV less, the chopper's swap took 2.1 mV against 0.45 mV on the schematic, and the steady slope in each half was 2 to 3 % lower. The extraction adds about 0.4 pF to each bank node and raises the residue of the off bits. It also loaded the unit's inputs and outputs with 108 to 146 fF and the reset, chopper and input-state lines, which minimum inverters drive, with 52 to 83 fF, because every track crossed one channel that held a track for every net, and the switches sat far from the unit.
+
+Three changes were made, each checked by `signoff run signoff/tuner_analog.toml` at tt:
+
+| commit | change | margin at code 6 |
+|---|---|---|
+| a638338 | first drawing | -5.88 % |
+| 4c9b2a0 | the master's switches under the unit's pins, the unit above the pmos row | -3.84 % |
+| 248e9d8 | each block reuses the channel's local tracks | -3.03 % |
+| 22e377a | the pmos row steps with each block's channel depth | -2.76 % |
+
+The unit's inputs and outputs now carry 53 to 69 fF and the control lines 25 to 73 fF, and the row is still missed by 2.8 %. The remaining loss was not broken down further. The threshold ratio k was set from a schematic run of the master, so the row can be met only once k is set again from a run of the drawn master, or the rest of the loss is found in the layout and removed.
