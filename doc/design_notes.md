@@ -157,4 +157,4 @@ Three changes were made, each checked by `signoff run signoff/tuner_analog.toml`
 | 248e9d8 | each block reuses the channel's local tracks | -3.03 % |
 | 22e377a | the pmos row steps with each block's channel depth | -2.76 % |
 
-The unit's inputs and outputs now carry 53 to 69 fF and the control lines 25 to 73 fF, and the row is still missed by 2.8 %. A vss track beside each of the six switch gates gave -2.84 % and was not kept. Capacitors added to a temporary copy of the schematic (tt, outside CI) split the loss roughly. 373 fF on each of mp and mn moved the margin from 2.89 % to 1.78 %, and 45 to 65 fF to vss on the unit's inputs and outputs and on the reset, chopper and input-state lines moved it to 0.52 %. The rest, about 1.4 %, comes from the extracted unit and bank themselves and was not broken down further. The threshold ratio k was set from a schematic run of the master, so the row can be met only once k is set again from a run of the drawn master, or the rest of the loss is found in the layout and removed.
+The unit's inputs and outputs now carry 53 to 69 fF and the control lines 25 to 73 fF, and the row is still missed by 2.8 %. A vss track beside each of the six switch gates gave -2.84 % and was not kept. Capacitors added to a temporary copy of the schematic (tt, outside CI) split the loss roughly. 373 fF on each of mp and mn moved the margin from 2.89 % to 1.78 %. In a separate run, 25 to 65 fF to vss on the unit's inputs and outputs and on the reset, chopper and input-state lines moved it from 2.89 % to 0.52 %. The rest, about 2.2 %, comes from the extracted unit and bank themselves and from coupling, and was not broken down further. The threshold ratio k was set from a schematic run of the master, so the row can be met only once k is set again from a run of the drawn master, or the rest of the loss is found in the layout and removed.
