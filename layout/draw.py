@@ -595,26 +595,31 @@ def gate_input(sheet, x, y):
 
 
 class Bank:
-    """Floor plan of one capacitor bank from the sizes of its schematic, origin on the centre line at the bottom edge."""
+    """Floor plan of one capacitor bank from the sizes of its schematic, origin on the centre line at the
+    bottom edge."""
 
     def __init__(self, sizes, name="bank"):
         self.name = name
-        self.plates = [sizes[f"xtrim_p{bit}_0"]["w"] for bit in range(4)] + [sizes[f"xband_trim_p{bit}_0"]["w"] for bit in range(4)]
+        self.plates = ([sizes[f"xtrim_p{bit}_0"]["w"] for bit in range(4)]
+                       + [sizes[f"xband_trim_p{bit}_0"]["w"] for bit in range(4)])
         self.w_unit = max(self.plates)
         self.w_fix = sizes["xfix_p0"]["w"]
         self.w_band = sizes["xband_p0"]["w"]
         self.select = sizes["xsw_p_band"]
-        self.unit_switches = [sizes[f"xsw_p_trim{bit}"] for bit in range(4)] + [sizes[f"xsw_p_band_trim{bit}"] for bit in range(4)]
+        self.unit_switches = ([sizes[f"xsw_p_trim{bit}"] for bit in range(4)]
+                              + [sizes[f"xsw_p_band_trim{bit}"] for bit in range(4)])
         # Unit plates are centred on self.columns and self.row_y. Their metal5 plates are kept 1.3 um apart, twice the
         # rule, because side coupling between bottom plates of different bits moves the low trim steps.
         self.unit_pitch = ceil_to(self.w_unit + 2.5, 0.1)
         self.band_pitch = ceil_to(self.w_band + 1.8, 0.1)
         self.columns = [-CENTRE_GAP - self.w_unit / 2 - (4 - column) * self.unit_pitch for column in range(5)]
-        self.band_x = [self.columns[0] - self.w_unit / 2 - 3.0 - self.w_band - (1 - column) * self.band_pitch for column in range(2)]
+        self.band_x = [self.columns[0] - self.w_unit / 2 - 3.0 - self.w_band - (1 - column) * self.band_pitch
+                       for column in range(2)]
         self.vss_strip = (self.band_x[0] - 2.6, self.band_x[0] - 1.2)
         self.edge = self.vss_strip[0]
 
-        self.plate_top = 0.6 + max(14 * self.unit_pitch + self.w_unit, self.w_fix + 1.8 + 3 * self.band_pitch + self.w_band)
+        self.plate_top = 0.6 + max(14 * self.unit_pitch + self.w_unit,
+                                   self.w_fix + 1.8 + 3 * self.band_pitch + self.w_band)
         self.row_y = [self.plate_top - self.w_unit / 2 - row * self.unit_pitch for row in range(15)]
         self.band_y = [self.plate_top - self.w_band - (3 - row) * self.band_pitch for row in range(4)]
         self.fixed_y = self.band_y[0] - 1.8 - self.w_fix
@@ -694,7 +699,8 @@ class Bank:
         # band plates, bottom plates joined on metal5
         for column in range(2):
             for row in range(4):
-                half.pcell("cmim", {"w": microns(self.w_band), "l": microns(self.w_band)}, self.band_x[column], self.band_y[row])
+                half.pcell("cmim", {"w": microns(self.w_band), "l": microns(self.w_band)},
+                           self.band_x[column], self.band_y[row])
                 centre_x = self.band_x[column] + self.w_band / 2
                 centre_y = self.band_y[row] + self.w_band / 2
                 if row < 3:
@@ -710,7 +716,8 @@ class Bank:
             for column, symbol in enumerate(line):
                 bit = UNIT_BITS.index(symbol)
                 side = self.plates[bit]
-                half.pcell("cmim", {"w": microns(side), "l": microns(side)}, self.columns[column] - side / 2, self.row_y[row] - side / 2)
+                half.pcell("cmim", {"w": microns(side), "l": microns(side)},
+                           self.columns[column] - side / 2, self.row_y[row] - side / 2)
                 half.stack(self.track_x(column, bit), self.row_y[row], "m2", "m5", 1, 3)
                 lowest[column, bit] = self.row_y[row]
         for column in range(5):
@@ -751,7 +758,8 @@ class Bank:
         half.box("m5", drain - 0.5, self.plate_top + 0.3, drain + 0.5, self.band_tab_y + 0.15)
 
         # top plates to the node
-        half.box("tm1", self.band_x[0] + self.w_band / 2 + band_tm1[0], self.node_strap[0], self.columns[4] + unit_tm1[2], self.node_strap[1])
+        half.box("tm1", self.band_x[0] + self.w_band / 2 + band_tm1[0], self.node_strap[0],
+                 self.columns[4] + unit_tm1[2], self.node_strap[1])
         half.box("tm1", self.riser[0], self.node_strap[0], self.riser[1], self.top)
         return half, taps
 
@@ -852,7 +860,8 @@ class Bank:
         taps = {name: xs + [-x for x in xs] for name, xs in taps.items()}
         inputs = self.draw_logic(bank, taps)
         for line, name in enumerate(GATES):
-            bank.box("m3", min(taps[name]) - 0.3, self.gate_y[line] - 0.2, max(taps[name]) + 0.3, self.gate_y[line] + 0.2)
+            y = self.gate_y[line]
+            bank.box("m3", min(taps[name]) - 0.3, y - 0.2, max(taps[name]) + 0.3, y + 0.2)
 
         # switch rail to logic rail
         bank.box("m1", -1.0, self.rail_y + 0.5, 1.0, self.logic_y + 0.5)

@@ -69,8 +69,9 @@ class Channel:
         self.y = {net: snap(y0 + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(shared)}
         self.block_top = {}
         for block, nets in local.items():
-            self.y.update({net: snap(y0 + (len(shared) + index + 0.5) * TRACK_PITCH) for index, net in enumerate(nets)})
-            self.block_top[block] = snap(y0 + (len(shared) + len(nets)) * TRACK_PITCH)
+            base = y0 + len(shared) * TRACK_PITCH
+            self.y.update({net: snap(base + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(nets)})
+            self.block_top[block] = snap(base + len(nets) * TRACK_PITCH)
         self.bottom = y0
         self.top = max(self.block_top.values())
         self.reach = {net: [] for net in self.y}
