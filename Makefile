@@ -28,18 +28,15 @@ build/model/ota.osdi: model/ota.va
 
 # the controller as the kit's standard cells, for the transistor testbenches
 # Yosys may write the ports in another order, so the subcircuit's pins are given.
-# Every net carries an estimated wire load, because the gate netlist has none and without one the
-# tuning transient stopped on a time step too small at the cold corners' supply ramp.
 TUNER_PINS := clk rst_n tune auto trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 \
 	master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done
-TUNER_WIRE_FF := 2
 
 logic: build/tuner/tuner.spice
 
 build/tuner/tuner.spice: rtl/tuner.sv rtl/synth.tcl secleap/gates.py
 	mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -l build/tuner/synth.log -c rtl/synth.tcl
-	$(PYTHON) -m secleap.gates build/tuner/tuner.v $@ --ports "$(TUNER_PINS)" --wire-ff $(TUNER_WIRE_FF)
+	$(PYTHON) -m secleap.gates build/tuner/tuner.v $@ --ports "$(TUNER_PINS)"
 
 check: test layout model logic
 	@echo "open items (signoff/pending):"

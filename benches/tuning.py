@@ -28,9 +28,8 @@ DECK = """\
 .include {logic}
 
 * The run is judged by the code it ends on, which the master testbench checks at the tighter tolerance,
-* so this transient takes a looser one to stay inside CI's time. Every node carries 1 fF, because
-* without it the run stopped on a time step too small at a clock edge at ff_cold and ss_hot.
-.options reltol=1e-3 cshunt=1f
+* so this transient takes a looser one to stay inside CI's time.
+.options reltol=1e-3
 
 * supply and reference
 vsup vdd 0 pwl(0 0 {ramp} {{vdd}})

@@ -261,13 +261,10 @@ class Nets:
         self.parent[b] = a
 
 
-def convert(text, library, top_ports=None, source="netlist", wire_ff=None):
+def convert(text, library, top_ports=None, source="netlist"):
     """SPICE text of the netlist, one X line for each cell, pins in the kit's order.
     top_ports gives the subcircuit's pins (SPICE names, without vdd and vss) in the order wanted,
-    and must name exactly the module's port bits. wire_ff puts an estimated wire load of that many
-    femtofarads on every net that a cell pin meets."""
-    if wire_ff is not None and not wire_ff > 0:
-        raise NetlistError(f"wire load {wire_ff} fF is not a positive capacitance")
+    and must name exactly the module's port bits."""
     module, ports, widths, instances, assigns = parse(text)
     bits = port_bits(ports, widths)
     nets = Nets(bits)
@@ -308,7 +305,6 @@ def convert(text, library, top_ports=None, source="netlist", wire_ff=None):
     # cells
     lines = [f".subckt {module} {' '.join(order)} vdd vss"]
     instance_names = set()
-    used = []
     for cell, name, pins, line in instances:
         if cell not in library:
             raise NetlistError(f"line {line}: cell {cell} of {name} is not in the kit's standard-cell library")
@@ -331,15 +327,6 @@ def convert(text, library, top_ports=None, source="netlist", wire_ff=None):
             raise NetlistError(f"line {line}: instance {name} becomes {instance}, which is taken")
         instance_names.add(instance)
         lines.append(f"{instance} {' '.join(nodes)} {cell}")
-        used += [node for node in nodes if node not in SUPPLIES.values()]
-
-    # wire loads
-    if wire_ff is not None:
-        for net in dict.fromkeys(used):
-            instance = f"xwire_{net}"
-            if instance in instance_names:
-                raise NetlistError(f"wire load {instance} takes the name of an instance")
-            lines.append(f"{instance} {net} vss cparasitic c={wire_ff:g}f")
     lines.append(f".ends {module}")
 
     header = f"* {module} as the kit's standard cells, written by secleap.gates from {source}"
@@ -362,9 +349,8 @@ def device_count(spice_text, library_path):
             per_cell[cell] += 1
     count = 0
     for line in spice_text.splitlines():
-        fields = line.split()
-        if line.startswith("x") and "cparasitic" not in fields:
-            count += per_cell[fields[-1]]
+        if line.startswith("x"):
+            count += per_cell[line.split()[-1]]
     return count
 
 
@@ -374,7 +360,6 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--library", type=Path, help="the kit's standard-cell SPICE, from PDK_ROOT by default")
     parser.add_argument("--ports", help="subcircuit pins in order, without vdd and vss")
-    parser.add_argument("--wire-ff", type=float, help="estimated wire load on every net, in fF")
     arguments = parser.parse_args(argv)
 
     try:
@@ -383,8 +368,7 @@ def main(argv=None):
         if not arguments.netlist.is_file():
             raise NetlistError(f"{arguments.netlist} does not exist")
         ports = arguments.ports.split() if arguments.ports else None
-        text, cells = convert(arguments.netlist.read_text(), library, ports, source=str(arguments.netlist),
-                              wire_ff=arguments.wire_ff)
+        text, cells = convert(arguments.netlist.read_text(), library, ports, source=str(arguments.netlist))
         devices = device_count(text, library_path)
     except NetlistError as error:
         print(f"secleap.gates: {arguments.netlist}: {error}", file=sys.stderr)

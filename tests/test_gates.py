@@ -105,22 +105,3 @@ def test_command_writes_the_netlist(tmp_path, capsys):
 def test_missing_library_fails(tmp_path):
     with pytest.raises(NetlistError, match="does not exist"):
         read_library(tmp_path / "nokit.spice")
-
-
-def test_wire_load_on_every_signal_net(library):
-    spice, _ = convert(TWO_CELLS, library, wire_ff=2)
-    wires = [line for line in spice.splitlines() if line.startswith("xwire_")]
-    assert wires == [f"xwire_{net} {net} vss cparasitic c=2f" for net in ("_0_", "d0", "d1", "q", "clk", "rst_n")]
-
-
-def test_wire_load_must_be_positive(library):
-    with pytest.raises(NetlistError, match="positive"):
-        convert(TWO_CELLS, library, wire_ff=0)
-    with pytest.raises(NetlistError, match="positive"):
-        convert(TWO_CELLS, library, wire_ff=-2)
-
-
-def test_wire_loads_add_no_transistors(library, tmp_path):
-    plain, _ = convert(TWO_CELLS, library)
-    loaded, _ = convert(TWO_CELLS, library, wire_ff=2)
-    assert gates.device_count(loaded, default_library()) == gates.device_count(plain, default_library()) > 0
