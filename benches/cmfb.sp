@@ -17,7 +17,7 @@ csn inn 0 0.2p
 eband band 0 vdd 0 0
 etrim trim 0 vdd 0 0
 
-xdut inp inn outp outn band trim trim trim trim iref vdd 0 vcmb vcm1 vcm2 vcm3 vcm4 vcmo vbp vbpc vbn vbnc secleap_core
+xdut inp inn outp outn band trim trim trim trim iref 0 vdd 0 vcmb vcm1 vcm2 vcm3 vcm4 vcmo vbp vbpc vbn vbnc secleap_core
 
 * series injection
 vx1 vcm1 vcmb 0 ac 0

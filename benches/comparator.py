@@ -45,7 +45,7 @@ vsup vdd 0 {{vdd}}
 vcell vdd cell_vdd 0
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+xbias iref 0 vcm vbp vbpc vbn vbnc vdd 0 bias
 
 * threshold divider, 95 mV about 0.5 V at 1.2 V
 * Its centre is held, as the ladder's is by vcm, so both taps see near 28 kOhm.

@@ -79,7 +79,7 @@ xdut inp inn outp outn 0 0 vdd vdd 0 iref vdd 0 secleap_filter
 * schematic unit for saturation voltages, at the filter's common mode
 iref2 vdd iref2 10u
 rref2 vdd iref2 10meg
-xrb iref2 vcmr vbpr vbpcr vbnr vbncr vdd 0 bias
+xrb iref2 0 vcmr vbpr vbpcr vbnr vbncr vdd 0 bias
 xref vcmr vcmr refp refn cmcr vcmr vbpr vbpcr vbnr vbncr vdd 0 ota
 xrlr refp refm 0 rppd w=2u l=17.5u
 xrrr refn refm 0 rppd w=2u l=17.5u

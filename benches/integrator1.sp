@@ -3,7 +3,7 @@
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+xbias iref 0 vcm vbp vbpc vbn vbnc vdd 0 bias
 
 * drive into U2b's input about vcm
 vip inbp vcm 0 ac 0.5

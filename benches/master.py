@@ -32,7 +32,7 @@ DECK = """\
 vsup vdd 0 pwl(0 0 {ramp} {{vdd}})
 iref vdd iref pwl(0 0 {ramp} 10u)
 rref vdd iref 10meg
-xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+xbias iref 0 vcm vbp vbpc vbn vbnc vdd 0 bias
 
 * controls through the logic's output resistance
 {sources}

@@ -34,7 +34,7 @@ BLOCKS = """\
 vsup vdd 0 {{vdd}}
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+xbias iref 0 vcm vbp vbpc vbn vbnc vdd 0 bias
 
 * band and trim pins, set per code by alter
 eband band 0 vdd 0 0

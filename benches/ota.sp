@@ -2,7 +2,7 @@
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+xbias iref 0 vcm vbp vbpc vbn vbnc vdd 0 bias
 
 * differential drive about vcm
 vip inp vcm 0 ac 0.5

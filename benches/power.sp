@@ -17,7 +17,7 @@ csp inp 0 0.2p
 csn inn 0 0.2p
 
 * the core wired as the top cell wires it, so the tuner's cells sit on its lines
-xdut inp inn outp outn 0 0 vdd vdd 0 iref vdd 0 vcm vcm vcm vcm vcm vcm vbp vbpc vbn vbnc secleap_core
+xdut inp inn outp outn 0 0 vdd vdd 0 iref 0 vdd 0 vcm vcm vcm vcm vcm vcm vbp vbpc vbn vbnc secleap_core
 
 * tuner between runs, its controls at the levels the controller holds after done
 * The master unit stays biased from the filter's lines, and the ladder and the comparator rest

@@ -35,7 +35,7 @@ DECK = """\
 vsup vdd 0 pwl(0 0 {ramp} {{vdd}})
 iref vdd iref pwl(0 0 {ramp} 10u)
 rref vdd iref 10meg
-xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+xbias iref 0 vcm vbp vbpc vbn vbnc vdd 0 bias
 
 * reference clock through its source resistance and a kit clock buffer
 * A source that drives the 41 flip-flops' clock pins straight had edges that the transient stepped

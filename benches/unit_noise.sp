@@ -4,7 +4,7 @@ unit_noise: output noise current of one ota, by device group
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+xbias iref 0 vcm vbp vbpc vbn vbnc vdd 0 bias
 
 * The bias lines are held at ac ground, so the bias cell's own noise never reaches the unit.
 cvbp vbp 0 1

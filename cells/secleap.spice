@@ -1,8 +1,8 @@
 * secleap: fourth-order current-mode leap-frog lowpass
 * Minus signs are crossed input wires. The core brings out each integrator's
 * vcm so that the cmfb testbench can break one loop at a time.
-.subckt secleap_core inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss vcmb vcm1 vcm2 vcm3 vcm4 vcmo vbp vbpc vbn vbnc
-xbias iref vcmb vbp vbpc vbn vbnc vdd vss bias
+.subckt secleap_core inp inn outp outn band trim0 trim1 trim2 trim3 iref pd vdd vss vcmb vcm1 vcm2 vcm3 vcm4 vcmo vbp vbpc vbn vbnc
+xbias iref pd vcmb vbp vbpc vbn vbnc vdd vss bias
 
 * node 1: U1d (damping) and U2b
 xi1 inn inp n2n n2p inp inn vcm1 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss integrator1
@@ -26,13 +26,13 @@ xwv vcmb vss cparasitic c=50f
 
 * the filter alone, as every filter testbench runs it
 .subckt secleap_filter inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss
-xcore inp inn outp outn band trim0 trim1 trim2 trim3 iref vdd vss vcm vcm vcm vcm vcm vcm vbp vbpc vbn vbnc secleap_core
+xcore inp inn outp outn band trim0 trim1 trim2 trim3 iref vss vdd vss vcm vcm vcm vcm vcm vcm vbp vbpc vbn vbnc secleap_core
 .ends secleap_filter
 
 * top: the filter with its tuning loop
 * The banks take the controller's code, which is the trim pins with auto low.
-.subckt secleap inp inn outp outn band trim0 trim1 trim2 trim3 iref clk rst_n tune auto done vdd vss
-xcore inp inn outp outn band code0 code1 code2 code3 iref vdd vss vcm vcm vcm vcm vcm vcm vbp vbpc vbn vbnc secleap_core
+.subckt secleap inp inn outp outn band trim0 trim1 trim2 trim3 iref pd clk rst_n tune auto done vdd vss
+xcore inp inn outp outn band code0 code1 code2 code3 iref pd vdd vss vcm vcm vcm vcm vcm vcm vbp vbpc vbn vbnc secleap_core
 xladder vr_p vr_n vr_c th_p th_n rest vcm vbp vbn vdd vss tuner_ladder
 xmaster vr_p vr_n vr_c mp mn master_code0 master_code1 master_code2 master_code3 reset chop strobe vcm vbp vbpc vbn vbnc vdd vss tuner_master
 xcomparator mp mn th_p th_n zero strobe rest comp vbp vbn vdd vss tuner_comparator

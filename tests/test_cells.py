@@ -37,3 +37,28 @@ def test_drawn_integrator_joins_units_as_the_schematic_integrator():
     schematic = [nets([field for field in fields if "=" not in field])
                  for fields in devices("integrator.spice", "integrator")]
     assert drawn == schematic
+
+
+def ports(path, name):
+    for line in (CELLS / path).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return [field for field in fields[2:] if "=" not in field]
+    raise AssertionError(f"{name} not found in {path}")
+
+
+def test_power_down_pin_reaches_the_bias_tree():
+    assert "pd" in ports("bias.spice", "bias")
+    assert "pd" in ports("secleap.spice", "secleap_core")
+    assert "pd" in ports("secleap.spice", "secleap")
+    tree = [fields for fields in devices("secleap.spice", "secleap_core") if fields[-1] == "bias"]
+    assert len(tree) == 1
+    assert tree[0][1:-1] == ["iref", "pd", "vcmb", "vbp", "vbpc", "vbn", "vbnc", "vdd", "vss"]
+
+
+def test_filter_alone_ties_pd_low():
+    assert "pd" not in ports("secleap.spice", "secleap_filter")
+    core = devices("secleap.spice", "secleap_filter")[0]
+    pins = ports("secleap.spice", "secleap_core")
+    assert core[-1] == "secleap_core" and len(core) == len(pins) + 2
+    assert core[1 + pins.index("pd")] == "vss"
