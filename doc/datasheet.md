@@ -11,6 +11,7 @@ secleap is a fourth-order Butterworth lowpass for the I or Q baseband of a recei
 | band | input | static CMOS | 0 selects the wide band (10 MHz), 1 the narrow band (2 MHz) |
 | trim0 to trim3 | input | static CMOS | binary trim code, trim3 most significant, a larger code lowers the cutoff |
 | iref | input | 10 uA into the pin | reference current of the bias tree |
+| pd | input | static CMOS | 1 powers the filter and the tuner's analog cells down, 0 for operation |
 | clk | input | CMOS, 40 MHz | reference clock of the tuning loop |
 | rst_n | input | CMOS, sampled by clk | low resets the tuning controller, held low for at least four periods |
 | tune | input | CMOS | a rising edge with auto high starts a tuning run |
@@ -19,7 +20,7 @@ secleap is a fourth-order Butterworth lowpass for the I or Q baseband of a recei
 | vdd | supply | 1.14 to 1.26 V | supply of every block |
 | vss | supply | 0 V | ground |
 
-Band and trim are buffered inside every bank, so they can come straight from a register. The top cell `secleap` holds the filter and its tuning loop. The filter alone, without the loop and with trim0 to trim3 on the banks, is the subcircuit `secleap_filter`, which every filter testbench runs. The common-mode levels are from the operating point of the transistor filter in `signoff sim signoff/secleap.toml model --corner tt` on 2026-12-22, with the extracted integrator 1.
+Band and trim are buffered inside every bank, so they can come straight from a register. The top cell `secleap` holds the filter and its tuning loop. The filter alone, without the loop and with trim0 to trim3 on the banks and pd tied low, is the subcircuit `secleap_filter`, which every filter testbench runs. The common-mode levels are from the operating point of the transistor filter in `signoff sim signoff/secleap.toml model --corner tt` on 2026-12-22, with the extracted integrator 1.
 
 ## Operation
 
@@ -77,6 +78,22 @@ During the bank reset both master inputs sit on the ladder's centre, so the rese
 A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. rst_n during a run abandons it and leaves the banks on the last code that a run finished with. A reset while idle sets the tuned code to 6. With auto low the trim pins reach the banks through one register and the loop rests.
 
 The tuning testbench drives clk from a 200 ps pulse source through 50 Ohm and a kit clock buffer (sg13g2_buf_4) with 0.2 pF on its input, which stand in for the reference line and for the clock tree that the flow builds and the gate netlist lacks. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1), the run at tt ended with done high 8.551 us after rst_n rose and code 6, which gives 10.06 MHz in the wide band and 2.018 MHz in the narrow band. The master testbench picks code 6 at tt in the same run. The transient took 3,280 s. It runs at tt only. Outside CI, at ss_cold and ff_cold the same transient stopped during the supply ramp on a time step too small, and ss_hot and ff_hot were not run with this clock.
+
+### Power-down
+
+With pd high the filter and the tuner's analog cells are turned off, and the supply current falls to leakage. The bias tree opens its reference input with a series PMOS and returns iref to vdd through a PMOS clamp, so the reference current flows back into vdd and the pin stays within a few millivolts of it. The reference node, the diode gate and the NMOS lines vbn and vbnc go to vss, the PMOS lines vbp and vbpc go to vdd, and the common-mode divider is opened at its foot. Every unit, the master unit, the ladder and the comparator then carry no current. The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. pd is a static pin.
+
+When pd falls the tree restarts from iref alone, as at power-up, and no other pin needs a sequence. A cutoff measurement or a tuning run should wait for the start-up time below.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| supply current with pd high, uA (power_down_current at tt, power_down_current_corners) | 0.071 | no figure | 0.102 | 0.102 | 2.44 | extracted integrator 1, schematic tuner cells, controller as standard-cell transistors |
+| supply current with pd low, same testbench, uA | 2056 | no figure | 2035 | 2077 | 2086 | as above |
+| start-up from the fall of pd to 20 mV, us (startup_power_down) | 3.58 | 3.64 | 3.84 | 3.29 | 3.42 | extracted integrator 1 |
+
+The power_down_current row allows at most 1 uA at tt, and startup_power_down at most 20 us at every corner. The power_down testbench runs the top cell with DC supplies, the wide band, code 6, auto and rst_n high, and counts the reference source in the supply current. It gives the clock one period after the operating point and then holds it low, and it averages the current from 9 to 10 us. The startup_pd testbench runs secleap_core with DC supplies in the narrow band at code 15, as the start-up testbench does, holds pd high until 2 us and measures from the fall of pd. Both ran with `signoff sim signoff/secleap.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit 2e28baa on 2026-12-23, with integrator 1 extracted and the other cells as schematics.
+
+At tt the current with pd low agrees with the power row's 2.47 mW (2.06 mA at 1.2 V). At ss_cold the power_down testbench's operating point with pd high was still in gmin stepping after 30 minutes and gave no figure, so the current at that corner is not known. The filter alone (startup_pd before the fall of pd, same run) draws 0.045 uA at tt, 0.009 uA at ss_cold and 0.99 uA at ff_hot, so at ff_hot about 1.4 uA of the 2.44 uA is in the tuner's cells and the controller.
 
 ## Characteristics
 
@@ -185,7 +202,7 @@ The power testbench gives 2.47 mW at tt in `.ci/run` on a clean clone of 9f32173
 |---|---|---|
 | ota | PMOS input pair (120/0.5 um) with split tails of 60 uA and a 3.1 kOhm rppd between the sources, bypassed by 0.26 pF for phase lead. NMOS fold with 70 uA sinks at 2 um, 30 uA output branch with NMOS and PMOS cascodes, 2 MOhm rhigh averaging resistors with 0.35 pF bypass, and a diode-loaded error amplifier driving 20 uA of each sink through cmc | G = 200 uS |
 | capbank | c0 less the node's parasitics as two fixed plates, four binary trim bits of 4.12 % of c0 in unit plates, a band section of 4.51 c0 with its own trim bits in plates 1.06 times the unit, NMOS bottom-plate switches with inverter and NAND drivers | c0 = 1.729, 4.893, 7.130 and 6.924 pF for nodes 1 to 4 |
-| bias | low-voltage cascode reference from iref, cascoded PMOS reference, RC-filtered gate lines and the vcm divider with an input-pair replica. The reference devices are stacks of the mirrors' own fingers, so their mismatch moves every unit's current balance by little | 10 uA in, about 50 uA in all |
+| bias | low-voltage cascode reference from iref, cascoded PMOS reference, RC-filtered gate lines and the vcm divider with an input-pair replica. The reference devices are stacks of the mirrors' own fingers, so their mismatch moves every unit's current balance by little. Small switches open the reference input and the divider on pd and hold the gate lines at their off rails | 10 uA in, about 50 uA in all |
 | integrator | one bank and the units that drive its node, cmc ports joined | |
 | integrator1 | the drawn integrator of node 1: U1d and U2b side by side above bank 1, input pairs as cross-coupled quads in common centroid with each segment in its own source's n-well and dummies at the row ends, resistors as straight segments, trim and band plates about the bank's centre | |
 
@@ -204,4 +221,4 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## What has not been run
 
-Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes about an hour and at ss_cold and ff_cold it stops during the supply ramp, so the tuning run at the other corners stands in `signoff/pending`. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate, and no power-down mode exists yet.
+Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes about an hour and at ss_cold and ff_cold it stops during the supply ramp, so the tuning run at the other corners stands in `signoff/pending`. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate. The power-down testbenches do not show the tuned code across a power-down, which is left to the tuning testbench.

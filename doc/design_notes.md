@@ -133,3 +133,11 @@ With the buffer alone, the tuning run at tt stopped at 7.275 us on a time step t
 ## Tuning run's supply ramp at the cold corners
 
 With the buffered clock, the tuning runs at ss_cold and ff_cold (outside CI, gear integration as the other testbenches) stopped on a time step too small during the supply ramp, at 0.51 us and 0.35 us, with the tree's reference node named. At ff_cold the stop is repeatable at 0.3464 us (vdd 0.416 V) and stays with reltol 1e-4, gmin 1e-10, a looser vntol and abstol, a 1 pF capacitor on iref, a higher iteration limit (itl4 100) or a 1e12 Ohm shunt on every node (which moves it to 0.3664 us). Without the controller the same deck passes the ramp, and with the analog tuner cells left out it still stops, so the failing solution involves the standard cells below half the supply. With trapezoidal integration the ff_cold ramp passes, but the ss_cold run still stops at 0.5114 us, where the gear run stopped. The tuning rows therefore stay at tt in CI, and the cold corners' ramp is still open.
+
+## Reference switch of the power-down at ss_cold
+
+The first power-down switch in the reference input was an nmos in series between the iref pin and the tree's reference node, with its gate on pd_n. At ss_cold its source sits near 0.57 V with 1.14 V on its gate and its body on vss, so it passed the 10 uA only with the pin at 1.49 V, above the supply (the bias cell alone, operating point with pd low, outside signoff). The switch is now a pmos with its gate on pd and its body on the pin. It passes 10 uA with the pin 27 mV above the reference node at ss_cold, 19 mV at tt and 14 mV at ff_hot. The tree itself does not see the pin, so its levels did not move.
+
+## Controller latches in the power-down operating point
+
+The first power_down testbench took the supply current from an operating point with the clock held low and read 48.5 uA at tt. Two of the controller's 41 flip-flops (tuned1 and tuned2) had their holding latch solved halfway between the rails, with both of its nodes near 0.58 V. The testbench now gives the clock one period after the operating point, which writes every latch, and then holds it low. The powered-down filter's floating nodes take microseconds to settle after that period (the supply current was -0.41 uA at 0.3 us, 0.16 uA at 1 us and 0.08 uA at 5 us, at tt), so the current is averaged from 9 to 10 us. The transient's print step is 200 ns, because ngspice takes no step longer than the print step, and a run with a 1 ns print step had reached only 3.7 us after 25 minutes.
