@@ -78,3 +78,20 @@ def test_drawn_tuner_joins_its_blocks_on_their_own_port_names():
     for cell in ("tuner_master", "tuner_ladder", "tuner_comparator"):
         outer |= set(ports(f"{cell}.spice", cell))
     assert sorted(ports("tuner_analog.spice", "tuner_analog")) == sorted(outer - inner)
+
+
+def test_power_down_pin_reaches_the_bias_tree():
+    assert "pd" in ports("bias.spice", "bias")
+    assert "pd" in ports("secleap.spice", "secleap_core")
+    assert "pd" in ports("secleap.spice", "secleap")
+    tree = [fields for fields in devices("secleap.spice", "secleap_core") if fields[-1] == "bias"]
+    assert len(tree) == 1
+    assert tree[0][1:-1] == ["iref", "pd", "vcmb", "vbp", "vbpc", "vbn", "vbnc", "vdd", "vss"]
+
+
+def test_filter_alone_ties_pd_low():
+    assert "pd" not in ports("secleap.spice", "secleap_filter")
+    core = devices("secleap.spice", "secleap_filter")[0]
+    pins = ports("secleap.spice", "secleap_core")
+    assert core[-1] == "secleap_core" and len(core) == len(pins) + 2
+    assert core[1 + pins.index("pd")] == "vss"
