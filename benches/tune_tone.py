@@ -60,7 +60,7 @@ vtune tune_drive 0 pwl(0 0 {request} 0 {request_end} {{vdd}})
 rtune tune_drive tune {logic_ohms}
 
 * wide band, trim pins at 0, so the banks take the tuned code
-xdut inp inn outp outn 0 0 0 0 0 iref clk rst_n tune auto done vdd 0 secleap
+xdut inp inn outp outn 0 0 0 0 0 iref 0 clk rst_n tune auto done vdd 0 secleap
 cdone done 0 10f
 
 * next-stage input, current read in each half

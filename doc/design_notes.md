@@ -132,9 +132,12 @@ With the buffer alone, the tuning run at tt stopped at 7.275 us on a time step t
 
 ## Tuning run's supply ramp at the cold corners
 
-With the buffered clock, the tuning runs at ss_cold and ff_cold (outside CI, gear integration as the other testbenches) stopped on a time step too small during the supply ramp, at 0.51 us and 0.35 us, with the tree's reference node named. At ff_cold the stop is repeatable at 0.3464 us (vdd 0.416 V) and stays with reltol 1e-4, gmin 1e-10, a looser vntol and abstol, a 1 pF capacitor on iref, a higher iteration limit (itl4 100) or a 1e12 Ohm shunt on every node (which moves it to 0.3664 us). Without the controller the same deck passes the ramp, and with the analog tuner cells left out it still stops, so the failing solution involves the standard cells below half the supply. With trapezoidal integration the ff_cold ramp passes, but the ss_cold run still stops at 0.5114 us, where the gear run stopped. The tuning rows therefore stay at tt in CI, and the cold corners' ramp is still open.
+With the buffered clock, the tuning runs at ss_cold and ff_cold (outside CI, gear integration as the other testbenches) stopped on a time step too small during the supply ramp, at 0.51 us and 0.35 us, with the tree's reference node named. At ff_cold the stop is repeatable at 0.3464 us (vdd 0.416 V) and stays with reltol 1e-4, gmin 1e-10, a looser vntol and abstol, a 1 pF capacitor on iref, a higher iteration limit (itl4 100) or a 1e12 Ohm shunt on every node (which moves it to 0.3664 us). Without the controller the same deck passes the ramp, and with the analog tuner cells left out it still stops, so the failing solution involves the standard cells below half the supply. With trapezoidal integration the ff_cold ramp passes, but the ss_cold run still stops at 0.5114 us, where the gear run stopped.
 
-<<<<<<< HEAD
+The controller alone with a source on comp reproduces the stop at 0.3464 us at ff_cold in about a minute, and it was used to sort the causes (outside CI, ngspice on the deck of commit 2b864b9). Neither half of the controller's 189 cells stops on its own, and neither a clock buffer driving the 41 flip-flops nor any single cell does, so no one cell is at fault. A 2 fF wire load on every net of the gate netlist let the ramp pass, and so did a ramp written with a corner every nanosecond or a 1 ns step limit, while chgtol, trtol, gmin, abstol, vntol, a looser reltol and gear of order one did not.
+
+The wire loads did not carry the whole run. With them the ff_cold run stopped at 1.225 us, on the rising clock edge after rst_n, with iref named. With 1 fF on every node as well (cshunt), the ff_cold stop went away in a 1.4 us run, but the whole runs stopped at ss_cold during the ramp (0.669 us), at ss_hot 0.5 ns after a falling clock edge (1.388 us, with clk_ref named) and at tt on a rising clock edge (3.9 us). At ss_hot the controller alone stops at the same instant, so the analog cells take no part in it, vntol 1e-4 stops there too and with abstol 1e-10 one period earlier, while trapezoidal integration, 0.05 pF instead of 0.2 pF on the clock line, or 10 fF on every node ran the controller alone to 2.5 us. Each change moves the stop to another corner or another edge, and one tuning run takes about an hour, so none of them is taken. The tuning testbench keeps the deck that ran to the end at tt in CI, the tuning rows stay at tt, and the other corners are left to the master testbench, which makes the same trials.
+
 ## First checks of the drawn tuner cells
 
 The first LVS run of tuner_analog found six ports without a label. The drawing script took each block's port list from the last subcircuit of the schematic file, so the master's and the comparator's control pins were given prefixed names and no pin. It now keeps the port list of the subcircuit that it reads.
