@@ -1,4 +1,5 @@
 """The tuning loop's comparator alone: its decision point against the sampled threshold, its delay and its supply current."""
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -210,6 +211,10 @@ def search(attempt, centre):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--residue-only", action="store_true", help="only the held ramp's decision point, one run at a time")
+    arguments = parser.parse_args()
+
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -225,6 +230,14 @@ def main():
             time, values = read_vectors(folder / subfolder / f"{name}.dat", len(VECTORS))
             return trial_figures(time, dict(zip(VECTORS, values.T)), supply)
         return one
+
+    if arguments.residue_only:
+        kvr = attempt("nominal", False)(THRESHOLD)["kvr"]
+        static, static_span = search(attempt("held", True), kvr)
+        print(f"kvr_mv = {kvr * 1e3:.6g}")
+        print(f"residue_mv = {(static - kvr) * 1e3:.6g}")
+        print(f"resolution_mv = {static_span * 1e3:.6g}")
+        return
 
     # Two runs at a time: the nominal ramp and a still bank first, then the ramp that runs on
     # through the strobe beside the one held from before it.

@@ -60,19 +60,20 @@ def trial_start(code):
     return SETTLE + code * TRIAL * PERIOD
 
 
-def pwl(edges, level_low, level_high, initial):
+def pwl(edges, level_low, level_high, initial, edge=EDGE):
     """PWL text of a logic waveform starting at initial (0 or 1) and toggling at each time in edges."""
     points, state = [(0.0, initial)], initial
     for time in edges:
         points.append((time, state))
         state = 1 - state
-        points.append((time + EDGE, state))
+        points.append((time + edge, state))
     levels = {0: level_low, 1: level_high}
     return " ".join(f"{time:.12g} {{{levels[state]}}}" for time, state in points)
 
 
-def control_edges(codes):
-    """Toggle times of each control over one trial per entry of codes, and the strobe times."""
+def control_edges(codes, swap_shift=0.0):
+    """Toggle times of each control over one trial per entry of codes, and the strobe times.
+    swap_shift moves the chopper's swap later by that time."""
     edges = {name: [] for name in ("reset", "zero", "chop", "strobe", "rest", "code0", "code1", "code2", "code3")}
     bits = [0, 0, 0, 0]
     strobes = []
@@ -86,19 +87,19 @@ def control_edges(codes):
         fall = start + ZEROING * PERIOD
         edges["reset"] += [fall, fall + (WINDOW + 1) * PERIOD]
         edges["zero"] += [fall, fall + (WINDOW + 1) * PERIOD]
-        edges["chop"] += [fall + WINDOW // 2 * PERIOD, fall + (WINDOW + 1) * PERIOD]
+        edges["chop"] += [fall + WINDOW // 2 * PERIOD + swap_shift, fall + (WINDOW + 1) * PERIOD]
         edges["strobe"] += [fall + WINDOW * PERIOD, fall + (WINDOW + 1) * PERIOD]
         strobes.append(fall + WINDOW * PERIOD)
     edges["rest"] = [WAKE]
     return edges, strobes
 
 
-def sources(codes):
-    edges, strobes = control_edges(codes)
+def sources(codes, edge=EDGE, swap_shift=0.0):
+    edges, strobes = control_edges(codes, swap_shift)
     initial = {"reset": 1, "zero": 1, "rest": 1}
     lines = []
     for name, times in edges.items():
-        lines.append(f"v{name} {name}_drive 0 pwl({pwl(times, 0, 'vdd', initial.get(name, 0))})")
+        lines.append(f"v{name} {name}_drive 0 pwl({pwl(times, 0, 'vdd', initial.get(name, 0), edge)})")
         lines.append(f"r{name} {name}_drive {name} {LOGIC_OHMS}")
     return "\n".join(lines), strobes
 
@@ -112,11 +113,22 @@ def measures(strobes):
     return "\n".join(lines)
 
 
-def deck(header, netlist, codes, with_comparator=True):
-    text, strobes = sources(codes)
+def deck(header, netlist, codes, with_comparator=True, edge=EDGE, swap_shift=0.0):
+    text, strobes = sources(codes, edge, swap_shift)
     stop = strobes[-1] + 2 * PERIOD
     return DECK.format(header=header, netlist=netlist, sources=text, ramp=RAMP, stop=f"{stop:.12g}",
                        comparator=COMPARATOR if with_comparator else IDLE_COMP, measures=measures(strobes))
+
+
+def trial_codes(text):
+    """Distinct trial codes from text such as '0,6,15', in the order given."""
+    try:
+        codes = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise ValueError(f"trial codes {text!r} are not integers with commas between them") from None
+    if not codes or len(set(codes)) != len(codes) or not all(0 <= code < CODES for code in codes):
+        raise ValueError(f"trial codes {text!r} must be distinct and from 0 to {CODES - 1}")
+    return codes
 
 
 def search(decisions):
@@ -134,7 +146,16 @@ def search(decisions):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--no-comparator", action="store_true")
+    parser.add_argument("--codes", help="trial codes with commas between them, without the comparator only")
+    parser.add_argument("--edge", type=float, default=EDGE, help="rise and fall time of every control, in s")
+    parser.add_argument("--swap-shift", type=float, default=0.0, help="delay of the chopper's swap, in s")
     arguments = parser.parse_args()
+    try:
+        codes = trial_codes(arguments.codes) if arguments.codes else list(range(CODES))
+    except ValueError as error:
+        parser.error(str(error))
+    if len(codes) != CODES and not arguments.no_comparator:
+        parser.error("the search needs all 16 trials, so --codes needs --no-comparator")
 
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -142,17 +163,18 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    codes = list(range(CODES))
-    log = run(deck(header, netlist, codes, not arguments.no_comparator), folder, "trials")
+    text = deck(header, netlist, codes, not arguments.no_comparator, arguments.edge, arguments.swap_shift)
+    log = run(text, folder, "trials")
     found = values(log)
+    trials = range(len(codes))
     try:
-        vd = np.array([found[f"vd_{code}"] for code in codes])
-        vth = np.array([found[f"vth_{code}"] for code in codes])
-        comp = np.array([found[f"comp_{code}"] for code in codes])
+        vd = np.array([found[f"vd_{trial}"] for trial in trials])
+        vth = np.array([found[f"vth_{trial}"] for trial in trials])
+        comp = np.array([found[f"comp_{trial}"] for trial in trials])
     except KeyError as missing:
         sys.exit(f"trial measure {missing} missing from trials.log")
-    for code in codes:
-        print(f"vd_mv_{code} = {vd[code] * 1e3:.6g}")
+    for trial, code in enumerate(codes):
+        print(f"vd_mv_{code} = {vd[trial] * 1e3:.6g}")
     print(f"vth_mv = {np.mean(vth) * 1e3:.6g}")
     if arguments.no_comparator:
         return

@@ -1,4 +1,5 @@
 """Cutoff of the whole filter at every trim code in both bands, and the trimmed wide-band response."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -175,6 +176,10 @@ def cutoffs_at(code, folder, header, netlist, root):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--every-code", action="store_true", help="print the cutoff at every code of both bands")
+    arguments = parser.parse_args()
+
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -219,6 +224,9 @@ def main():
         "dc_gain_db": 20 * np.log10(low),
     }
     figures["end_margin_pct"] = min(figures["end_margin_wide_pct"], figures["end_margin_narrow_pct"])
+    if arguments.every_code:
+        for band in BANDS:
+            figures.update({f"fc_{band}_{code}_mhz": value / 1e6 for code, value in enumerate(cutoffs[band])})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
