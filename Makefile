@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout model logic check release tables plots crossings trim-sweep im3 im3-transistor clean
+.PHONY: all deps test layout model logic check release tables plots crossings trim-sweep im3 im3-transistor budget clean
 
 all: deps
 	signoff sim signoff/secleap.toml function --corner tt
@@ -96,6 +96,27 @@ im3-transistor: deps
 	mkdir -p $(dir $(out))
 	-$(command) > $(out).log 2>&1
 	$(PYTHON) -m benches.records im3-transistor $(out) "$(command)" "$$(date -u +%F)" doc/im3.md
+
+# the tuning loop's error budget term by term, outside CI
+# The master testbench's nominal corners come from the seeds run, so the ends run takes only the other two.
+# A failed run must still reach the document, so signoff's exit status is ignored here.
+budget: out ?= build/budget
+budget: seeds = signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2 --out $(out)/seeds
+budget: ends = signoff sim signoff/secleap.toml master --corner ss_hot,ff_cold --samples 0 -j 2 --out $(out)/ends
+budget: corners = signoff sim benches/budget.toml trim_codes master_alone master_slow_edges master_late_swap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(out)/corners
+budget: offsets = signoff sim benches/budget.toml master_alone comparator --corner tt,ss_cold,ff_hot --samples 10 -j 2 --out $(out)/offsets
+budget: deps layout
+	rm -rf $(out)
+	mkdir -p $(out)
+	echo "$$(git describe --always --dirty) $$(date -u +%F)" > $(out)/seeds.commit
+	-$(seeds) > $(out)/seeds.log 2>&1
+	echo "$$(git describe --always --dirty) $$(date -u +%F)" > $(out)/ends.commit
+	-$(ends) > $(out)/ends.log 2>&1
+	echo "$$(git describe --always --dirty) $$(date -u +%F)" > $(out)/corners.commit
+	-$(corners) > $(out)/corners.log 2>&1
+	echo "$$(git describe --always --dirty) $$(date -u +%F)" > $(out)/offsets.commit
+	-$(offsets) > $(out)/offsets.log 2>&1
+	$(PYTHON) -m benches.budget $(out) doc/tuning.md "$(seeds)" "$(ends)" "$(corners)" "$(offsets)"
 
 clean:
 	rm -rf build

@@ -1,0 +1,519 @@
+"""The tuning loop's error budget, term by term, from the run folders of `make budget`."""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.records import failed_text
+from secleap.spice import values
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SEED_CORNERS = ["tt", "ss_cold", "ff_hot"]
+SAMPLES = 10
+CODES = 16
+TARGETS = {"wide": 10.0, "narrow": 2.0}
+LIMIT_PCT = 4.0
+SWEEP_CODES = (0, 6, 15)
+EDGE_CODE = 6
+
+# The threshold is set half a step below the ratio that hits the target, so the master decides half
+# a code above the filter's own point when the two track.
+HALF_STEP = 0.5
+
+BUDGET = {
+    "quantisation": 1.9,
+    "tracking": 1.35,
+    "master_offset": 0.2,
+    "comparator": 0.3,
+    "ladder": 0.1,
+    "edges": 0.3,
+    "one_code": 0.3,
+    "matching": 0.3,
+}
+LINEAR_TERMS = ("quantisation", "tracking")
+
+MASTER = ["code", "fc_master_wide_mhz", "fc_master_narrow_mhz", "vth_mv", *(f"vd_mv_{code}" for code in range(CODES))]
+TRIM = ["best_code_wide", "fc_wide_mhz", *(f"fc_wide_{code}_mhz" for code in range(CODES))]
+SWEEP = ["vth_mv", *(f"vd_mv_{code}" for code in SWEEP_CODES)]
+COMPARATOR = ["kvr_mv", "residue_mv"]
+
+EXTRACTED = "extracted integrator 1"
+SCHEMATIC = "schematic"
+
+
+# measurements
+
+def crossing_code(series, level):
+    """Fractional code at which a series that falls with the code crosses level, linear between codes
+    and extrapolated from the end pair beyond either end."""
+    series = np.asarray(series, dtype=float)
+    if series.ndim != 1 or series.size < 2:
+        raise ValueError("need a value at two codes at least")
+    if not np.all(np.isfinite(series)):
+        raise ValueError("series holds NaN or inf")
+    if not np.all(np.diff(series) < 0):
+        raise ValueError("series does not fall with the code at every step")
+    below = np.nonzero(series < level)[0]
+    segment = min(max(int(below[0]) - 1, 0), series.size - 2) if below.size else series.size - 2
+    upper, lower = series[segment], series[segment + 1]
+    return segment + (upper - level) / (upper - lower)
+
+
+def local_step_pct(cutoffs, point):
+    """Step of the code segment that holds point, in percent of the lower of its two cutoffs."""
+    cutoffs = np.asarray(cutoffs, dtype=float)
+    segment = min(max(int(math.floor(point)), 0), cutoffs.size - 2)
+    upper, lower = cutoffs[segment], cutoffs[segment + 1]
+    return float((upper - lower) / lower * 100)
+
+
+def tracking_pct(master_point, filter_point, step_pct):
+    """Cutoff error that the master's decision point makes against the filter's point, both in code.
+    A decision above the designed half code keeps too many bits and lowers the cutoff."""
+    return -(master_point - filter_point - HALF_STEP) * step_pct
+
+
+def gain_and_offset(nominal, sample):
+    """Least-squares gain and offset (mV) of a seed's bank voltages against the nominal run's, code by code.
+    The chopper's residue and any injected charge add the same voltage at every code, while the master's
+    G and bank matching scale it."""
+    nominal = np.asarray(nominal, dtype=float)
+    sample = np.asarray(sample, dtype=float)
+    if nominal.shape != sample.shape or nominal.size < 2:
+        raise ValueError("need the same two codes at least in both runs")
+    if not (np.all(np.isfinite(nominal)) and np.all(np.isfinite(sample))):
+        raise ValueError("bank voltages hold NaN or inf")
+    if np.ptp(nominal) == 0:
+        raise ValueError("nominal bank voltages do not change with the code")
+    gain, offset = np.polyfit(nominal, sample, 1)
+    return float(gain), float(offset)
+
+
+def worst(figures):
+    """Signed figure of the largest magnitude, the first one on a tie."""
+    figures = list(figures)
+    if not figures:
+        raise ValueError("no figure to judge")
+    return max(figures, key=abs)
+
+
+def totals(terms):
+    """Linear sum of the magnitudes, and the budget's combination: quantisation and tracking added
+    linearly, the rest as a root sum of squares."""
+    missing = [name for name in BUDGET if name not in terms]
+    if missing:
+        raise ValueError(f"no figure for {', '.join(missing)}")
+    linear = sum(abs(terms[name]) for name in BUDGET)
+    rest = math.sqrt(sum(terms[name] ** 2 for name in BUDGET if name not in LINEAR_TERMS))
+    return linear, sum(abs(terms[name]) for name in LINEAR_TERMS) + rest
+
+
+# run folders
+
+def read_run(folder, names):
+    """Figures of one run from its command.log, or the reason it has none."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        return "not run, signoff left no output"
+    text = log.read_text(errors="replace")
+    try:
+        found = values(text)
+    except ValueError as error:
+        return str(error)
+    missing = [name for name in names if name not in found]
+    if missing:
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        return f"{missing[0]} not printed" + (f", last line: {lines[-1]}" if lines else "")
+    return found
+
+
+def corner_runs(out, bench, names, corners=CORNERS):
+    return {corner: read_run(Path(out) / "spec" / bench / corner, names) for corner in corners}
+
+
+def seed_runs(out, bench, names, corners=SEED_CORNERS):
+    """Figures of every seed at each corner, as {corner: [run or reason, ...]}."""
+    return {corner: [read_run(Path(out) / "spec" / bench / f"{corner}_sample_{sample}", names)
+                     for sample in range(1, SAMPLES + 1)] for corner in corners}
+
+
+def good(run):
+    return not isinstance(run, str)
+
+
+def source(out):
+    """Netlist of the filter in a run, from the netlists that signoff wrote."""
+    folder = Path(out) / "netlists"
+    if (folder / "integrator1.spice").is_file():
+        return EXTRACTED
+    if (folder / "integrator1.schematic.spice").is_file():
+        return SCHEMATIC
+    return "unknown netlist"
+
+
+# terms
+
+def corner_terms(master, trim, alone, slow, late):
+    """Each term that the nominal runs give at one corner, in percent of the wide cutoff, or the reason it is missing."""
+    terms = {"quantisation": trim, "chosen": master, "one_code": master, "against_best": master,
+             "tracking": master, "points": master, "edges": alone, "swap": alone}
+    if good(trim):
+        terms["quantisation"] = (trim["fc_wide_mhz"] / TARGETS["wide"] - 1) * 100
+    if good(master):
+        terms["chosen"] = (master["fc_master_wide_mhz"] / TARGETS["wide"] - 1) * 100
+        terms["one_code"] = (master["fc_master_narrow_mhz"] / TARGETS["narrow"]
+                             - master["fc_master_wide_mhz"] / TARGETS["wide"]) * 100
+        if not good(trim):
+            terms["against_best"] = terms["tracking"] = terms["points"] = trim
+    if good(master) and good(trim):
+        terms["against_best"] = (master["fc_master_wide_mhz"] / trim["fc_wide_mhz"] - 1) * 100
+        cutoffs = [trim[f"fc_wide_{code}_mhz"] for code in range(CODES)]
+        master_point = crossing_code([master[f"vd_mv_{code}"] for code in range(CODES)], master["vth_mv"])
+        filter_point = crossing_code(cutoffs, TARGETS["wide"])
+        step = local_step_pct(cutoffs, filter_point)
+        terms["points"] = (master_point, filter_point, step)
+        terms["tracking"] = tracking_pct(master_point, filter_point, step)
+    for name, moved in (("edges", slow), ("swap", late)):
+        if good(alone) and not good(moved):
+            terms[name] = moved
+        elif good(alone):
+            key = f"vd_mv_{EDGE_CODE}"
+            terms[name] = -(moved[key] / alone[key] - 1) * 100
+    return terms
+
+
+def seed_terms(nominal, seeds, codes):
+    """Offset, matching and ladder terms of every seed at one corner from its bank voltages at codes,
+    in percent of the wide cutoff, with the failed seeds."""
+    terms = {"offset": [], "matching": [], "ladder": [], "one_code": [], "failed": []}
+    if not good(nominal):
+        terms["failed"].append(f"nominal run: {nominal}")
+        return terms
+    slope = nominal["vth_mv"] / 100
+    reference = [nominal[f"vd_mv_{code}"] for code in codes]
+    for sample, run in enumerate(seeds, 1):
+        if not good(run):
+            terms["failed"].append(f"seed {sample}: {run}")
+            continue
+        gain, offset = gain_and_offset(reference, [run[f"vd_mv_{code}"] for code in codes])
+        terms["offset"].append(-offset / slope)
+        terms["matching"].append(-(gain - 1) * 100)
+        terms["ladder"].append((run["vth_mv"] / nominal["vth_mv"] - 1) * 100)
+        if "fc_master_narrow_mhz" in run and "fc_master_wide_mhz" in run:
+            terms["one_code"].append((run["fc_master_narrow_mhz"] / TARGETS["narrow"]
+                                      - run["fc_master_wide_mhz"] / TARGETS["wide"]) * 100)
+    return terms
+
+
+def comparator_terms(seeds, slope):
+    """Each seed's held residue through the master's slope (mV per percent), with the failed seeds.
+    A comparator that needs more than kVr keeps fewer bits and so raises the cutoff."""
+    terms = {"comparator": [], "failed": []}
+    for sample, run in enumerate(seeds, 1):
+        if good(run):
+            terms["comparator"].append(run["residue_mv"] / slope)
+        else:
+            terms["failed"].append(f"seed {sample}: {run}")
+    return terms
+
+
+# document
+
+PAGE = """\
+# Tuning loop error budget
+
+This page is written by benches/budget.py from the run folders of `make budget`, and is committed with \
+its generator.
+
+The master decides each trial by the bank voltage Vd that its unit integrates in eight clock periods \
+against the ladder's threshold kVr, and the search lands on the code just below the master's decision \
+point in code. k is set so that this point lies half a code above the point where the filter's wide \
+cutoff crosses 10 MHz, which makes the search pick the nearest code. Every term below is given as the \
+error it makes in the tuned wide cutoff, in percent and with its sign, so a positive figure raises the \
+cutoff.
+
+## Terms
+
+| term | measurement |
+|---|---|
+| quantisation | cutoff of the trim testbench's best code against 10 MHz |
+| tracking | the master's decision point in code (vd_mv crossing vth_mv, linear between codes) against the filter's point (wide cutoff crossing 10 MHz), less half a code, times the local step |
+| master offset after chopping | offset of the least-squares line of a seed's Vd against the nominal run's Vd at the same codes, through the slope of Vd at the target |
+| comparator residue | decision point less the sampled threshold with the ramp held 20 ns before the strobe, through the same slope |
+| ladder ratio | a seed's threshold against the nominal threshold |
+| window edges and the chopper's swap | change of Vd at code {edge_code} when every control edge goes from 200 ps to 1 ns, and when the swap comes 200 ps late |
+| one code for both bands | narrow cutoff error less wide cutoff error at the master's code |
+| master and filter unit matching | gain of the same least-squares line, on the master's side only |
+
+The slope of Vd at the target is vth_mv / 100 per percent, because Vd is proportional to the master's \
+G over C and so to the cutoff it stands for. The master's offset is read twice. Without the comparator \
+the master_alone testbench gives Vd at codes {codes}. With it, the master testbench's own seeds give Vd at \
+all 16 codes, and the offset then includes the charge of the comparator's plates on the bank. A decision \
+point outside codes 0 to 15 is extrapolated from the end pair, where the corner needs an end code.
+
+## Results
+
+{summary}
+
+| term | budget (%) | {corner_heads} | worst (%) | run | netlist |
+|---|---|{corner_rules}---|---|---|
+{table}
+
+Seed rows give the least and greatest figure of the ten seeds at a corner. {totals}
+
+| corner | master's point (code) | filter's point (code) | local step (%) | slope (mV per %) |
+|---|---|---|---|---|
+{points}
+
+## Mismatch seeds
+
+{seeds_summary}
+
+| corner | codes | wide cutoff (MHz) | narrow cutoff (MHz) | failed seeds |
+|---|---|---|---|---|
+{seeds_table}
+
+## Runs
+
+The trials of the master and the comparator run on the schematics of the tuner's cells and the bias \
+tree, and the filter's cutoffs on the netlist that each row gives.
+
+| run | commit | date | command |
+|---|---|---|---|
+{runs}
+"""
+
+RUNS = ("seeds", "ends", "corners", "offsets")
+
+
+def cell(value, digits=2):
+    if isinstance(value, str):
+        return failed_text(value)
+    return f"{value:+.{digits}f}"
+
+
+def extreme_of(pairs):
+    """The (figure, corner) pair of the largest magnitude, the first one on a tie, or (None, None)."""
+    return max(pairs, key=lambda pair: abs(pair[0])) if pairs else (None, None)
+
+
+def corner_row(name, budget, by_corner, run, netlist):
+    cells = [cell(by_corner[corner]) if corner in by_corner else "not run" for corner in CORNERS]
+    extreme, where = extreme_of([(by_corner[corner], corner) for corner in CORNERS
+                                 if corner in by_corner and good(by_corner[corner])])
+    worst_cell = f"{extreme:+.2f} ({where})" if extreme is not None else "none"
+    budget_cell = "" if budget is None else f"{budget:g}"
+    return f"| {name} | {budget_cell} | " + " | ".join(cells) + f" | {worst_cell} | {run} | {netlist} |", extreme
+
+
+def seed_row(name, budget, by_corner, key, run, netlist=SCHEMATIC):
+    cells, pairs = [], []
+    for corner in CORNERS:
+        if corner not in by_corner:
+            cells.append("not run")
+            continue
+        figures = by_corner[corner][key]
+        if not figures:
+            cells.append(failed_text(by_corner[corner]["failed"][0]) if by_corner[corner]["failed"] else "not run")
+            continue
+        cells.append(f"{min(figures):+.2f} to {max(figures):+.2f}")
+        pairs.append((worst(figures), corner))
+    extreme, where = extreme_of(pairs)
+    worst_cell = f"{extreme:+.2f} ({where})" if extreme is not None else "none"
+    budget_cell = "" if budget is None else f"{budget:g}"
+    return f"| {name} | {budget_cell} | " + " | ".join(cells) + f" | {worst_cell} | {run} | {netlist} |", extreme
+
+
+def present(out):
+    return (Path(out) / "spec").is_dir()
+
+
+def build(out, commands):
+    out = Path(out)
+    folders = {name: out / name for name in RUNS}
+
+    # the five-corner master run is the seeds run's nominal corners and the ends run's two others
+    seeds_nominal = corner_runs(folders["seeds"], "master", MASTER, SEED_CORNERS)
+    ends = corner_runs(folders["ends"], "master", MASTER, [c for c in CORNERS if c not in SEED_CORNERS])
+    master = seeds_nominal | ends
+    trim = corner_runs(folders["corners"], "trim_codes", TRIM)
+    alone = corner_runs(folders["corners"], "master_alone", SWEEP)
+    slow = corner_runs(folders["corners"], "master_slow_edges", SWEEP)
+    late = corner_runs(folders["corners"], "master_late_swap", SWEEP)
+    nominal = {corner: corner_terms(master[corner], trim[corner], alone[corner], slow[corner], late[corner])
+               for corner in CORNERS}
+
+    master_seeds = seed_runs(folders["seeds"], "master", MASTER)
+    with_comparator = {corner: seed_terms(seeds_nominal[corner], master_seeds[corner], range(CODES))
+                       for corner in SEED_CORNERS}
+    offsets_corners = [corner for corner in SEED_CORNERS
+                       if (folders["offsets"] / "spec" / "master_alone" / corner).is_dir()
+                       or (folders["offsets"] / "spec" / "comparator" / corner).is_dir()]
+    alone_nominal = corner_runs(folders["offsets"], "master_alone", SWEEP, offsets_corners)
+    alone_seeds = seed_runs(folders["offsets"], "master_alone", SWEEP, offsets_corners)
+    comparator_seeds = seed_runs(folders["offsets"], "comparator", COMPARATOR, offsets_corners)
+    without = {corner: seed_terms(alone_nominal[corner], alone_seeds[corner], SWEEP_CODES)
+               for corner in offsets_corners}
+    comparator = {}
+    for corner in offsets_corners:
+        run = alone_nominal[corner]
+        if good(run):
+            comparator[corner] = comparator_terms(comparator_seeds[corner], run["vth_mv"] / 100)
+        else:
+            comparator[corner] = {"comparator": [], "failed": [f"master_alone nominal: {run}"]}
+
+    filter_net = source(folders["corners"])
+    master_net = source(folders["seeds"])
+    lines, extremes = [], {}
+
+    def add(line_and_extreme, key=None):
+        line, extreme = line_and_extreme
+        lines.append(line)
+        if key:
+            extremes.setdefault(key, []).append(extreme)
+
+    def pick(name):
+        return {corner: nominal[corner][name] for corner in CORNERS}
+
+    add(corner_row("quantisation, trim testbench's best code", BUDGET["quantisation"], pick("quantisation"),
+                   "corners", filter_net), "quantisation")
+    add(corner_row("master's code against 10 MHz", None, pick("chosen"), "seeds, ends", master_net))
+    add(corner_row("master's code against the best code", None, pick("against_best"), "seeds, ends, corners",
+                   filter_net))
+    add(corner_row("tracking", BUDGET["tracking"], pick("tracking"), "seeds, ends, corners",
+                   f"{SCHEMATIC} master, {filter_net} filter"), "tracking")
+    add(seed_row("master offset after chopping", BUDGET["master_offset"], without, "offset", "offsets"),
+        "master_offset")
+    add(seed_row("master offset with the comparator's plates", None, with_comparator, "offset", "seeds"),
+        "master_offset")
+    add(seed_row("comparator residue", BUDGET["comparator"], comparator, "comparator", "offsets"), "comparator")
+    add(seed_row("ladder ratio", BUDGET["ladder"], with_comparator, "ladder", "seeds"), "ladder")
+    add(corner_row("control edges at 1 ns", BUDGET["edges"], pick("edges"), "corners", SCHEMATIC))
+    add(corner_row("swap 200 ps late", None, pick("swap"), "corners", SCHEMATIC))
+    edge_figures = [abs(nominal[c]["edges"]) + abs(nominal[c]["swap"]) for c in CORNERS
+                    if good(nominal[c]["edges"]) and good(nominal[c]["swap"])]
+    extremes["edges"] = [max(edge_figures) if edge_figures else None]
+    add(corner_row("one code for both bands", BUDGET["one_code"], pick("one_code"), "seeds, ends", master_net),
+        "one_code")
+    add(seed_row("one code for both bands, seeds", None, with_comparator, "one_code", "seeds", master_net),
+        "one_code")
+    add(seed_row("master unit and bank matching, master side", BUDGET["matching"], with_comparator, "matching",
+                 "seeds"), "matching")
+
+    faults = []
+    for corner in CORNERS:
+        for name in ("quantisation", "chosen", "tracking", "edges", "swap"):
+            if not good(nominal[corner][name]):
+                faults.append(f"{corner} {name}: {nominal[corner][name]}")
+    for label, group in (("master seeds", with_comparator), ("master_alone seeds", without),
+                         ("comparator seeds", comparator)):
+        faults += [f"{label} {corner} {failure}" for corner in group for failure in group[corner]["failed"]]
+    missing_runs = [corner for corner in SEED_CORNERS if corner not in offsets_corners]
+    if missing_runs:
+        faults.append(f"offsets not run at {', '.join(missing_runs)}")
+
+    measured = {}
+    for name in BUDGET:
+        found = [value for value in extremes.get(name, []) if value is not None]
+        if found:
+            measured[name] = worst(found)
+    budget_linear, budget_combined = totals(BUDGET)
+    missing_terms = [name for name in BUDGET if name not in measured]
+    if missing_terms:
+        total_text = (f"The budget adds to {budget_linear:.2f} % linearly and {budget_combined:.2f} % as it is "
+                      f"combined. No measured total is given, because {', '.join(missing_terms)} has no figure.")
+    else:
+        linear, combined = totals(measured)
+        total_text = (f"With each term at its worst, the measured terms add to {linear:.2f} % linearly and to "
+                      f"{combined:.2f} % with quantisation and tracking added and the rest as a root sum of "
+                      f"squares, against {budget_linear:.2f} % and {budget_combined:.2f} % in the budget and the "
+                      f"{LIMIT_PCT:g} % of the cutoff limits. The edge term adds the edge and swap figures, and the "
+                      "master offset takes the larger of its two readings.")
+
+    points = []
+    for corner in CORNERS:
+        found = nominal[corner]["points"]
+        slope = f"{alone[corner]['vth_mv'] / 100:.3f}" if good(alone[corner]) else failed_text(alone[corner])
+        if isinstance(found, str):
+            points.append(f"| {corner} | {failed_text(found)} | | | {slope} |")
+            continue
+        master_point, filter_point, step = found
+        points.append(f"| {corner} | {master_point:.3f} | {filter_point:.3f} | {step:.2f} | {slope} |")
+
+    seeds_lines, outside = [], []
+    for corner in SEED_CORNERS:
+        runs = master_seeds[corner]
+        ran = [run for run in runs if good(run)]
+        failed = [str(sample) for sample, run in enumerate(runs, 1) if not good(run)]
+        faults += [f"master seeds {corner} seed {sample}: {run}" for sample, run in enumerate(runs, 1)
+                   if not good(run) and not any(f"seed {sample}:" in fault for fault in faults)]
+        if not ran:
+            seeds_lines.append(f"| {corner} | none ran | | | {', '.join(failed)} |")
+            continue
+        codes = sorted({int(run["code"]) for run in ran})
+        wide = [run["fc_master_wide_mhz"] for run in ran]
+        narrow = [run["fc_master_narrow_mhz"] for run in ran]
+        for sample, run in enumerate(runs, 1):
+            if good(run) and not (9.6 <= run["fc_master_wide_mhz"] <= 10.4
+                                  and 1.92 <= run["fc_master_narrow_mhz"] <= 2.08):
+                outside.append(f"{corner} seed {sample}")
+        seeds_lines.append(f"| {corner} | {', '.join(str(code) for code in codes)} | {min(wide):.3f} to "
+                           f"{max(wide):.3f} | {min(narrow):.4f} to {max(narrow):.4f} | {', '.join(failed) or 'none'} |")
+    ran_count = sum(good(run) for runs in master_seeds.values() for run in runs)
+    seeds_summary = (f"The master testbench ran {ran_count} of its {SAMPLES * len(SEED_CORNERS)} seeds in the run "
+                     f"seeds, and its cutoffs come from the {master_net} netlist. ")
+    if outside:
+        seeds_summary += (f"The cutoffs of {', '.join(outside)} lie outside the limits (9.6 to 10.4 MHz wide, "
+                          "1.92 to 2.08 MHz narrow).")
+        faults += [f"seed outside the limits: {name}" for name in outside]
+    elif ran_count:
+        seeds_summary += ("Every seed that ran tuned both bands within the limits (9.6 to 10.4 MHz wide, "
+                          "1.92 to 2.08 MHz narrow).")
+
+    stamps = {}
+    for name in RUNS:
+        try:
+            stamps[name] = read_stamp(out / f"{name}.commit")
+        except ValueError as error:
+            stamps[name] = ("not recorded", "not recorded")
+            faults.append(str(error))
+
+    summary = ("Every run that the table needs finished." if not faults else
+               f"{len(faults)} runs or figures are missing or failed, and each cell names the reason.")
+    runs = "\n".join(f"| {name} | {stamps[name][0]} | {stamps[name][1]} | `{commands[name]}` |" for name in RUNS)
+    text = PAGE.format(
+        codes=", ".join(str(code) for code in SWEEP_CODES), edge_code=EDGE_CODE, summary=summary,
+        corner_heads=" | ".join(f"{corner} (%)" for corner in CORNERS), corner_rules="---|" * len(CORNERS),
+        table="\n".join(lines), totals=total_text, points="\n".join(points), seeds_summary=seeds_summary,
+        seeds_table="\n".join(seeds_lines), runs=runs)
+    return text, faults
+
+
+def read_stamp(path):
+    """Commit and date that the make target wrote before a run, as 'commit date'."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist, so the run's commit is not known")
+    fields = path.read_text().split()
+    if len(fields) != 2 or not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", fields[0]) \
+            or not re.fullmatch(r"\d{4}-\d{2}-\d{2}", fields[1]):
+        raise ValueError(f"{path} does not hold a commit and a date")
+    return fields[0], fields[1]
+
+
+def main(out, output, *commands):
+    if len(commands) != len(RUNS):
+        sys.exit(f"usage: python3 -m benches.budget OUT OUTPUT {' '.join(name.upper() for name in RUNS)}")
+    text, faults = build(out, dict(zip(RUNS, commands)))
+    Path(output).write_text(text)
+    print(f"budget written to {output}" + (f", {len(faults)} missing or failed" if faults else ""))
+    for fault in faults[:10]:
+        print(f"  {fault}")
+    if faults:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
