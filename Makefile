@@ -116,7 +116,7 @@ budget: deps layout
 	-$(corners) > $(out)/corners.log 2>&1
 	echo "$$(git describe --always --dirty) $$(date -u +%F)" > $(out)/offsets.commit
 	-$(offsets) > $(out)/offsets.log 2>&1
-	$(PYTHON) -m benches.budget $(out) doc/tuning.md "$(seeds)" "$(ends)" "$(corners)" "$(offsets)"
+	$(PYTHON) -m benches.budget $(out) doc/tuning.md seeds "$(seeds)" ends "$(ends)" corners "$(corners)" offsets "$(offsets)"
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ LINEAR_TERMS = ("quantisation", "tracking")
 
 MASTER = ["code", "fc_master_wide_mhz", "fc_master_narrow_mhz", "vth_mv", *(f"vd_mv_{code}" for code in range(CODES))]
 TRIM = ["best_code_wide", "fc_wide_mhz", *(f"fc_wide_{code}_mhz" for code in range(CODES))]
-SWEEP = ["vth_mv", *(f"vd_mv_{code}" for code in SWEEP_CODES)]
+SWEEP = ["vth_mv", "vr_mv", *(f"vd_mv_{code}" for code in SWEEP_CODES)]
 COMPARATOR = ["kvr_mv", "residue_mv"]
 
 EXTRACTED = "extracted integrator 1"
@@ -129,14 +129,31 @@ def read_run(folder, names):
     return found
 
 
-def corner_runs(out, bench, names, corners=CORNERS):
-    return {corner: read_run(Path(out) / "spec" / bench / corner, names) for corner in corners}
+def locate(out, runs, bench, where):
+    """Name and folder of the first run that holds bench at where (a corner or a seed's folder)."""
+    for name in runs:
+        folder = Path(out) / name / "spec" / bench / where
+        if folder.is_dir():
+            return name, folder
+    return None, Path(out) / "spec" / bench / where
 
 
-def seed_runs(out, bench, names, corners=SEED_CORNERS):
+def corner_runs(out, runs, bench, names, corners=CORNERS):
+    return {corner: read_run(locate(out, runs, bench, corner)[1], names) for corner in corners}
+
+
+def seed_runs(out, runs, bench, names, corners=SEED_CORNERS):
     """Figures of every seed at each corner, as {corner: [run or reason, ...]}."""
-    return {corner: [read_run(Path(out) / "spec" / bench / f"{corner}_sample_{sample}", names)
+    return {corner: [read_run(locate(out, runs, bench, f"{corner}_sample_{sample}")[1], names)
                      for sample in range(1, SAMPLES + 1)] for corner in corners}
+
+
+def used(out, runs, bench, corners, seeds=False):
+    """Names of the runs that give bench at corners, in the order of runs."""
+    wheres = [f"{corner}_sample_{sample}" for corner in corners for sample in range(1, SAMPLES + 1)] if seeds \
+        else corners
+    found = {locate(out, runs, bench, where)[0] for where in wheres}
+    return [name for name in runs if name in found]
 
 
 def good(run):
@@ -180,27 +197,31 @@ def corner_terms(master, trim, alone, slow, late):
             terms[name] = moved
         elif good(alone):
             key = f"vd_mv_{EDGE_CODE}"
-            terms[name] = -(moved[key] / alone[key] - 1) * 100
+            terms[name] = -((moved[key] / moved["vth_mv"]) / (alone[key] / alone["vth_mv"]) - 1) * 100
     return terms
 
 
 def seed_terms(nominal, seeds, codes):
-    """Offset, matching and ladder terms of every seed at one corner from its bank voltages at codes,
-    in percent of the wide cutoff, with the failed seeds."""
-    terms = {"offset": [], "matching": [], "ladder": [], "one_code": [], "failed": []}
+    """Offset and matching terms of every seed at one corner from its bank voltages at codes, in percent
+    of the wide cutoff, with the failed seeds. Vr scales Vd and kVr alike, so the bank voltage is taken
+    against the seed's own threshold, and against Vr where the run prints it."""
+    terms = {"offset": [], "together": [], "matching": [], "ladder": [], "one_code": [], "failed": []}
     if not good(nominal):
         terms["failed"].append(f"nominal run: {nominal}")
         return terms
-    slope = nominal["vth_mv"] / 100
-    reference = [nominal[f"vd_mv_{code}"] for code in codes]
     for sample, run in enumerate(seeds, 1):
         if not good(run):
             terms["failed"].append(f"seed {sample}: {run}")
             continue
-        gain, offset = gain_and_offset(reference, [run[f"vd_mv_{code}"] for code in codes])
-        terms["offset"].append(-offset / slope)
-        terms["matching"].append(-(gain - 1) * 100)
-        terms["ladder"].append((run["vth_mv"] / nominal["vth_mv"] - 1) * 100)
+        gain, offset = gain_and_offset([nominal[f"vd_mv_{code}"] / nominal["vth_mv"] for code in codes],
+                                       [run[f"vd_mv_{code}"] / run["vth_mv"] for code in codes])
+        terms["offset"].append(-offset * 100)
+        terms["together"].append(-(gain - 1) * 100)
+        if "vr_mv" in nominal and "vr_mv" in run:
+            gain, _ = gain_and_offset([nominal[f"vd_mv_{code}"] / nominal["vr_mv"] for code in codes],
+                                      [run[f"vd_mv_{code}"] / run["vr_mv"] for code in codes])
+            terms["matching"].append(-(gain - 1) * 100)
+            terms["ladder"].append(((run["vth_mv"] / run["vr_mv"]) / (nominal["vth_mv"] / nominal["vr_mv"]) - 1) * 100)
         if "fc_master_narrow_mhz" in run and "fc_master_wide_mhz" in run:
             terms["one_code"].append((run["fc_master_narrow_mhz"] / TARGETS["narrow"]
                                       - run["fc_master_wide_mhz"] / TARGETS["wide"]) * 100)
@@ -240,18 +261,20 @@ cutoff.
 |---|---|
 | quantisation | cutoff of the trim testbench's best code against 10 MHz |
 | tracking | the master's decision point in code (vd_mv crossing vth_mv, linear between codes) against the filter's point (wide cutoff crossing 10 MHz), less half a code, times the local step |
-| master offset after chopping | offset of the least-squares line of a seed's Vd against the nominal run's Vd at the same codes, through the slope of Vd at the target |
-| comparator residue | decision point less the sampled threshold with the ramp held 20 ns before the strobe, through the same slope |
-| ladder ratio | a seed's threshold against the nominal threshold |
-| window edges and the chopper's swap | change of Vd at code {edge_code} when every control edge goes from 200 ps to 1 ns, and when the swap comes 200 ps late |
+| master offset after chopping | offset of the least-squares line of a seed's Vd / kVr against the nominal run's at the same codes |
+| comparator residue | decision point less the sampled threshold with the ramp held 20 ns before the strobe, through the slope of Vd at the target |
+| ladder ratio | a seed's kVr / Vr against the nominal run's |
+| window edges and the chopper's swap | change of Vd / kVr at code {edge_code} when every control edge goes from 200 ps to 1 ns, and when the swap comes 200 ps late |
 | one code for both bands | narrow cutoff error less wide cutoff error at the master's code |
-| master and filter unit matching | gain of the same least-squares line, on the master's side only |
+| master and filter unit matching | gain of the least-squares line of a seed's Vd / Vr against the nominal run's, on the master's side only |
 
-The slope of Vd at the target is vth_mv / 100 per percent, because Vd is proportional to the master's \
-G over C and so to the cutoff it stands for. The master's offset is read twice. Without the comparator \
-the master_alone testbench gives Vd at codes {codes}. With it, the master testbench's own seeds give Vd at \
-all 16 codes, and the offset then includes the charge of the comparator's plates on the bank. A decision \
-point outside codes 0 to 15 is extrapolated from the end pair, where the corner needs an end code.
+Vd is proportional to the master's G over C and so to the cutoff that it stands for, so 1 % of cutoff \
+moves Vd / kVr by 0.01 at the target and Vd by vth_mv / 100. Vr scales Vd and kVr together, so a seed \
+is judged by those ratios. The master's offset is read twice. Without the comparator the master_alone \
+testbench gives Vd, kVr and Vr at codes {codes}. With it, the master testbench's own seeds give Vd and kVr \
+at all 16 codes, and the offset then includes the charge of the comparator's plates on the bank, while the \
+ladder ratio and the master's matching can only be read together. A decision point outside codes 0 to 15 \
+is extrapolated from the end pair, where the corner needs an end code.
 
 ## Results
 
@@ -284,9 +307,6 @@ tree, and the filter's cutoffs on the netlist that each row gives.
 |---|---|---|---|
 {runs}
 """
-
-RUNS = ("seeds", "ends", "corners", "offsets")
-
 
 def cell(value, digits=2):
     if isinstance(value, str):
@@ -332,28 +352,31 @@ def present(out):
 
 def build(out, commands):
     out = Path(out)
-    folders = {name: out / name for name in RUNS}
+    runs = list(commands)
 
-    # the five-corner master run is the seeds run's nominal corners and the ends run's two others
-    seeds_nominal = corner_runs(folders["seeds"], "master", MASTER, SEED_CORNERS)
-    ends = corner_runs(folders["ends"], "master", MASTER, [c for c in CORNERS if c not in SEED_CORNERS])
-    master = seeds_nominal | ends
-    trim = corner_runs(folders["corners"], "trim_codes", TRIM)
-    alone = corner_runs(folders["corners"], "master_alone", SWEEP)
-    slow = corner_runs(folders["corners"], "master_slow_edges", SWEEP)
-    late = corner_runs(folders["corners"], "master_late_swap", SWEEP)
+    master = corner_runs(out, runs, "master", MASTER)
+    trim = corner_runs(out, runs, "trim_codes", TRIM)
+    alone = corner_runs(out, runs, "master_alone", SWEEP)
+    slow = corner_runs(out, runs, "master_slow_edges", SWEEP)
+    late = corner_runs(out, runs, "master_late_swap", SWEEP)
     nominal = {corner: corner_terms(master[corner], trim[corner], alone[corner], slow[corner], late[corner])
                for corner in CORNERS}
 
-    master_seeds = seed_runs(folders["seeds"], "master", MASTER)
-    with_comparator = {corner: seed_terms(seeds_nominal[corner], master_seeds[corner], range(CODES))
+    master_seeds = seed_runs(out, runs, "master", MASTER)
+    with_comparator = {corner: seed_terms(master[corner], master_seeds[corner], range(CODES))
                        for corner in SEED_CORNERS}
+
+    # The nominal reference comes from the run that holds the seeds where it has one, because a seeded
+    # signoff sim runs no nominal case of a bench whose rows all carry samples.
     offsets_corners = [corner for corner in SEED_CORNERS
-                       if (folders["offsets"] / "spec" / "master_alone" / corner).is_dir()
-                       or (folders["offsets"] / "spec" / "comparator" / corner).is_dir()]
-    alone_nominal = corner_runs(folders["offsets"], "master_alone", SWEEP, offsets_corners)
-    alone_seeds = seed_runs(folders["offsets"], "master_alone", SWEEP, offsets_corners)
-    comparator_seeds = seed_runs(folders["offsets"], "comparator", COMPARATOR, offsets_corners)
+                       if any(locate(out, runs, bench, f"{corner}_sample_1")[0] for bench in ("master_alone", "comparator"))]
+    alone_nominal = {}
+    for corner in offsets_corners:
+        holder = locate(out, runs, "master_alone", f"{corner}_sample_1")[0]
+        name, folder = locate(out, [holder] if holder else [], "master_alone", corner)
+        alone_nominal[corner] = read_run(folder if name else locate(out, runs, "master_alone", corner)[1], SWEEP)
+    alone_seeds = seed_runs(out, runs, "master_alone", SWEEP, offsets_corners)
+    comparator_seeds = seed_runs(out, runs, "comparator", COMPARATOR, offsets_corners)
     without = {corner: seed_terms(alone_nominal[corner], alone_seeds[corner], SWEEP_CODES)
                for corner in offsets_corners}
     comparator = {}
@@ -364,8 +387,27 @@ def build(out, commands):
         else:
             comparator[corner] = {"comparator": [], "failed": [f"master_alone nominal: {run}"]}
 
-    filter_net = source(folders["corners"])
-    master_net = source(folders["seeds"])
+    def names(*pairs):
+        found = []
+        for bench, corners, seeds in pairs:
+            found += [name for name in used(out, runs, bench, corners, seeds) if name not in found]
+        return ", ".join(name for name in runs if name in found) or "none"
+
+    def netlist(bench):
+        for name in used(out, runs, bench, CORNERS):
+            if name:
+                return source(out / name)
+        return "unknown netlist"
+
+    filter_net, master_net = netlist("trim_codes"), netlist("master")
+    trim_runs = names(("trim_codes", CORNERS, False))
+    master_runs = names(("master", CORNERS, False))
+    tracking_runs = names(("master", CORNERS, False), ("trim_codes", CORNERS, False))
+    edge_runs = names(("master_alone", CORNERS, False), ("master_slow_edges", CORNERS, False))
+    swap_runs = names(("master_alone", CORNERS, False), ("master_late_swap", CORNERS, False))
+    alone_runs = names(("master_alone", offsets_corners, True))
+    comparator_runs = names(("comparator", offsets_corners, True), ("master_alone", offsets_corners, False))
+    seeds_runs = names(("master", SEED_CORNERS, True), ("master", SEED_CORNERS, False))
     lines, extremes = [], {}
 
     def add(line_and_extreme, key=None):
@@ -378,29 +420,30 @@ def build(out, commands):
         return {corner: nominal[corner][name] for corner in CORNERS}
 
     add(corner_row("quantisation, trim testbench's best code", BUDGET["quantisation"], pick("quantisation"),
-                   "corners", filter_net), "quantisation")
-    add(corner_row("master's code against 10 MHz", None, pick("chosen"), "seeds, ends", master_net))
-    add(corner_row("master's code against the best code", None, pick("against_best"), "seeds, ends, corners",
-                   filter_net))
-    add(corner_row("tracking", BUDGET["tracking"], pick("tracking"), "seeds, ends, corners",
+                   trim_runs, filter_net), "quantisation")
+    add(corner_row("master's code against 10 MHz", None, pick("chosen"), master_runs, master_net))
+    add(corner_row("master's code against the best code", None, pick("against_best"), tracking_runs, filter_net))
+    add(corner_row("tracking", BUDGET["tracking"], pick("tracking"), tracking_runs,
                    f"{SCHEMATIC} master, {filter_net} filter"), "tracking")
-    add(seed_row("master offset after chopping", BUDGET["master_offset"], without, "offset", "offsets"),
+    add(seed_row("master offset after chopping", BUDGET["master_offset"], without, "offset", alone_runs),
         "master_offset")
-    add(seed_row("master offset with the comparator's plates", None, with_comparator, "offset", "seeds"),
+    add(seed_row("master offset with the comparator's plates", None, with_comparator, "offset", seeds_runs),
         "master_offset")
-    add(seed_row("comparator residue", BUDGET["comparator"], comparator, "comparator", "offsets"), "comparator")
-    add(seed_row("ladder ratio", BUDGET["ladder"], with_comparator, "ladder", "seeds"), "ladder")
-    add(corner_row("control edges at 1 ns", BUDGET["edges"], pick("edges"), "corners", SCHEMATIC))
-    add(corner_row("swap 200 ps late", None, pick("swap"), "corners", SCHEMATIC))
+    add(seed_row("comparator residue", BUDGET["comparator"], comparator, "comparator", comparator_runs),
+        "comparator")
+    add(seed_row("ladder ratio", BUDGET["ladder"], without, "ladder", alone_runs), "ladder")
+    add(corner_row("control edges at 1 ns", BUDGET["edges"], pick("edges"), edge_runs, SCHEMATIC))
+    add(corner_row("swap 200 ps late", None, pick("swap"), swap_runs, SCHEMATIC))
     edge_figures = [abs(nominal[c]["edges"]) + abs(nominal[c]["swap"]) for c in CORNERS
                     if good(nominal[c]["edges"]) and good(nominal[c]["swap"])]
     extremes["edges"] = [max(edge_figures) if edge_figures else None]
-    add(corner_row("one code for both bands", BUDGET["one_code"], pick("one_code"), "seeds, ends", master_net),
+    add(corner_row("one code for both bands", BUDGET["one_code"], pick("one_code"), master_runs, master_net),
         "one_code")
-    add(seed_row("one code for both bands, seeds", None, with_comparator, "one_code", "seeds", master_net),
+    add(seed_row("one code for both bands, seeds", None, with_comparator, "one_code", seeds_runs, master_net),
         "one_code")
-    add(seed_row("master unit and bank matching, master side", BUDGET["matching"], with_comparator, "matching",
-                 "seeds"), "matching")
+    add(seed_row("master unit and bank matching, master side", BUDGET["matching"], without, "matching",
+                 alone_runs), "matching")
+    add(seed_row("ladder ratio and master matching together", None, with_comparator, "together", seeds_runs))
 
     faults = []
     for corner in CORNERS:
@@ -444,26 +487,24 @@ def build(out, commands):
 
     seeds_lines, outside = [], []
     for corner in SEED_CORNERS:
-        runs = master_seeds[corner]
-        ran = [run for run in runs if good(run)]
-        failed = [str(sample) for sample, run in enumerate(runs, 1) if not good(run)]
-        faults += [f"master seeds {corner} seed {sample}: {run}" for sample, run in enumerate(runs, 1)
-                   if not good(run) and not any(f"seed {sample}:" in fault for fault in faults)]
+        found_seeds = master_seeds[corner]
+        ran = [run for run in found_seeds if good(run)]
+        failed = [str(sample) for sample, run in enumerate(found_seeds, 1) if not good(run)]
         if not ran:
             seeds_lines.append(f"| {corner} | none ran | | | {', '.join(failed)} |")
             continue
         codes = sorted({int(run["code"]) for run in ran})
         wide = [run["fc_master_wide_mhz"] for run in ran]
         narrow = [run["fc_master_narrow_mhz"] for run in ran]
-        for sample, run in enumerate(runs, 1):
+        for sample, run in enumerate(found_seeds, 1):
             if good(run) and not (9.6 <= run["fc_master_wide_mhz"] <= 10.4
                                   and 1.92 <= run["fc_master_narrow_mhz"] <= 2.08):
                 outside.append(f"{corner} seed {sample}")
         seeds_lines.append(f"| {corner} | {', '.join(str(code) for code in codes)} | {min(wide):.3f} to "
                            f"{max(wide):.3f} | {min(narrow):.4f} to {max(narrow):.4f} | {', '.join(failed) or 'none'} |")
-    ran_count = sum(good(run) for runs in master_seeds.values() for run in runs)
-    seeds_summary = (f"The master testbench ran {ran_count} of its {SAMPLES * len(SEED_CORNERS)} seeds in the run "
-                     f"seeds, and its cutoffs come from the {master_net} netlist. ")
+    ran_count = sum(good(run) for found_seeds in master_seeds.values() for run in found_seeds)
+    seeds_summary = (f"The master testbench ran {ran_count} of its {SAMPLES * len(SEED_CORNERS)} seeds (run "
+                     f"{names(('master', SEED_CORNERS, True))}), and its cutoffs come from the {master_net} netlist. ")
     if outside:
         seeds_summary += (f"The cutoffs of {', '.join(outside)} lie outside the limits (9.6 to 10.4 MHz wide, "
                           "1.92 to 2.08 MHz narrow).")
@@ -473,7 +514,7 @@ def build(out, commands):
                           "1.92 to 2.08 MHz narrow).")
 
     stamps = {}
-    for name in RUNS:
+    for name in runs:
         try:
             stamps[name] = read_stamp(out / f"{name}.commit")
         except ValueError as error:
@@ -482,12 +523,12 @@ def build(out, commands):
 
     summary = ("Every run that the table needs finished." if not faults else
                f"{len(faults)} runs or figures are missing or failed, and each cell names the reason.")
-    runs = "\n".join(f"| {name} | {stamps[name][0]} | {stamps[name][1]} | `{commands[name]}` |" for name in RUNS)
+    listing = "\n".join(f"| {name} | {stamps[name][0]} | {stamps[name][1]} | `{commands[name]}` |" for name in runs)
     text = PAGE.format(
         codes=", ".join(str(code) for code in SWEEP_CODES), edge_code=EDGE_CODE, summary=summary,
         corner_heads=" | ".join(f"{corner} (%)" for corner in CORNERS), corner_rules="---|" * len(CORNERS),
         table="\n".join(lines), totals=total_text, points="\n".join(points), seeds_summary=seeds_summary,
-        seeds_table="\n".join(seeds_lines), runs=runs)
+        seeds_table="\n".join(seeds_lines), runs=listing)
     return text, faults
 
 
@@ -503,10 +544,10 @@ def read_stamp(path):
     return fields[0], fields[1]
 
 
-def main(out, output, *commands):
-    if len(commands) != len(RUNS):
-        sys.exit(f"usage: python3 -m benches.budget OUT OUTPUT {' '.join(name.upper() for name in RUNS)}")
-    text, faults = build(out, dict(zip(RUNS, commands)))
+def main(out, output, *pairs):
+    if not pairs or len(pairs) % 2:
+        sys.exit("usage: python3 -m benches.budget OUT OUTPUT RUN COMMAND [RUN COMMAND ...]")
+    text, faults = build(out, dict(zip(pairs[::2], pairs[1::2])))
     Path(output).write_text(text)
     print(f"budget written to {output}" + (f", {len(faults)} missing or failed" if faults else ""))
     for fault in faults[:10]:

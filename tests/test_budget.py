@@ -5,15 +5,17 @@ import pytest
 from benches import budget
 
 STEP = 1.038
+RUNS = ("seeds", "ends", "corners", "offsets")
 
 
 def wide_cutoffs(point):
     return [10.0 * STEP ** (point - code) for code in range(budget.CODES)]
 
 
-def master_log(vth, point, codes=range(budget.CODES), code=6, wide=10.05, narrow=2.012):
-    lines = [f"vd_mv_{c} = {vth * STEP ** (point - c):.6g}" for c in codes]
-    lines += [f"vth_mv = {vth}", f"code = {code}", f"fc_master_wide_mhz = {wide}", f"fc_master_narrow_mhz = {narrow}"]
+def master_log(vth, point, codes=range(budget.CODES), code=6, wide=10.05, narrow=2.012, scale=1.0):
+    lines = [f"vd_mv_{c} = {scale * vth * STEP ** (point - c):.6g}" for c in codes]
+    lines += [f"vth_mv = {vth}", "vr_mv = 40", f"code = {code}", f"fc_master_wide_mhz = {wide}",
+              f"fc_master_narrow_mhz = {narrow}"]
     return "\n".join(lines) + "\n"
 
 
@@ -35,17 +37,17 @@ def tree(root, seed_offset_mv=0.3):
         write(root / "corners" / "spec" / "trim_codes" / corner,
               "\n".join(trim + ["best_code_wide = 6", f"fc_wide_mhz = {wide_cutoffs(6.25)[6]:.6g}"]) + "\n")
         for bench, scale in (("master_alone", 1.0), ("master_slow_edges", 1.002), ("master_late_swap", 0.999)):
-            write(root / "corners" / "spec" / bench / corner, master_log(90.0 * scale, 6.75, budget.SWEEP_CODES))
+            write(root / "corners" / "spec" / bench / corner, master_log(90.0, 6.75, budget.SWEEP_CODES, scale=scale))
     for corner in budget.SEED_CORNERS:
         offsets = root / "offsets" / "spec"
-        write(offsets / "master_alone" / corner, master_log(90.0, 6.75, budget.SWEEP_CODES))
-        write(offsets / "comparator" / corner, "kvr_mv = 95\nresidue_mv = 0.01\n")
         for sample in range(1, budget.SAMPLES + 1):
             vd = [f"vd_mv_{c} = {90.0 * STEP ** (6.75 - c) + seed_offset_mv:.6g}" for c in budget.SWEEP_CODES]
-            write(offsets / "master_alone" / f"{corner}_sample_{sample}", "\n".join(vd + ["vth_mv = 90"]) + "\n")
+            vth = 90 * (1 + 0.001 * sample)
+            write(offsets / "master_alone" / f"{corner}_sample_{sample}",
+                  "\n".join(vd + [f"vth_mv = {vth:.6g}", "vr_mv = 40"]) + "\n")
             write(offsets / "comparator" / f"{corner}_sample_{sample}",
                   f"kvr_mv = 95\nresidue_mv = {0.02 * (-1) ** sample}\n")
-    for name in budget.RUNS:
+    for name in RUNS:
         (root / f"{name}.commit").write_text("0b9f557 2026-12-23\n")
     (root / "corners" / "netlists").mkdir(parents=True)
     (root / "corners" / "netlists" / "integrator1.spice").write_text("* extracted\n")
@@ -127,7 +129,7 @@ def test_garbled_or_missing_runs_give_a_reason(tmp_path):
 
 def test_full_tree_gives_every_term(tmp_path):
     tree(tmp_path)
-    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in budget.RUNS})
+    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in RUNS})
     assert faults == []
     rows = {line.split(" | ")[0].lstrip("| "): line for line in text.splitlines() if line.startswith("| ")}
 
@@ -140,7 +142,12 @@ def test_full_tree_gives_every_term(tmp_path):
     # 0.3 mV added at every code against 0.9 mV per percent lowers the cutoff by a third of a percent
     assert "-0.33 to -0.33" in rows["master offset after chopping"]
     assert "-0.02 to +0.02" in rows["comparator residue"]
-    assert "+0.11 to +1.11" in rows["ladder ratio"]
+    assert "+0.10 to +1.00" in rows["ladder ratio"]
+    assert "0.00 to " in rows["master unit and bank matching, master side"]
+
+    # Vr cancels, so a threshold that moves with Vd leaves the seeds run's pair unmoved
+    assert "+0.00 to +0.00" in rows["master offset with the comparator's plates"]
+    assert "0.00 to " in rows["ladder ratio and master matching together"]
     assert "extracted integrator 1" in rows["quantisation, trim testbench's best code"]
     assert "measured terms add to" in text
 
@@ -148,18 +155,18 @@ def test_full_tree_gives_every_term(tmp_path):
 def test_a_failed_corner_is_named_and_fails(tmp_path):
     tree(tmp_path)
     (tmp_path / "corners" / "spec" / "trim_codes" / "ff_cold" / "command.log").write_text("false operating point\n")
-    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in budget.RUNS})
+    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in RUNS})
     assert any(fault.startswith("ff_cold quantisation") for fault in faults)
     assert "failed: fc_wide_mhz not printed" in text or "failed: best_code_wide not printed" in text
     with pytest.raises(SystemExit):
-        budget.main(tmp_path, tmp_path / "tuning.md", *budget.RUNS)
+        budget.main(tmp_path, tmp_path / "tuning.md", *[part for name in RUNS for part in (name, name)])
 
 
 def test_a_run_without_its_commit_fails(tmp_path):
     tree(tmp_path)
     (tmp_path / "ends.commit").write_text("0b9f557\n")
-    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in budget.RUNS})
+    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in RUNS})
     assert faults == [f"{tmp_path / 'ends.commit'} does not hold a commit and a date"]
     (tmp_path / "ends.commit").unlink()
-    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in budget.RUNS})
+    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in RUNS})
     assert "| ends | not recorded | not recorded |" in text and len(faults) == 1
