@@ -46,6 +46,7 @@ save mp mn vr_p vr_n th_p th_n comp strobe vcm
 tran 2.5n {stop}
 let vd = v(mp) - v(mn)
 let vth = v(th_p) - v(th_n)
+let vr = v(vr_p) - v(vr_n)
 {measures}
 rusage time
 .endc
@@ -109,6 +110,7 @@ def measures(strobes):
     for index, time in enumerate(strobes):
         lines.append(f"meas tran vd_{index} find vd at={time + PERIOD / 2:.12g}")
         lines.append(f"meas tran vth_{index} find vth at={time:.12g}")
+        lines.append(f"meas tran vr_{index} find vr at={time:.12g}")
         lines.append(f"meas tran comp_{index} find v(comp) at={time + PERIOD * 0.9:.12g}")
     return "\n".join(lines)
 
@@ -170,12 +172,14 @@ def main():
     try:
         vd = np.array([found[f"vd_{trial}"] for trial in trials])
         vth = np.array([found[f"vth_{trial}"] for trial in trials])
+        vr = np.array([found[f"vr_{trial}"] for trial in trials])
         comp = np.array([found[f"comp_{trial}"] for trial in trials])
     except KeyError as missing:
         sys.exit(f"trial measure {missing} missing from trials.log")
     for trial, code in enumerate(codes):
         print(f"vd_mv_{code} = {vd[trial] * 1e3:.6g}")
     print(f"vth_mv = {np.mean(vth) * 1e3:.6g}")
+    print(f"vr_mv = {np.mean(vr) * 1e3:.6g}")
     if arguments.no_comparator:
         return
 
