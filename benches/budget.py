@@ -205,7 +205,7 @@ def seed_terms(nominal, seeds, codes):
     """Offset and matching terms of every seed at one corner from its bank voltages at codes, in percent
     of the wide cutoff, with the failed seeds. Vr scales Vd and kVr alike, so the bank voltage is taken
     against the seed's own threshold, and against Vr where the run prints it."""
-    terms = {"offset": [], "together": [], "matching": [], "ladder": [], "one_code": [], "failed": []}
+    terms = {"offset": [], "together": [], "net": [], "matching": [], "ladder": [], "one_code": [], "failed": []}
     if not good(nominal):
         terms["failed"].append(f"nominal run: {nominal}")
         return terms
@@ -217,6 +217,7 @@ def seed_terms(nominal, seeds, codes):
                                        [run[f"vd_mv_{code}"] / run["vth_mv"] for code in codes])
         terms["offset"].append(-offset * 100)
         terms["together"].append(-(gain - 1) * 100)
+        terms["net"].append(-(gain + offset - 1) * 100)
         if "vr_mv" in nominal and "vr_mv" in run:
             gain, _ = gain_and_offset([nominal[f"vd_mv_{code}"] / nominal["vr_mv"] for code in codes],
                                       [run[f"vd_mv_{code}"] / run["vr_mv"] for code in codes])
@@ -273,8 +274,10 @@ moves Vd / kVr by 0.01 at the target and Vd by vth_mv / 100. Vr scales Vd and kV
 is judged by those ratios. The master's offset is read twice. Without the comparator the master_alone \
 testbench gives Vd, kVr and Vr at codes {codes}. With it, the master testbench's own seeds give Vd and kVr \
 at all 16 codes, and the offset then includes the charge of the comparator's plates on the bank, while the \
-ladder ratio and the master's matching can only be read together. A decision point outside codes 0 to 15 \
-is extrapolated from the end pair, where the corner needs an end code.
+ladder ratio and the master's matching can only be read together. The offset and the gain of one line \
+trade against each other where a seed's bank bits do not match, so the net shift of the master's decision \
+(the line's value at the target) is given as well. A decision point outside codes 0 to 15 is extrapolated \
+from the end pair, where the corner needs an end code.
 
 ## Results
 
@@ -444,6 +447,7 @@ def build(out, commands):
     add(seed_row("master unit and bank matching, master side", BUDGET["matching"], without, "matching",
                  alone_runs), "matching")
     add(seed_row("ladder ratio and master matching together", None, with_comparator, "together", seeds_runs))
+    add(seed_row("master's decision point on the seeds, net", None, with_comparator, "net", seeds_runs))
 
     faults = []
     for corner in CORNERS:

@@ -37,6 +37,8 @@ The master testbench runs the master, ladder and comparator alone, one trial at 
 | ff_cold | 15 | 10.16 MHz | 2.029 MHz |
 | ff_hot | 10 | 10.09 MHz | 2.005 MHz |
 
+The master testbench also runs on ten fixed mismatch seeds at tt, ss_cold and ff_hot, where the tracking error has its extremes, under the project rows master_wide_seeds and master_narrow_seeds. In `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1) every seed picked the nominal code of its corner (6, 3 and 10), and the cutoffs lay between 9.959 and 10.131 MHz wide and between 1.995 and 2.055 MHz narrow, so both rows were met. `make budget` measures the loop's error budget term by term and writes it to the tuning loop error budget record.
+
 The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, with the clock through 50 Ohm and a kit clock buffer, then the filter's AC at the code read at the transient's end. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1) the run at tt ended with done high 8.551 us after rst_n and code 6: 10.06 MHz wide and 2.018 MHz narrow, so tuned_wide and tuned_narrow are met at tt. The transient took 3,280 s, the longest step of CI. The other corners stand in `signoff/pending`. The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
 
 ## Results
@@ -83,7 +85,7 @@ make          # simulates the whole filter at tt and prints its figures
 make check    # runs the tests, builds the layout, the model and the controller's netlist, then signoff run on every configuration in signoff/
 ```
 
-The other targets are listed below. The last four run outside CI, and their results are recorded in `doc/` with the date and command, failures included.
+The other targets are listed below. The last five run outside CI, and their results are recorded in `doc/` with the date and command, failures included.
 
 | target | what it does |
 |---|---|
@@ -98,6 +100,7 @@ The other targets are listed below. The last four run outside CI, and their resu
 | `make trim-sweep` | the model's cutoff at every code of both bands at the five corners, recorded in the trim sweep record |
 | `make im3` | the model's two-tone IM3 record in both bands at the five corners |
 | `make im3-transistor` | one IM3 point on the transistors (wide band, tt, code 6) for comparison with the model, recorded in the IM3 record |
+| `make budget` | the tuning loop's error budget term by term from transistor runs, recorded in the tuning loop error budget record |
 
 While designing, one testbench at one corner runs with `signoff sim signoff/secleap.toml BENCH --corner tt`.
 

@@ -78,6 +78,8 @@ A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A risi
 
 The tuning testbench drives clk from a 200 ps pulse source through 50 Ohm and a kit clock buffer (sg13g2_buf_4) with 0.2 pF on its input, which stand in for the reference line and for the clock tree that the flow builds and the gate netlist lacks. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1), the run at tt ended with done high 8.551 us after rst_n rose and code 6, which gives 10.06 MHz in the wide band and 2.018 MHz in the narrow band. The master testbench picks code 6 at tt in the same run. The transient took 3,280 s. It runs at tt only. Outside CI, at ss_cold and ff_cold the same transient stopped during the supply ramp on a time step too small, and ss_hot and ff_hot were not run with this clock.
 
+On ten fixed mismatch seeds at tt, ss_cold and ff_hot the master testbench picked the nominal code of each corner on every seed (6, 3 and 10), in `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1). The loop's error budget, measured term by term at the corners and on the seeds, is kept in the tuning loop error budget record, which `make budget` writes.
+
 ## Characteristics
 
 The figures of the tables below come from `.ci/run` on a clean clone on 2026-12-22, which ran `make check` and so `signoff run --release` (now `make release`) on `signoff/integrator1.toml` and `signoff/secleap.toml`. The filter is simulated with the extracted netlist of integrator 1 (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. Figures are in the wide band unless a row says otherwise. The passives take their worst case at the slow corners and their best case at the fast ones.
@@ -120,9 +122,13 @@ The best code of each corner is given in parentheses. Every locked row of the tr
 | phase margin of U4o's common-mode loop (cmfb_output_stage) | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot | extracted integrator 1 | met |
 | least output-branch current at the 15 uA peak, 10 seeds at tt (branch_mismatch) | at least 3 uA | 11.5 to 13.4 uA | 11.5 uA, seed 8 | extracted integrator 1 | met |
 | least headroom, 10 seeds at ss_hot and ss_cold (headroom_mismatch) | at least 0 mV | not run | 13.5 mV, ss_hot seed 5 | extracted integrator 1 | met |
+| wide cutoff at the master's code, 10 seeds at tt, ss_cold and ff_hot (master_wide_seeds) | 9.6 to 10.4 MHz | 10.007 to 10.101 MHz | 10.131 MHz, ff_hot seed 3 | schematic tuner cells, extracted integrator 1 | met |
+| narrow cutoff at the master's code, 10 seeds at tt, ss_cold and ff_hot (master_narrow_seeds) | 1.92 to 2.08 MHz | 2.007 to 2.027 MHz | 2.055 MHz, ss_cold seed 3 | schematic tuner cells, extracted integrator 1 | met |
 | distance of a best-code cutoff to the cutoff limits, both bands (trim_end_margin) | at least 3 % | 3.09 % | 2.42 %, ff_cold (wide, code 15) | extracted integrator 1 | out of reach |
 | phase of integrator 1 at 10 MHz against -90 deg (integrator1_phase) | -0.75 to 0.75 deg | 2.6 deg | 3.2 deg, ss_cold | extracted integrator 1 alone | out of reach |
 | model cutoff at its own best code (model_cutoff) | 9.6 to 10.4 MHz | 10.09 MHz (code 6) | 10.22 MHz, ff_cold (code 15) | model | met |
+
+The two rows of the master testbench on seeds come from `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23), not from the clean-clone run, and CI has not run them yet.
 
 The two unmet rows are out of reach after three recorded attempts each. They stand in `signoff/pending`, and `signoff run` prints them as unmet with their best figures. The end margin is short because the corners spread the untrimmed cutoff by 1.59 while a linear binary trim whose largest step is near 3.8 % spans about 1.55. The phase lead of integrator 1 comes from node 1's loss, each unit's output conducting about 2.7 uS a side at tt, and adds about 1.4 % to U1d's damping in the filter. The passband figures above include it.
 
@@ -204,4 +210,4 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## What has not been run
 
-Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes about an hour and at ss_cold and ff_cold it stops during the supply ramp, so the tuning run at the other corners stands in `signoff/pending`. The master testbench runs at every corner but not yet on mismatch seeds, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate, and no power-down mode exists yet.
+Only integrator 1 is drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, and at ss_hot and ss_cold for the headroom, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22, and every row was met there, as the Crossings document records. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run is held at tt only, because one run takes about an hour and at ss_cold and ff_cold it stops during the supply ramp, so the tuning run at the other corners stands in `signoff/pending`. The master testbench runs at every corner and on ten seeds at tt, ss_cold and ff_hot, the comparator's own testbench (`benches/comparator.py`) was run outside CI, and none of the tuner's cells is drawn. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate, and no power-down mode exists yet.

@@ -133,3 +133,7 @@ With the buffer alone, the tuning run at tt stopped at 7.275 us on a time step t
 ## Tuning run's supply ramp at the cold corners
 
 With the buffered clock, the tuning runs at ss_cold and ff_cold (outside CI, gear integration as the other testbenches) stopped on a time step too small during the supply ramp, at 0.51 us and 0.35 us, with the tree's reference node named. At ff_cold the stop is repeatable at 0.3464 us (vdd 0.416 V) and stays with reltol 1e-4, gmin 1e-10, a looser vntol and abstol, a 1 pF capacitor on iref, a higher iteration limit (itl4 100) or a 1e12 Ohm shunt on every node (which moves it to 0.3664 us). Without the controller the same deck passes the ramp, and with the analog tuner cells left out it still stops, so the failing solution involves the standard cells below half the supply. With trapezoidal integration the ff_cold ramp passes, but the ss_cold run still stops at 0.5114 us, where the gear run stopped. The tuning rows therefore stay at tt in CI, and the cold corners' ramp is still open.
+
+## One code for both bands over the corners
+
+The budget gave the narrow band 0.3 % against the wide one, the movement of the bank's narrow-to-wide ratio over the corners. At the master's code the narrow cutoff lies 2.0 % higher than the wide one, relative to their targets, at ss_cold (code 3, 10.02 and 2.046 MHz) and 0.7 % lower at ff_hot (code 10, 10.09 and 2.005 MHz), against +0.3 % at tt (master testbench at 0b9f557, schematic tuner cells, filter AC with the extracted integrator 1). The cause is the unit's excess phase, which moves the wide cutoff by about 2 % per degree at 10 MHz and the narrow one by a fifth of that at 2 MHz, so the ratio of the two cutoffs follows the phase (+0.76 degrees at ss_cold, -0.57 at ff_hot) and not the bank. The master measures at DC and follows the narrow band, so this term mirrors the wide band's tracking error. Both bands stay within the cutoff limits on all 30 seeds (narrow at most 2.055 MHz, ss_cold seed 3). No change was made. The fix is the one that the tracking term already calls for, a unit whose phase at 10 MHz stays within 0.4 degrees at every corner.
