@@ -41,6 +41,7 @@ COMPARATOR = ["kvr_mv", "residue_mv"]
 
 EXTRACTED = "extracted integrator 1"
 SCHEMATIC = "schematic"
+NOT_RUN = "not run, signoff left no output"
 
 
 # measurements
@@ -116,7 +117,7 @@ def read_run(folder, names):
     """Figures of one run from its command.log, or the reason it has none."""
     log = Path(folder) / "command.log"
     if not log.is_file():
-        return "not run, signoff left no output"
+        return NOT_RUN
     text = log.read_text(errors="replace")
     try:
         found = values(text)
@@ -187,11 +188,15 @@ def corner_terms(master, trim, alone, slow, late):
     if good(master) and good(trim):
         terms["against_best"] = (master["fc_master_wide_mhz"] / trim["fc_wide_mhz"] - 1) * 100
         cutoffs = [trim[f"fc_wide_{code}_mhz"] for code in range(CODES)]
-        master_point = crossing_code([master[f"vd_mv_{code}"] for code in range(CODES)], master["vth_mv"])
-        filter_point = crossing_code(cutoffs, TARGETS["wide"])
-        step = local_step_pct(cutoffs, filter_point)
-        terms["points"] = (master_point, filter_point, step)
-        terms["tracking"] = tracking_pct(master_point, filter_point, step)
+        try:
+            master_point = crossing_code([master[f"vd_mv_{code}"] for code in range(CODES)], master["vth_mv"])
+            filter_point = crossing_code(cutoffs, TARGETS["wide"])
+        except ValueError as error:
+            terms["points"] = terms["tracking"] = str(error)
+        else:
+            step = local_step_pct(cutoffs, filter_point)
+            terms["points"] = (master_point, filter_point, step)
+            terms["tracking"] = tracking_pct(master_point, filter_point, step)
     for name, moved in (("edges", slow), ("swap", late)):
         if good(alone) and not good(moved):
             terms[name] = moved
@@ -213,8 +218,12 @@ def seed_terms(nominal, seeds, codes):
         if not good(run):
             terms["failed"].append(f"seed {sample}: {run}")
             continue
-        gain, offset = gain_and_offset([nominal[f"vd_mv_{code}"] / nominal["vth_mv"] for code in codes],
-                                       [run[f"vd_mv_{code}"] / run["vth_mv"] for code in codes])
+        try:
+            gain, offset = gain_and_offset([nominal[f"vd_mv_{code}"] / nominal["vth_mv"] for code in codes],
+                                           [run[f"vd_mv_{code}"] / run["vth_mv"] for code in codes])
+        except ValueError as error:
+            terms["failed"].append(f"seed {sample}: {error}")
+            continue
         terms["offset"].append(-offset * 100)
         terms["together"].append(-(gain - 1) * 100)
         terms["net"].append(-(gain + offset - 1) * 100)
@@ -246,8 +255,8 @@ def comparator_terms(seeds, slope):
 PAGE = """\
 # Tuning loop error budget
 
-This page is written by benches/budget.py from the run folders of `make budget`, and is committed with \
-its generator.
+This page is written by benches/budget.py and is committed with its generator. `make budget` makes the \
+runs and writes the page, and the runs behind the figures below are listed under Runs.
 
 The master decides each trial by the bank voltage Vd that its unit integrates in eight clock periods \
 against the ladder's threshold kVr, and the search lands on the code just below the master's decision \
@@ -311,9 +320,13 @@ tree, and the filter's cutoffs on the netlist that each row gives.
 {runs}
 """
 
+def reason_text(reason):
+    return "not run" if reason == NOT_RUN else failed_text(reason)
+
+
 def cell(value, digits=2):
     if isinstance(value, str):
-        return failed_text(value)
+        return reason_text(value)
     return f"{value:+.{digits}f}"
 
 
@@ -339,7 +352,8 @@ def seed_row(name, budget, by_corner, key, run, netlist=SCHEMATIC):
             continue
         figures = by_corner[corner][key]
         if not figures:
-            cells.append(failed_text(by_corner[corner]["failed"][0]) if by_corner[corner]["failed"] else "not run")
+            failed = by_corner[corner]["failed"]
+            cells.append(reason_text(failed[0].split(": ", 1)[-1]) if failed else "not run")
             continue
         cells.append(f"{min(figures):+.2f} to {max(figures):+.2f}")
         pairs.append((worst(figures), corner))
@@ -470,7 +484,8 @@ def build(out, commands):
     missing_terms = [name for name in BUDGET if name not in measured]
     if missing_terms:
         total_text = (f"The budget adds to {budget_linear:.2f} % linearly and {budget_combined:.2f} % as it is "
-                      f"combined. No measured total is given, because {', '.join(missing_terms)} has no figure.")
+                      f"combined. No measured total is given, because {', '.join(missing_terms)} "
+                      f"{'has' if len(missing_terms) == 1 else 'have'} no figure.")
     else:
         linear, combined = totals(measured)
         total_text = (f"With each term at its worst, the measured terms add to {linear:.2f} % linearly and to "
@@ -482,9 +497,9 @@ def build(out, commands):
     points = []
     for corner in CORNERS:
         found = nominal[corner]["points"]
-        slope = f"{alone[corner]['vth_mv'] / 100:.3f}" if good(alone[corner]) else failed_text(alone[corner])
+        slope = f"{alone[corner]['vth_mv'] / 100:.3f}" if good(alone[corner]) else reason_text(alone[corner])
         if isinstance(found, str):
-            points.append(f"| {corner} | {failed_text(found)} | | | {slope} |")
+            points.append(f"| {corner} | {reason_text(found)} | | | {slope} |")
             continue
         master_point, filter_point, step = found
         points.append(f"| {corner} | {master_point:.3f} | {filter_point:.3f} | {step:.2f} | {slope} |")

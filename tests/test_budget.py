@@ -170,3 +170,12 @@ def test_a_run_without_its_commit_fails(tmp_path):
     (tmp_path / "ends.commit").unlink()
     text, faults = budget.build(tmp_path, {name: f"run {name}" for name in RUNS})
     assert "| ends | not recorded | not recorded |" in text and len(faults) == 1
+
+
+def test_a_garbled_series_fails_its_corner_alone(tmp_path):
+    tree(tmp_path)
+    log = tmp_path / "corners" / "spec" / "trim_codes" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("fc_wide_3_mhz = ", "fc_wide_3_mhz = 1"))
+    text, faults = budget.build(tmp_path, {name: f"run {name}" for name in RUNS})
+    assert faults == ["ss_hot tracking: series does not fall with the code at every step"]
+    assert "failed: series does not fall" in text
