@@ -306,7 +306,7 @@ Seed rows give the least and greatest figure of the ten seeds at a corner. {tota
 
 {seeds_summary}
 
-| corner | codes | wide cutoff (MHz) | narrow cutoff (MHz) | failed seeds |
+| corner | codes picked | wide cutoff (MHz) | narrow cutoff (MHz) | failed seeds |
 |---|---|---|---|---|
 {seeds_table}
 
@@ -493,6 +493,9 @@ def build(out, commands):
                       f"squares, against {budget_linear:.2f} % and {budget_combined:.2f} % in the budget and the "
                       f"{LIMIT_PCT:g} % of the cutoff limits. The edge term adds the edge and swap figures, and the "
                       "master offset takes the larger of its two readings.")
+    outcome = tuned_errors(master, master_seeds)
+    if outcome:
+        total_text += " " + outcome
 
     points = []
     for corner in CORNERS:
@@ -549,6 +552,23 @@ def build(out, commands):
         table="\n".join(lines), totals=total_text, points="\n".join(points), seeds_summary=seeds_summary,
         seeds_table="\n".join(seeds_lines), runs=listing)
     return text, faults
+
+
+def tuned_errors(master, master_seeds):
+    """Sentence on the worst tuned cutoff error of each band over the nominal corners and the seeds."""
+    cases = [(corner, run) for corner, run in master.items() if good(run)]
+    cases += [(f"{corner} seed {sample}", run) for corner, runs in master_seeds.items()
+              for sample, run in enumerate(runs, 1) if good(run)]
+    if not cases:
+        return ""
+    parts = []
+    for band in ("wide", "narrow"):
+        errors = [((run[f"fc_master_{band}_mhz"] / TARGETS[band] - 1) * 100, where) for where, run in cases]
+        error, where = extreme_of(errors)
+        parts.append(f"{error:+.2f} % in the {band} band ({where})")
+    return (f"The tuned cutoffs themselves, over {len(cases)} master runs at the corners and on the seeds, err by "
+            f"at most {parts[0]} and {parts[1]}, because the worst cases of the terms do not meet in one part "
+            "and one code for both bands moves only the narrow band.")
 
 
 def read_stamp(path):
