@@ -78,7 +78,7 @@ A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A risi
 
 The tuning testbench drives clk from a 200 ps pulse source through 50 Ohm and a kit clock buffer (sg13g2_buf_4) with 0.2 pF on its input, which stand in for the reference line and for the clock tree that the flow builds and the gate netlist lacks. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1), the run at tt ended with done high 8.551 us after rst_n rose and code 6, which gives 10.06 MHz in the wide band and 2.018 MHz in the narrow band. The master testbench picks code 6 at tt in the same run. The transient took 3,280 s. It runs at tt only. Outside CI, at ss_cold and ff_cold the same transient stopped during the supply ramp on a time step too small, and ss_hot and ff_hot were not run with this clock.
 
-On ten fixed mismatch seeds at tt, ss_cold and ff_hot the master testbench picked the nominal code of each corner on every seed (6, 3 and 10), in `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1). The loop's error budget, measured term by term at the corners and on the seeds, is kept in the tuning loop error budget record, which `make budget` writes.
+On ten fixed mismatch seeds at tt, ss_cold and ff_hot the master testbench picked the nominal code of each corner on every seed (6, 3 and 10), in `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1). The loop's error budget, measured term by term at the corners and on the seeds, is kept in the tuning loop error budget record, which `make budget` writes. Its largest term is one code for both bands. At the master's code the narrow cutoff lies 2.0 % above the wide one, relative to their targets, at ss_cold and 0.7 % below it at ff_hot, against 0.3 % in the budget, because the wide band carries the unit's excess phase at 10 MHz and the narrow band little of it. Both bands stay within the cutoff limits on every seed.
 
 ## Characteristics
 
