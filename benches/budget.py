@@ -363,10 +363,6 @@ def seed_row(name, budget, by_corner, key, run, netlist=SCHEMATIC):
     return f"| {name} | {budget_cell} | " + " | ".join(cells) + f" | {worst_cell} | {run} | {netlist} |", extreme
 
 
-def present(out):
-    return (Path(out) / "spec").is_dir()
-
-
 def build(out, commands):
     out = Path(out)
     runs = list(commands)
