@@ -96,7 +96,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - A second input pair that subtracts kVr decides at the pairs' transconductance ratio times kVr, which auto-zeroing cannot store, and separately mirrored tails move the threshold by 1.4 to 2.9 mV at three sigma.
      - serious
      - kVr is subtracted as charge. The comparator's input capacitors sample kVr while zero is high and move to the bank when zero falls, and its preamplifier stores its own offset at the same time.
-     - ``comparator`` testbench on the cell alone, run outside CI at tt, ss_cold and ff_hot and on ten seeds at tt (residue within 0.08 mV, sigma 0.036 mV, schematic). The ``master`` testbench on ten seeds at tt, ss_cold and ff_hot, held by the rows ``master_wide_seeds`` and ``master_narrow_seeds`` (every seed picked its corner's nominal code, 9.959 to 10.131 MHz wide, 1.995 to 2.055 MHz narrow), and the ``comparator`` testbench's held residue on ten seeds at tt (-0.078 to +0.035 mV, schematic) in the tuning loop error budget record.
+     - ``comparator`` testbench on the cell alone, run outside CI at tt, ss_cold and ff_hot and on ten seeds at tt (residue within 0.08 mV, sigma 0.036 mV, schematic). The ``master`` testbench on ten seeds at tt, ss_cold and ff_hot, held by the rows ``master_wide_seeds`` and ``master_narrow_seeds`` (every seed picked its corner's nominal code, 9.959 to 10.131 MHz wide, 1.995 to 2.055 MHz narrow), and the ``comparator`` testbench's held residue on ten seeds at each of those corners (-0.078 to +0.035 mV at tt, -0.022 to +0.040 mV at ss_cold, -0.235 to -0.014 mV at ff_hot, schematic) in the tuning loop error budget record.
    * - 18
      - Resting the master by parking its gates on the filter's bias lines would lift vbp by about 53 mV and pull vbn by about 45 mV at each wake, halving every unit's current for about 0.3 us during a tune request.
      - serious

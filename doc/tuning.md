@@ -21,7 +21,7 @@ Vd is proportional to the master's G over C and so to the cutoff that it stands 
 
 ## Results
 
-15 runs or figures are missing or failed, and each cell names the reason.
+Every run that the table needs finished.
 
 | term | budget (%) | tt (%) | ss_cold (%) | ss_hot (%) | ff_cold (%) | ff_hot (%) | worst (%) | run | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -29,19 +29,19 @@ Vd is proportional to the master's G over C and so to the cutoff that it stands 
 | master's code against 10 MHz |  | +0.60 | +0.23 | -1.05 | +1.58 | +0.90 | +1.58 (ff_cold) | seeds, ends | extracted integrator 1 |
 | master's code against the best code |  | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 (tt) | seeds, ends, corners | extracted integrator 1 |
 | tracking | 1.35 | -0.06 | -0.97 | +1.32 | -0.78 | +0.61 | +1.32 (ss_hot) | seeds, ends, corners | schematic master, extracted integrator 1 filter |
-| master offset after chopping | 0.2 | -0.15 to +0.17 | -0.22 to +0.26 | not run | not run | not run | +0.26 (ss_cold) | offsets, offsets_corners | schematic |
+| master offset after chopping | 0.2 | -0.15 to +0.17 | -0.46 to +0.26 | not run | not run | -0.22 to +0.31 | -0.46 (ss_cold) | offsets, offsets_corners | schematic |
 | master offset with the comparator's plates |  | -0.45 to +0.32 | -0.68 to +0.52 | not run | not run | -0.41 to +0.42 | -0.68 (ss_cold) | seeds | schematic |
-| comparator residue | 0.3 | -0.09 to +0.04 | not run | not run | not run | not run | -0.09 (tt) | edges, edges_corners, offsets | schematic |
-| ladder ratio | 0.1 | -0.23 to +0.39 | -0.23 to +0.39 | not run | not run | not run | +0.39 (tt) | offsets, offsets_corners | schematic |
+| comparator residue | 0.3 | -0.09 to +0.04 | -0.02 to +0.04 | not run | not run | -0.27 to -0.02 | -0.27 (ff_hot) | edges, edges_corners, offsets, offsets_corners | schematic |
+| ladder ratio | 0.1 | -0.23 to +0.39 | -0.23 to +0.39 | not run | not run | -0.23 to +0.40 | +0.40 (ff_hot) | offsets, offsets_corners | schematic |
 | control edges at 1 ns | 0.3 | -0.05 | -0.05 | -0.05 | -0.05 | -0.05 | -0.05 (tt) | edges, edges_corners | schematic |
 | swap 200 ps late |  | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 (ss_cold) | edges, edges_corners | schematic |
 | one code for both bands | 0.3 | +0.31 | +2.04 | +0.64 | -0.14 | -0.66 | +2.04 (ss_cold) | seeds, ends | extracted integrator 1 |
 | one code for both bands, seeds |  | +0.26 to +0.34 | +1.98 to +2.07 | not run | not run | -0.68 to -0.65 | +2.07 (ss_cold) | seeds | extracted integrator 1 |
-| master unit and bank matching, master side | 0.3 | -0.67 to +0.63 | -0.83 to +0.50 | not run | not run | not run | -0.83 (ss_cold) | offsets, offsets_corners | schematic |
+| master unit and bank matching, master side | 0.3 | -0.67 to +0.63 | -0.83 to +1.00 | not run | not run | -0.80 to +0.72 | +1.00 (ss_cold) | offsets, offsets_corners | schematic |
 | ladder ratio and master matching together |  | -0.59 to +0.97 | -0.67 to +1.15 | not run | not run | -0.60 to +0.96 | +1.15 (ss_cold) | seeds | schematic |
 | master's decision point on the seeds, net |  | -0.55 to +0.52 | -0.53 to +0.48 | not run | not run | -0.57 to +0.55 | -0.57 (ff_hot) | seeds | schematic |
 
-Seed rows give the least and greatest figure of the ten seeds at a corner. With each term at its worst, the measured terms add to 7.02 % linearly and to 5.27 % with quantisation and tracking added and the rest as a root sum of squares, against 4.75 % and 3.89 % in the budget and the 4 % of the cutoff limits. The edge term adds the edge and swap figures, and the master offset takes the larger of its two readings. The tuned cutoffs themselves, over 35 master runs at the corners and on the seeds, err by at most +1.58 % in the wide band (ff_cold) and +2.75 % in the narrow band (ss_cold seed 3), because the worst cases of the terms do not meet in one part and one code for both bands moves only the narrow band.
+Seed rows give the least and greatest figure of the ten seeds at a corner. With each term at its worst, the measured terms add to 7.38 % linearly and to 5.35 % with quantisation and tracking added and the rest as a root sum of squares, against 4.75 % and 3.89 % in the budget and the 4 % of the cutoff limits. The edge term adds the edge and swap figures, and the master offset takes the larger of its two readings. The tuned cutoffs themselves, over 35 master runs at the corners and on the seeds, err by at most +1.58 % in the wide band (ff_cold) and +2.75 % in the narrow band (ss_cold seed 3), because the worst cases of the terms do not meet in one part and one code for both bands moves only the narrow band.
 
 | corner | master's point (code) | filter's point (code) | local step (%) | slope (mV per %) |
 |---|---|---|---|---|
