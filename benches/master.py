@@ -46,6 +46,7 @@ save mp mn vr_p vr_n th_p th_n comp strobe vcm
 tran 2.5n {stop}
 let vd = v(mp) - v(mn)
 let vth = v(th_p) - v(th_n)
+let vr = v(vr_p) - v(vr_n)
 {measures}
 rusage time
 .endc
@@ -60,19 +61,20 @@ def trial_start(code):
     return SETTLE + code * TRIAL * PERIOD
 
 
-def pwl(edges, level_low, level_high, initial):
+def pwl(edges, level_low, level_high, initial, edge=EDGE):
     """PWL text of a logic waveform starting at initial (0 or 1) and toggling at each time in edges."""
     points, state = [(0.0, initial)], initial
     for time in edges:
         points.append((time, state))
         state = 1 - state
-        points.append((time + EDGE, state))
+        points.append((time + edge, state))
     levels = {0: level_low, 1: level_high}
     return " ".join(f"{time:.12g} {{{levels[state]}}}" for time, state in points)
 
 
-def control_edges(codes):
-    """Toggle times of each control over one trial per entry of codes, and the strobe times."""
+def control_edges(codes, swap_shift=0.0):
+    """Toggle times of each control over one trial per entry of codes, and the strobe times.
+    swap_shift moves the chopper's swap later by that time."""
     edges = {name: [] for name in ("reset", "zero", "chop", "strobe", "rest", "code0", "code1", "code2", "code3")}
     bits = [0, 0, 0, 0]
     strobes = []
@@ -86,19 +88,19 @@ def control_edges(codes):
         fall = start + ZEROING * PERIOD
         edges["reset"] += [fall, fall + (WINDOW + 1) * PERIOD]
         edges["zero"] += [fall, fall + (WINDOW + 1) * PERIOD]
-        edges["chop"] += [fall + WINDOW // 2 * PERIOD, fall + (WINDOW + 1) * PERIOD]
+        edges["chop"] += [fall + WINDOW // 2 * PERIOD + swap_shift, fall + (WINDOW + 1) * PERIOD]
         edges["strobe"] += [fall + WINDOW * PERIOD, fall + (WINDOW + 1) * PERIOD]
         strobes.append(fall + WINDOW * PERIOD)
     edges["rest"] = [WAKE]
     return edges, strobes
 
 
-def sources(codes):
-    edges, strobes = control_edges(codes)
+def sources(codes, edge=EDGE, swap_shift=0.0):
+    edges, strobes = control_edges(codes, swap_shift)
     initial = {"reset": 1, "zero": 1, "rest": 1}
     lines = []
     for name, times in edges.items():
-        lines.append(f"v{name} {name}_drive 0 pwl({pwl(times, 0, 'vdd', initial.get(name, 0))})")
+        lines.append(f"v{name} {name}_drive 0 pwl({pwl(times, 0, 'vdd', initial.get(name, 0), edge)})")
         lines.append(f"r{name} {name}_drive {name} {LOGIC_OHMS}")
     return "\n".join(lines), strobes
 
@@ -108,15 +110,27 @@ def measures(strobes):
     for index, time in enumerate(strobes):
         lines.append(f"meas tran vd_{index} find vd at={time + PERIOD / 2:.12g}")
         lines.append(f"meas tran vth_{index} find vth at={time:.12g}")
+        lines.append(f"meas tran vr_{index} find vr at={time:.12g}")
         lines.append(f"meas tran comp_{index} find v(comp) at={time + PERIOD * 0.9:.12g}")
     return "\n".join(lines)
 
 
-def deck(header, netlist, codes, with_comparator=True):
-    text, strobes = sources(codes)
+def deck(header, netlist, codes, with_comparator=True, edge=EDGE, swap_shift=0.0):
+    text, strobes = sources(codes, edge, swap_shift)
     stop = strobes[-1] + 2 * PERIOD
     return DECK.format(header=header, netlist=netlist, sources=text, ramp=RAMP, stop=f"{stop:.12g}",
                        comparator=COMPARATOR if with_comparator else IDLE_COMP, measures=measures(strobes))
+
+
+def trial_codes(text):
+    """Distinct trial codes from text such as '0,6,15', in the order given."""
+    try:
+        codes = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise ValueError(f"trial codes {text!r} are not integers with commas between them") from None
+    if not codes or len(set(codes)) != len(codes) or not all(0 <= code < CODES for code in codes):
+        raise ValueError(f"trial codes {text!r} must be distinct and from 0 to {CODES - 1}")
+    return codes
 
 
 def search(decisions):
@@ -131,25 +145,33 @@ def search(decisions):
     return code
 
 
-def trials(folder, header, netlist, supply, with_comparator=True):
-    """One trial at each code: the master's vd and the threshold in volts, and the comparator's
-    decisions (true keeps the trial bit), or None for the decisions without the comparator."""
-    codes = list(range(CODES))
-    log = run(deck(header, netlist, codes, with_comparator), folder, "trials")
+def trials(folder, header, netlist, supply, codes=None, with_comparator=True, edge=EDGE, swap_shift=0.0):
+    """One trial at each of codes (all 16 by default): the master's vd, the threshold and the ladder's Vr
+    in volts, and the comparator's decisions (true keeps the trial bit)."""
+    codes = list(range(CODES)) if codes is None else codes
+    log = run(deck(header, netlist, codes, with_comparator, edge, swap_shift), folder, "trials")
     found = values(log)
     try:
-        vd = np.array([found[f"vd_{code}"] for code in codes])
-        vth = np.array([found[f"vth_{code}"] for code in codes])
-        comp = np.array([found[f"comp_{code}"] for code in codes]) if with_comparator else None
+        vd, vth, vr, comp = (np.array([found[f"{name}_{trial}"] for trial in range(len(codes))])
+                             for name in ("vd", "vth", "vr", "comp"))
     except KeyError as missing:
         raise ValueError(f"trial measure {missing} missing from trials.log") from None
-    return vd, vth, None if comp is None else comp > supply / 2
+    return vd, vth, vr, comp > supply / 2
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--no-comparator", action="store_true")
+    parser.add_argument("--codes", help="trial codes with commas between them, without the comparator only")
+    parser.add_argument("--edge", type=float, default=EDGE, help="rise and fall time of every control, in s")
+    parser.add_argument("--swap-shift", type=float, default=0.0, help="delay of the chopper's swap, in s")
     arguments = parser.parse_args()
+    try:
+        codes = trial_codes(arguments.codes) if arguments.codes else list(range(CODES))
+    except ValueError as error:
+        parser.error(str(error))
+    if len(codes) != CODES and not arguments.no_comparator:
+        parser.error("the search needs all 16 trials, so --codes needs --no-comparator")
 
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -158,12 +180,14 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        vd, vth, decisions = trials(folder, header, netlist, supply, not arguments.no_comparator)
+        vd, vth, vr, decisions = trials(folder, header, netlist, supply, codes, not arguments.no_comparator,
+                                        arguments.edge, arguments.swap_shift)
     except ValueError as error:
         sys.exit(str(error))
-    for code in range(CODES):
-        print(f"vd_mv_{code} = {vd[code] * 1e3:.6g}")
+    for trial, code in enumerate(codes):
+        print(f"vd_mv_{code} = {vd[trial] * 1e3:.6g}")
     print(f"vth_mv = {np.mean(vth) * 1e3:.6g}")
+    print(f"vr_mv = {np.mean(vr) * 1e3:.6g}")
     if arguments.no_comparator:
         return
 

@@ -6,7 +6,7 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref pwl(0 0 1u 10u)
 rref vdd iref 10meg
-xbias iref vcm vbp vbpc vbn vbnc vdd 0 bias
+xbias iref 0 vcm vbp vbpc vbn vbnc vdd 0 bias
 
 * controls through the logic's output resistance
 * The trial starts 7.1 us in, as long after the wake as the controller's wait. Zeroing ends at 7.5 us,

@@ -148,7 +148,7 @@ def main():
 
     # the master testbench's trials at the same corner, which must reach the same code
     try:
-        _, _, decisions = master.trials(folder / "master", header, netlist, found["supply"])
+        *_, decisions = master.trials(folder / "master", header, netlist, found["supply"])
     except ValueError as error:
         sys.exit(str(error))
     code_master = master.search(list(decisions))

@@ -162,7 +162,7 @@ Three changes were made, each checked by `signoff run signoff/tuner_analog.toml`
 | 22e377a | the pmos row steps with each block's channel depth | -2.76 % |
 
 The unit's inputs and outputs now carry 53 to 69 fF and the control lines 25 to 73 fF, and the row is still missed by 2.8 %. A vss track beside each of the six switch gates gave -2.84 % and was not kept. Capacitors added to a temporary copy of the schematic (tt, outside CI) split the loss roughly. 373 fF on each of mp and mn moved the margin from 2.89 % to 1.78 %. In a separate run, 25 to 65 fF to vss on the unit's inputs and outputs and on the reset, chopper and input-state lines moved it from 2.89 % to 0.52 %. The rest, about 2.2 %, comes from the extracted unit and bank themselves and from coupling, and was not broken down further. The threshold ratio k was set from a schematic run of the master, so the row can be met only once k is set again from a run of the drawn master, or the rest of the loss is found in the layout and removed.
-=======
+
 ## Reference switch of the power-down at ss_cold
 
 The first power-down switch in the reference input was an nmos in series between the iref pin and the tree's reference node, with its gate on pd_n. At ss_cold its source sits near 0.57 V with 1.14 V on its gate and its body on vss, so it passed the 10 uA only with the pin at 1.49 V, above the supply (the bias cell alone, operating point with pd low, outside signoff). The switch is now a pmos with its gate on pd and its body on the pin. It passes 10 uA with the pin 27 mV above the reference node at ss_cold, 19 mV at tt and 14 mV at ff_hot. The tree itself does not see the pin, so its levels did not move.
@@ -170,4 +170,7 @@ The first power-down switch in the reference input was an nmos in series between
 ## Controller latches in the power-down operating point
 
 The first power_down testbench took the supply current from an operating point with the clock held low and read 48.5 uA at tt. Two of the controller's 41 flip-flops (tuned1 and tuned2) had their holding latch solved halfway between the rails, with both of its nodes near 0.58 V. The testbench now gives the clock one period after the operating point, which writes every latch, and then holds it low. The powered-down filter's floating nodes take microseconds to settle after that period (the supply current was -0.41 uA at 0.3 us, 0.16 uA at 1 us and 0.08 uA at 5 us, at tt), so the current is averaged from 9 to 10 us. The transient's print step is 200 ns, because ngspice takes no step longer than the print step, and a run with a 1 ns print step had reached only 3.7 us after 25 minutes.
->>>>>>> power-down
+
+## One code for both bands over the corners
+
+The budget gave the narrow band 0.3 % against the wide one, the movement of the bank's narrow-to-wide ratio over the corners. At the master's code the narrow cutoff lies 2.0 % higher than the wide one, relative to their targets, at ss_cold (code 3, 10.02 and 2.046 MHz) and 0.7 % lower at ff_hot (code 10, 10.09 and 2.005 MHz), against +0.3 % at tt (master testbench at 0b9f557, schematic tuner cells, filter AC with the extracted integrator 1). The cause is the unit's excess phase, which moves the wide cutoff by about 2 % per degree at 10 MHz and the narrow one by a fifth of that at 2 MHz, so the ratio of the two cutoffs follows the phase (+0.76 degrees at ss_cold, -0.57 at ff_hot) and not the bank. The master measures at DC and follows the narrow band, so this term mirrors the wide band's tracking error. Both bands stay within the cutoff limits on all 30 seeds (narrow at most 2.055 MHz, ss_cold seed 3). No change was made. The fix is the one that the tracking term already calls for, a unit whose phase at 10 MHz stays within 0.4 degrees at every corner.
