@@ -185,6 +185,26 @@ def main():
         print(f"cm_drift_mv_{name.replace(' ', '')} = {value:.6g}")
 
 
+FAILED = """\
+# Tone across a tuning run
+
+This page is written by benches/tune_tone.py from the output of `make tune-tone`.
+
+The whole top cell runs as transistors at tt, with a 1 MHz tone of 15 uA peak from 3 us, through the power-up \
+run of the tuning loop and one requested run.
+
+## Results
+
+Run on {date} at commit {commit} with `make tune-tone`, which executes the command below.
+
+    {command}
+
+The run gave no figures. It stopped with:
+
+    {reason}
+"""
+
+
 def record(out, command, date, commit, output):
     """The record page from the run folder's command log."""
     log = Path(out) / "spec" / "tune_tone" / "tt" / "command.log"
@@ -194,7 +214,13 @@ def record(out, command, date, commit, output):
     needed = ["done_first_us", "done_request_us", "tone_ua", "tone_change_pct"]
     missing = [name for name in needed if name not in found]
     if missing:
-        raise SystemExit(f"{log} lacks {', '.join(missing)}")
+        spice_log = log.parent / "run.log"
+        spice = spice_log.read_text(errors="replace").splitlines() if spice_log.is_file() else []
+        lines = [line.strip() for line in spice if "Timestep too small" in line or line.startswith("Error")]
+        lines += [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()]
+        Path(output).write_text(FAILED.format(date=date, commit=commit, command=command,
+                                              reason=lines[0] if lines else "the command printed nothing"))
+        raise SystemExit(f"{log} lacks {', '.join(missing)}, and the record says so")
     periods = sorted((name, value) for name, value in found.items() if name.startswith("tone_ua_"))
     drifts = [(name, value) for name, value in found.items() if name.startswith("cm_drift_mv_")]
     rows = "\n".join(f"| {name[8:-2]} us | {value:.4g} uA |" for name, value in

@@ -392,3 +392,17 @@ def test_common_mode_drift_of_each_node():
     assert drift["b"] == pytest.approx(10.0)
     with pytest.raises(ValueError):
         tune_tone.common_mode_drift_mv(time, levels, 0.0, 10.0)
+
+
+def test_tone_record_without_figures_says_so_and_fails(tmp_path):
+    from benches import tune_tone
+    folder = tmp_path / "spec" / "tune_tone" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("RuntimeError: ngspice exited with 1 on run.sp\n")
+    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.4e-06\n")
+    output = tmp_path / "tone.md"
+    with pytest.raises(SystemExit):
+        tune_tone.record(tmp_path, "make tune-tone", "2026-12-23", "abc1234", output)
+    assert "Timestep too small; time = 2.4e-06" in output.read_text()
+    with pytest.raises(SystemExit):
+        tune_tone.record(tmp_path / "none", "make tune-tone", "2026-12-23", "abc1234", output)
