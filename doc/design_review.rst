@@ -80,8 +80,8 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 14
      - With the tuner inside the filter's top cell, every filter transient also evaluates about 1,800 idle standard-cell devices, several times the filter's own 410, and 35 tuning runs would take about 53 minutes on eight cores.
      - serious
-     - The filter's testbenches instantiate ``secleap_filter``, the filter without the tuner. Only the ``tuning`` testbench holds the controller's standard cells (189 cells, 2,204 transistors), with the tree and the three analog cells and no filter, and it runs once, at tt, because at ss_cold and ff_cold it stops during the supply ramp. The mismatch seeds are left to the short ``master`` testbench in the next stage of the work.
-     - CI wall time (about 83 minutes on a clean clone of 9f32173) and the tuning run at tt (3,280 s of simulation). The agreement of the master's code with the tuning run's is not yet held by a row.
+     - The filter's testbenches instantiate ``secleap_filter``, the filter without the tuner. Only the ``tuning`` testbench holds the controller's standard cells (189 cells, 2,204 transistors), with the tree and the three analog cells and no filter, and it runs once, at tt, because at the other corners its transient stops on a time step too small (during the supply ramp at ss_cold and ff_cold, at a clock edge at ss_hot). The mismatch seeds run the short ``master`` testbench at tt, ss_cold and ff_hot.
+     - CI wall time and the tuning run at tt (3,280 s of simulation on a clean clone of 9f32173). The row ``tuning_master_agreement`` holds the tuning run's code equal to the code of the master's trials, at tt.
    * - 15
      - With the master's input held at Vr during the bank reset, the reset switches carry G Vr and the window starts from G Vr R_on, about a quarter of the threshold, which moves with G and the switch's overdrive over the corners.
      - serious
@@ -101,4 +101,4 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - Resting the master by parking its gates on the filter's bias lines would lift vbp by about 53 mV and pull vbn by about 45 mV at each wake, halving every unit's current for about 0.3 us during a tune request.
      - serious
      - The master unit stays biased from the filter's lines. The ladder and the comparator rest by series switches in their own branches, driven by rest.
-     - The recorded run of the filter's output across a tune request with a tone present waits for the next stage of the work.
+     - ``make tune-tone`` records the filter's output tone and the node common modes across the power-up run and one requested run, with the whole top cell as transistors at tt. Its first run (commit 588428c, 2026-12-23) stopped on a time step too small at 2.4 us, before the first run's trials, and gave no figures, as the tone record says. No bias line is switched at a wake, because the master unit stays biased between runs, but no run has yet shown the filter's output across a tune request.

@@ -24,6 +24,7 @@ A master-slave loop sets the trim code on the chip. A ninth unit on the filter's
 | auto | input | 1 gives the banks the tuned code, 0 gives them trim0 to trim3 |
 | done | output | high once a run has finished |
 | trim0 to trim3 | input | the manual code, used with auto low |
+| pd | input | 1 powers the filter and the tuner's analog cells down, the controller keeps its code |
 
 After rst_n rises with auto high, the controller waits 240 periods (6 us) for the bias and the common-mode loops, then runs the four trials, 25 periods each (16 of bank reset and comparator zeroing, 8 of integration with the chopper swapped after 4, and one strobe). A run after reset takes about 8.6 us. The datasheet gives the cells, the sequence and the rules for tune, auto and rst_n during a run.
 
@@ -39,7 +40,17 @@ The master testbench runs the master, ladder and comparator alone, one trial at 
 
 The master testbench also runs on ten fixed mismatch seeds at tt, ss_cold and ff_hot, where the tracking error has its extremes, under the project rows master_wide_seeds and master_narrow_seeds. In `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1) every seed picked the nominal code of its corner (6, 3 and 10), and the cutoffs lay between 9.959 and 10.131 MHz wide and between 1.995 and 2.055 MHz narrow, so both rows were met. `make budget` measures the loop's error budget term by term and writes it to the tuning loop error budget record.
 
-The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, with the clock through 50 Ohm and a kit clock buffer, then the filter's AC at the code read at the transient's end. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1) the run at tt ended with done high 8.551 us after rst_n and code 6: 10.06 MHz wide and 2.018 MHz narrow, so tuned_wide and tuned_narrow are met at tt. The transient took 3,280 s, the longest step of CI. The other corners stand in `signoff/pending`. The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
+The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, with the clock through 50 Ohm and a kit clock buffer, then the filter's AC at the code read at the transient's end. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1) the run at tt ended with done high 8.551 us after rst_n and code 6: 10.06 MHz wide and 2.018 MHz narrow, so tuned_wide and tuned_narrow are met at tt. The transient took 3,280 s, the longest step of CI. The tuning testbench then makes the master's 16 trials at the same corner, and the row tuning_master_agreement holds the two codes equal. The other corners stand in `signoff/pending`, because outside CI the transient stopped on a time step too small during the supply ramp at ss_cold and ff_cold and at a clock edge at ss_hot, and none of the deck changes tried carried it through every corner (design notes). The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
+
+The measured terms in the tuning loop error budget record sum to 5.35 % against the 3.89 % planned, mostly because one code serves both bands (2.0 % at ss_cold against 0.3 %), while the tuned cutoffs stay within 1.6 % wide and 2.8 % narrow.
+
+## Power-down
+
+With pd high the bias tree's reference input is opened and clamped to vdd, every mirror gate goes to its off rail and the common-mode divider is opened, so the filter, the master unit, the ladder and the comparator carry no current. The controller keeps its registers. The power_down testbench (top cell with the controller as standard-cell transistors, supply ramp, pd high) gave 0.084 uA at tt against the 1 uA of the row power_down_current (`signoff sim signoff/secleap.toml power_down --corner tt`, outside CI, on the merged deck). After pd falls, every node's common mode settles within 20 mV in 3.29 to 3.84 us over the corners, against the row startup_power_down's 20 us (`signoff sim signoff/secleap.toml startup_pd`, all five corners, commit 2e28baa, extracted integrator 1). That the tuned code survives a power-down is not yet shown by a run.
+
+## Drawn tuner cells
+
+The master, the ladder and the comparator are drawn together as one cell, tuner_analog (641 x 419 um, 268,613 um2), by `layout/tuner_analog.py`, which shares the unit and bank drawing of integrator 1 (`layout/draw.py`, integrator 1's GDS compared shape by shape and label by label before and after the move, zero differences). `signoff/tuner_analog.toml` passes DRC, LVS and the capacitance extraction, and its one row, the master's margin at code 6 at tt, is missed on the extraction: Vd lies 2.76 % below kVr against 0 to 3.8 %, where the schematic gives 2.89 % above (`signoff run signoff/tuner_analog.toml`, commit 22e377a). The extracted bank and control-line loads take about 5.6 % of Vd, and k was set from a schematic run, so the row stands in `signoff/pending` until k is set from the drawn master. The tuning and master rows of `signoff/secleap.toml` still run on the schematic tuner cells.
 
 ## Results
 
@@ -85,22 +96,23 @@ make          # simulates the whole filter at tt and prints its figures
 make check    # runs the tests, builds the layout, the model and the controller's netlist, then signoff run on every configuration in signoff/
 ```
 
-The other targets are listed below. The last five run outside CI, and their results are recorded in `doc/` with the date and command, failures included.
+The other targets are listed below. The last seven run outside CI, and their results are recorded in `doc/` with the date and command, failures included.
 
 | target | what it does |
 |---|---|
 | `make test` | the Python tests alone |
-| `make layout` | integrator 1's GDS in build/gds, which `make check` builds first |
+| `make layout` | the GDS of integrator 1 and of tuner_analog in build/gds, which `make check` builds first |
 | `make model` | the Verilog-A unit compiled by OpenVAF into build/model (every model testbench also compiles it in its own run folder) |
 | `make logic` | the tuning controller synthesised by Yosys onto the kit's standard cells and written as a SPICE netlist of their subcircuits in build/tuner |
 | `make release` | `signoff run --release` on every configuration, under which only a row out of reach may stay open |
-| `make plots` | the datasheet's response curves from a fresh trim run at tt, and the layout picture |
+| `make plots` | the datasheet's response curves from a fresh trim run at tt, and the layout pictures |
 | `make tables` | the device sweeps in `tables/` |
 | `make crossings` | the one-off runs at the crossings of the specification's ranges, recorded in the Crossings document |
 | `make trim-sweep` | the model's cutoff at every code of both bands at the five corners, recorded in the trim sweep record |
 | `make im3` | the model's two-tone IM3 record in both bands at the five corners |
 | `make im3-transistor` | one IM3 point on the transistors (wide band, tt, code 6) for comparison with the model, recorded in the IM3 record |
 | `make budget` | the tuning loop's error budget term by term from transistor runs, recorded in the tuning loop error budget record |
+| `make tune-tone` | the filter's 1 MHz tone and node common modes across the power-up run and one requested tuning run, whole top cell as transistors at tt, recorded in the tone record |
 
 While designing, one testbench at one corner runs with `signoff sim signoff/secleap.toml BENCH --corner tt`.
 
@@ -108,10 +120,10 @@ While designing, one testbench at one corner runs with `signoff sim signoff/secl
 
 | folder | contents |
 |---|---|
-| cells | the leaf cells `ota`, `capbank`, `bias`, the drawn `integrator1` and the tuner's `tuner_master`, `tuner_ladder` and `tuner_comparator`, and the netlists above them (`integrator`, `secleap`) |
+| cells | the leaf cells `ota`, `capbank`, `bias`, the drawn `integrator1` and `tuner_analog`, the tuner's `tuner_master`, `tuner_ladder` and `tuner_comparator`, and the netlists above them (`integrator`, `secleap`) |
 | rtl | the tuning controller in SystemVerilog and its Yosys script |
 | flow | the stock OpenROAD flow's configuration, constraints and run script for the controller |
-| layout | the drawing script of integrator 1 and the script that pictures it |
+| layout | the drawing code that the cells share (`draw.py`), the scripts of integrator 1 and tuner_analog, and the script that pictures them |
 | model | the Verilog-A unit of the model filter |
 | benches | testbenches, plain ngspice decks or Python command benches |
 | secleap | synthesis, cutoff finder, harmonic extractor, the model's parameter fits and filter netlist, and the ngspice runner used by the command benches |

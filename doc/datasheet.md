@@ -77,7 +77,7 @@ During the bank reset both master inputs sit on the ladder's centre, so the rese
 
 A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. rst_n during a run abandons it and leaves the banks on the last code that a run finished with. A reset while idle sets the tuned code to 6. With auto low the trim pins reach the banks through one register and the loop rests.
 
-The tuning testbench drives clk from a 200 ps pulse source through 50 Ohm and a kit clock buffer (sg13g2_buf_4) with 0.2 pF on its input, which stand in for the reference line and for the clock tree that the flow builds and the gate netlist lacks. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1), the run at tt ended with done high 8.551 us after rst_n rose and code 6, which gives 10.06 MHz in the wide band and 2.018 MHz in the narrow band. The master testbench picks code 6 at tt in the same run. The transient took 3,280 s. It runs at tt only. Outside CI, at ss_cold and ff_cold the same transient stopped during the supply ramp on a time step too small, and ss_hot and ff_hot were not run with this clock.
+The tuning testbench drives clk from a 200 ps pulse source through 50 Ohm and a kit clock buffer (sg13g2_buf_4) with 0.2 pF on its input, which stand in for the reference line and for the clock tree that the flow builds and the gate netlist lacks. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1), the run at tt ended with done high 8.551 us after rst_n rose and code 6, which gives 10.06 MHz in the wide band and 2.018 MHz in the narrow band. The master testbench picks code 6 at tt in the same run. The transient took 3,280 s. The tuning testbench then runs the master's 16 trials at the same corner, and the row tuning_master_agreement holds the two codes equal. It runs at tt only. Outside CI the same transient stopped on a time step too small during the supply ramp at ss_cold and ff_cold and at a clock edge at ss_hot, ff_hot was not run to its end, and no change of the deck tried so far carried it through every corner, as the design notes record.
 
 On ten fixed mismatch seeds at tt, ss_cold and ff_hot the master testbench picked the nominal code of each corner on every seed (6, 3 and 10), in `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1). The loop's error budget, measured term by term at the corners and on the seeds, is kept in the tuning loop error budget record, which `make budget` writes. Its largest term is one code for both bands. At the master's code the narrow cutoff lies 2.0 % above the wide one, relative to their targets, at ss_cold and 0.7 % below it at ff_hot, against 0.3 % in the budget, because the wide band carries the unit's excess phase at 10 MHz and the narrow band little of it. Both bands stay within the cutoff limits on every seed.
 
@@ -93,9 +93,9 @@ When pd falls the tree restarts from iref alone, as at power-up, and no other pi
 | supply current with pd low, same testbench, uA | 2056 | no figure | 2035 | 2077 | 2086 | as above |
 | start-up from the fall of pd to 20 mV, us (startup_power_down) | 3.58 | 3.64 | 3.84 | 3.29 | 3.42 | extracted integrator 1 |
 
-The power_down_current row allows at most 1 uA at tt, and startup_power_down at most 20 us at every corner. The power_down testbench runs the top cell with DC supplies, the wide band, code 6, auto and rst_n high, and counts the reference source in the supply current. It gives the clock one period after the operating point and then holds it low, and it averages the current from 9 to 10 us. The startup_pd testbench runs secleap_core with DC supplies in the narrow band at code 15, as the start-up testbench does, holds pd high until 2 us and measures from the fall of pd. Both ran with `signoff sim signoff/secleap.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit 2e28baa on 2026-12-23, with integrator 1 extracted and the other cells as schematics.
+The power_down_current row allows at most 1 uA at tt, and startup_power_down at most 20 us at every corner. The power_down testbench runs the top cell with the wide band, code 6, auto and rst_n high, and counts the reference source in the supply current. Its supply and pins ramp from zero in 1 us, the clock gives one period at 1.2 us and is then held low, and the current is averaged from 9 to 10 us. The startup_pd testbench runs secleap_core with DC supplies in the narrow band at code 15, as the start-up testbench does, holds pd high until 2 us and measures from the fall of pd. Both ran with `signoff sim signoff/secleap.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit 2e28baa on 2026-12-23, with integrator 1 extracted and the other cells as schematics.
 
-At tt the current with pd low agrees with the power row's 2.47 mW (2.06 mA at 1.2 V). At ss_cold the power_down testbench's operating point with pd high was still in gmin stepping after 30 minutes and gave no figure, so the current at that corner is not known. The filter alone (startup_pd before the fall of pd, same run) draws 0.045 uA at tt, 0.009 uA at ss_cold and 0.99 uA at ff_hot, so at ff_hot about 1.4 uA of the 2.44 uA is in the tuner's cells and the controller.
+At tt the current with pd low agrees with the power row's 2.47 mW (2.06 mA at 1.2 V). The figures in the table above come from the first form of the testbench, which started from an operating point with DC supplies. At ss_cold that operating point was still in gmin stepping after 30 minutes and gave no figure, so the testbench now starts from a supply ramp, which gave 0.084 uA at tt (`signoff sim signoff/secleap.toml power_down --corner tt`, outside CI, commit dd57c75). The filter alone (startup_pd before the fall of pd, same run) draws 0.045 uA at tt, 0.009 uA at ss_cold and 0.99 uA at ff_hot, so at ff_hot about 1.4 uA of the 2.44 uA is in the tuner's cells and the controller.
 
 ## Characteristics
 
