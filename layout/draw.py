@@ -874,3 +874,14 @@ class Bank:
         for name in ("vdd", "vss"):
             bank.port("m3", name, inputs[name] - 0.4, self.top - 1.0, inputs[name] + 0.4, self.top)
         return bank
+
+
+def write_cell(draw, target):
+    """Draw one top cell into a fresh layout, write it to target and print its size."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout).cell
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    layout.write(target)
+    box = cell.dbbox()
+    print(f"{target}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")

@@ -1,6 +1,6 @@
 import os
 
-from draw import LINE, Bank, Sheet, draw_unit, pya, read_sizes, snap
+from draw import LINE, Bank, Sheet, draw_unit, pya, read_sizes, snap, write_cell
 
 SCHEMATIC = os.path.join("cells", "integrator1.spice")
 TARGET = os.path.join("build", "gds", "integrator1.gds")
@@ -120,10 +120,4 @@ def draw_integrator(layout):
 
 
 if __name__ == "__main__":
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    cell = draw_integrator(layout).cell
-    os.makedirs(os.path.dirname(TARGET), exist_ok=True)
-    layout.write(TARGET)
-    box = cell.dbbox()
-    print(f"{TARGET}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    write_cell(draw_integrator, TARGET)

@@ -1,7 +1,7 @@
 import os
 import sys
 
-from draw import Bank, Sheet, draw_unit, pya, read_sizes, snap
+from draw import Bank, Sheet, draw_unit, pya, read_sizes, snap, write_cell
 
 SCHEMATIC = os.path.join("cells", "tuner_analog.spice")
 TARGET = os.path.join("build", "gds", "tuner_analog.gds")
@@ -393,10 +393,4 @@ def draw_tuner(layout):
 
 
 if __name__ == "__main__":
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    cell = draw_tuner(layout).cell
-    os.makedirs(os.path.dirname(TARGET), exist_ok=True)
-    layout.write(TARGET)
-    box = cell.dbbox()
-    print(f"{TARGET}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    write_cell(draw_tuner, TARGET)
