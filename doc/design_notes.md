@@ -169,7 +169,7 @@ The first power-down switch in the reference input was an nmos in series between
 
 ## Controller latches in the power-down operating point
 
-The first power_down testbench took the supply current from an operating point with the clock held low and read 48.5 uA at tt. Two of the controller's 41 flip-flops (tuned1 and tuned2) had their holding latch solved halfway between the rails, with both of its nodes near 0.58 V. The testbench now gives the clock one period after the operating point, which writes every latch, and then holds it low. The powered-down filter's floating nodes take microseconds to settle after that period (the supply current was -0.41 uA at 0.3 us, 0.16 uA at 1 us and 0.08 uA at 5 us, at tt), so the current is averaged from 9 to 10 us. The transient's print step is 200 ns, because ngspice takes no step longer than the print step, and a run with a 1 ns print step had reached only 3.7 us after 25 minutes. At ss_cold the operating point with DC supplies and pd high was still in gmin stepping after 30 minutes, so the testbench now ramps the supply and the pins from zero, as the filter's testbenches do, and the clock period comes after the ramp.
+The first power_down testbench took the supply current from an operating point with the clock held low and read 48.5 uA at tt. Two of the controller's 41 flip-flops (tuned1 and tuned2) had their holding latch solved halfway between the rails, with both of its nodes near 0.58 V. The testbench now gives the clock one period after the operating point, which writes every latch, and then holds it low. The powered-down filter's floating nodes take microseconds to settle after that period (the supply current was -0.41 uA at 0.3 us, 0.16 uA at 1 us and 0.08 uA at 5 us, at tt), so the current is averaged from 9 to 10 us. The transient's print step is 200 ns, because ngspice takes no step longer than the print step, and a run with a 1 ns print step had reached only 3.7 us after 25 minutes. At ss_cold the operating point with DC supplies and pd high was still in gmin stepping after 30 minutes, so the testbench now ramps the supply and the pins from zero, as the filter's testbenches do, and the clock period comes after the ramp. At tt that gives 0.084 uA. At ss_cold the ramped run stops on a time step too small at 0.62 us with the filter's input node named, so ss_cold still has no figure.
 
 ## One code for both bands over the corners
 
