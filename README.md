@@ -46,7 +46,7 @@ The measured terms in the tuning loop error budget record sum to 5.35 % against 
 
 ## Power-down
 
-With pd high the bias tree's reference input is opened and clamped to vdd, every mirror gate goes to its off rail and the common-mode divider is opened, so the filter, the master unit, the ladder and the comparator carry no current. The controller keeps its registers. The power_down testbench (top cell with the controller as standard-cell transistors, supply ramp, pd high) gave 0.084 uA at tt against the 1 uA of the row power_down_current (`signoff sim signoff/secleap.toml power_down --corner tt`, outside CI, on the merged deck). After pd falls, every node's common mode settles within 20 mV in 3.29 to 3.84 us over the corners, against the row startup_power_down's 20 us (`signoff sim signoff/secleap.toml startup_pd`, all five corners, commit 2e28baa, extracted integrator 1). That the tuned code survives a power-down is not yet shown by a run.
+With pd high the bias tree's reference input is opened and clamped to vdd, every mirror gate goes to its off rail and the common-mode divider is opened, so the filter, the master unit, the ladder and the comparator carry no current. The controller keeps its registers. The power_down testbench (top cell with the controller as standard-cell transistors, supply ramp, pd high) gave 0.084 uA at tt against the 1 uA of the row power_down_current (`signoff sim signoff/secleap.toml power_down --corner tt,ss_cold`, outside CI, commit dd57c75; at ss_cold that run stopped on a time step too small and gave no figure). After pd falls, every node's common mode settles within 20 mV in 3.29 to 3.84 us over the corners, against the row startup_power_down's 20 us (`signoff sim signoff/secleap.toml startup_pd`, all five corners, commit 2e28baa, extracted integrator 1). That the tuned code survives a power-down is not yet shown by a run.
 
 ## Drawn tuner cells
 
