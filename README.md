@@ -40,7 +40,7 @@ The master testbench runs the master, ladder and comparator alone, one trial at 
 
 The master testbench also runs on ten fixed mismatch seeds at tt, ss_cold and ff_hot, where the tracking error has its extremes, under the project rows master_wide_seeds and master_narrow_seeds. In `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1) every seed picked the nominal code of its corner (6, 3 and 10), and the cutoffs lay between 9.959 and 10.131 MHz wide and between 1.995 and 2.055 MHz narrow, so both rows were met. `make budget` measures the loop's error budget term by term and writes it to the tuning loop error budget record.
 
-The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, with the clock through 50 Ohm and a kit clock buffer, then the filter's AC at the code read at the transient's end. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1) the run at tt ended with done high 8.551 us after rst_n and code 6: 10.06 MHz wide and 2.018 MHz narrow, so tuned_wide and tuned_narrow are met at tt. The transient took 3,280 s, the longest step of CI. The tuning testbench then makes the master's 16 trials at the same corner, and the row tuning_master_agreement holds the two codes equal. The other corners stand in `signoff/pending`, because outside CI the transient stopped on a time step too small during the supply ramp at ss_cold and ff_cold and at a clock edge at ss_hot, and none of the deck changes tried carried it through every corner (design notes). The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
+The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, with the clock through 50 Ohm and a kit clock buffer, then the filter's AC at the code read at the transient's end. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1) the run at tt ended with done high 8.551 us after rst_n and code 6: 10.06 MHz wide and 2.018 MHz narrow, so tuned_wide and tuned_narrow are met at tt. The transient took 3,280 s, the longest step of CI. The tuning testbench then makes the master's 16 trials at the same corner, and the row tuning_master_agreement holds the two codes equal. With the power-down switches in the bias tree, the same transient at tt stops on a time step too small at 6.725 us, on a rising clock edge before done rises (`signoff sim signoff/secleap.toml tuning --corner tt`, outside CI, commit 1e60c32), so tuned_wide, tuned_narrow and tuning_master_agreement have no figure and stand in `signoff/pending`. The other corners stand in `signoff/pending`, because outside CI the transient stopped on a time step too small during the supply ramp at ss_cold and ff_cold and at a clock edge at ss_hot, and none of the deck changes tried carried it through every corner (design notes). The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
 
 The measured terms in the tuning loop error budget record sum to 5.35 % against the 3.89 % planned, mostly because one code serves both bands (2.0 % at ss_cold against 0.3 %), while the tuned cutoffs stay within 1.6 % wide and 2.8 % narrow.
 
