@@ -83,7 +83,7 @@ Every figure below comes from `.ci/run` on a clean clone on 2026-12-22 (commit 5
 
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints at the start of every `make check`. `make check` runs plain `signoff run` on every configuration. `make release` runs `signoff run --release`, under which a pending item fails unless its row is out of reach.
 
-Both configurations end SIGNOFF OPEN under `--release`, and every item left open is a row out of reach. `signoff/integrator1.toml` passes its DRC (zero errors in the kit's deck), LVS and capacitance extraction, and its planted layout slip (`tests/faults/quad_gates.patch`, one segment of U1d's input quad on the wrong input) fails LVS. Its one row, the phase of integrator 1 at 10 MHz, is out of reach. `signoff/secleap.toml` meets every locked row, the model's agreement included, at every corner. Its planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt`, and the planted model-moving fault (`tests/faults/degeneration_half.patch`, the degeneration resistor of every schematic unit at half its length) raises the model's best-code cutoff to 15.39 MHz at ff_cold (code 15) and fails `model_cutoff` at four of the five corners. All three planted faults are caught. The rows marked as the project's own are in the configurations, added with the parts they guard. The two unmet project rows, the trim end margin and the phase of integrator 1, are out of reach after three recorded attempts each. They stand in `signoff/pending` and are printed as unmet with their best figures. The drawn integrator 1 covers 216 x 279 um (60,327 um2). The whole of `.ci/run` took 1780 s on a clean clone with eight cores (commit 521c12d, 2026-12-22), 1647 s of it in the filter's rows and 89 s in its two planted faults, 20 s inside its 30 minutes. The run before it (commit 4ea1a4a), whose testbenches produced the same decks and the same figures, took 1669 s.
+Both configurations end SIGNOFF OPEN under `--release`, and every item left open is a row out of reach. `make release` on a clean clone of 2b864b9 (2026-12-23, before the power-down and the drawn tuner cells) gave the same verdicts, with 30 of 31 rows of `signoff/secleap.toml` met and only the trim end margin and the phase of integrator 1 open. `signoff/integrator1.toml` passes its DRC (zero errors in the kit's deck), LVS and capacitance extraction, and its planted layout slip (`tests/faults/quad_gates.patch`, one segment of U1d's input quad on the wrong input) fails LVS. Its one row, the phase of integrator 1 at 10 MHz, is out of reach. `signoff/secleap.toml` meets every locked row, the model's agreement included, at every corner. Its planted cmfb fault (`tests/faults/cmfb_polarity.patch`) fails `function_tt`, and the planted model-moving fault (`tests/faults/degeneration_half.patch`, the degeneration resistor of every schematic unit at half its length) raises the model's best-code cutoff to 15.39 MHz at ff_cold (code 15) and fails `model_cutoff` at four of the five corners. All three planted faults are caught. The rows marked as the project's own are in the configurations, added with the parts they guard. The two unmet project rows, the trim end margin and the phase of integrator 1, are out of reach after three recorded attempts each. They stand in `signoff/pending` and are printed as unmet with their best figures. The drawn integrator 1 covers 216 x 279 um (60,327 um2). The whole of `.ci/run` took 1780 s on a clean clone with eight cores (commit 521c12d, 2026-12-22), 1647 s of it in the filter's rows and 89 s in its two planted faults, 20 s inside its 30 minutes. The run before it (commit 4ea1a4a), whose testbenches produced the same decks and the same figures, took 1669 s.
 
 The model's records run outside CI as make targets and are kept in the trim sweep and IM3 records. On 2026-12-22 (`make trim-sweep`, `make im3`), the model had a code inside the cutoff limits in both bands at every corner, the nearest to a limit being 10.22 MHz at ff_cold (wide, code 15), and its two-tone IM3 was -58.5 dBc at tt and -56.0 dBc at worst (ff_cold, wide band). One IM3 point on the transistors (`make im3-transistor`, wide band, tt, code 6, extracted integrator 1) gave -60.2 dBc, 1.6 dB below the model's figure at the same corner and code.
 
