@@ -95,7 +95,7 @@ When pd falls the tree restarts from iref alone, as at power-up, and no other pi
 
 The power_down_current row allows at most 1 uA at tt, and startup_power_down at most 20 us at every corner. The power_down testbench runs the top cell with the wide band, code 6, auto and rst_n high, and counts the reference source in the supply current. Its supply and pins ramp from zero in 1 us, the clock gives one period at 1.2 us and is then held low, and the current is averaged from 9 to 10 us. The startup_pd testbench runs secleap_core with DC supplies in the narrow band at code 15, as the start-up testbench does, holds pd high until 2 us and measures from the fall of pd. Both ran with `signoff sim signoff/secleap.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit 2e28baa on 2026-12-23, with integrator 1 extracted and the other cells as schematics.
 
-At tt the current with pd low agrees with the power row's 2.47 mW (2.06 mA at 1.2 V). The figures in the table above come from the first form of the testbench, which started from an operating point with DC supplies. At ss_cold that operating point was still in gmin stepping after 30 minutes and gave no figure, so the testbench now starts from a supply ramp, which gave 0.084 uA at tt (`signoff sim signoff/secleap.toml power_down --corner tt,ss_cold`, outside CI, commit dd57c75). At ss_cold the ramped transient stops on a time step too small at 0.62 us, at the filter's input node, so the current at ss_cold is still not known and the reported row stands in `signoff/pending`. The filter alone (startup_pd before the fall of pd, same run) draws 0.045 uA at tt, 0.009 uA at ss_cold and 0.99 uA at ff_hot, so at ff_hot about 1.4 uA of the 2.44 uA is in the tuner's cells and the controller.
+At tt the current with pd low agrees with the power row's 2.47 mW (2.06 mA at 1.2 V). The figures in the table above come from the first form of the testbench, which started from an operating point with DC supplies. At ss_cold that operating point was still in gmin stepping after 30 minutes and gave no figure, so the testbench now starts from a supply ramp, which gave 0.084 uA at tt (`signoff sim signoff/secleap.toml power_down --corner tt,ss_cold`, outside CI, commit dd57c75). In CI on a clean clone of 6a80ffc the ramped testbench gave 0.084 uA at tt, 0.112 uA at ff_cold and 2.44 uA at ff_hot, and stopped on a time step too small at ss_cold (0.62 us, at the filter's input node) and at ss_hot (1.20 us, at iref), so the current at those two corners is not known with this form of the testbench. The filter alone (startup_pd before the fall of pd, same run) draws 0.045 uA at tt, 0.009 uA at ss_cold and 0.99 uA at ff_hot, so at ff_hot about 1.4 uA of the 2.44 uA is in the tuner's cells and the controller.
 
 ## Characteristics
 
