@@ -48,6 +48,8 @@ The measured terms in the tuning loop error budget record sum to 5.35 % against 
 
 With pd high the bias tree's reference input is opened and clamped to vdd, every mirror gate goes to its off rail and the common-mode divider is opened, so the filter, the master unit, the ladder and the comparator carry no current. The controller keeps its registers. The power_down testbench (top cell with the controller as standard-cell transistors, supply ramp, pd high) gave 0.084 uA at tt against the 1 uA of the row power_down_current (`signoff sim signoff/secleap.toml power_down --corner tt,ss_cold`, outside CI, commit dd57c75; at ss_cold that run stopped on a time step too small and gave no figure). After pd falls, every node's common mode settles within 20 mV in 3.29 to 3.84 us over the corners, against the row startup_power_down's 20 us (`signoff sim signoff/secleap.toml startup_pd`, all five corners, commit 2e28baa, extracted integrator 1). That the tuned code survives a power-down is not yet shown by a run.
 
+In `.ci/run` on a clean clone of 6a80ffc (2026-12-23, 3,801 s, 255 tests passed; schematic tuner cells, the filter's AC with the extracted integrator 1) the master testbench again picked codes 6, 3, 0, 15 and 10 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its 30 seeds gave 9.988 to 10.107 MHz wide and 1.997 to 2.050 MHz narrow, so master_wide_seeds and master_narrow_seeds were met. power_down_current gave 0.084 uA at tt and startup_power_down 3.29 to 3.84 us. The tuning transient at tt stopped at 6.725 us as it had outside CI, so the three tuning rows gave no figure. `signoff/secleap.toml`, `signoff/integrator1.toml` and `signoff/tuner_analog.toml` each ended SIGNOFF OPEN, every open item on the pending list, and the four planted faults were caught.
+
 ## Drawn tuner cells
 
 The master, the ladder and the comparator are drawn together as one cell, tuner_analog (641 x 419 um, 268,613 um2), by `layout/tuner_analog.py`, which shares the unit and bank drawing of integrator 1 (`layout/draw.py`, integrator 1's GDS compared shape by shape and label by label before and after the move, zero differences). `signoff/tuner_analog.toml` passes DRC, LVS and the capacitance extraction, and its one row, the master's margin at code 6 at tt, is missed on the extraction: Vd lies 2.76 % below kVr against 0 to 3.8 %, where the schematic gives 2.89 % above (`signoff run signoff/tuner_analog.toml`, commit 22e377a). The extracted bank and control-line loads take about 5.6 % of Vd, and k was set from a schematic run, so the row stands in `signoff/pending` until k is set from the drawn master. The tuning and master rows of `signoff/secleap.toml` still run on the schematic tuner cells.
