@@ -33,7 +33,7 @@ DECK = """\
 .include {root}/cells/secleap.spice
 
 * The record judges a change of about a percent, so this transient takes the tuning run's options.
-.options reltol=1e-3 cshunt=1f
+.options reltol=1e-3
 
 * supply and reference
 vsup vdd 0 pwl(0 0 {ramp} {{vdd}})

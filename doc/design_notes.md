@@ -136,7 +136,7 @@ With the buffered clock, the tuning runs at ss_cold and ff_cold (outside CI, gea
 
 The controller alone with a source on comp reproduces the stop at 0.3464 us at ff_cold in about a minute, and it was used to sort the causes (outside CI, ngspice on the deck of commit 2b864b9). Neither half of the controller's 189 cells stops on its own, and neither a clock buffer driving the 41 flip-flops nor any single cell does, so no one cell is at fault. A 2 fF wire load on every net of the gate netlist let the ramp pass, and so did a ramp written with a corner every nanosecond or a 1 ns step limit, while chgtol, trtol, gmin, abstol, vntol, a looser reltol and gear of order one did not.
 
-The wire loads did not carry the whole run. With them the ff_cold run stopped at 1.225 us, on the rising clock edge after rst_n, with iref named. With 1 fF on every node as well (cshunt), the ff_cold stop went away in a 1.4 us run, but the whole runs stopped at ss_cold during the ramp (0.669 us), at ss_hot 0.5 ns after a falling clock edge (1.388 us, with clk_ref named) and at tt on a rising clock edge (3.9 us). At ss_hot the controller alone stops at the same instant, so the analog cells take no part in it, vntol 1e-4 stops there too and with abstol 1e-10 one period earlier, while trapezoidal integration, 0.05 pF instead of 0.2 pF on the clock line, or 10 fF on every node ran the controller alone to 2.5 us. Each change moves the stop to another corner or another edge, and one tuning run takes about an hour, so none of them is taken. The tuning testbench keeps the deck that ran to the end at tt in CI, the tuning rows stay at tt, and the other corners are left to the master testbench, which makes the same trials. Once the power-down switches joined the bias tree, that deck also stopped at tt, at 6.725 us on a rising clock edge with clk_ref named, before done rose (commit 1e60c32, outside CI), so the tuning rows at tt have no figure either. The controller alone reproduces such a stop at ss_hot at the same instant, so a faster way to find a deck that carries every corner is to run the controller alone with the comparator's decisions from a source.
+The wire loads did not carry the whole run. With them the ff_cold run stopped at 1.225 us, on the rising clock edge after rst_n, with iref named. With 1 fF on every node as well (cshunt), the ff_cold stop went away in a 1.4 us run, but the whole runs stopped at ss_cold during the ramp (0.669 us), at ss_hot 0.5 ns after a falling clock edge (1.388 us, with clk_ref named) and at tt on a rising clock edge (3.9 us). At ss_hot the controller alone stops at the same instant, so the analog cells take no part in it, vntol 1e-4 stops there too and with abstol 1e-10 one period earlier, while trapezoidal integration, 0.05 pF instead of 0.2 pF on the clock line, or 10 fF on every node ran the controller alone to 2.5 us. Each change moves the stop to another corner or another edge, and one tuning run takes about an hour, so none of them is taken. The tuning testbench keeps the deck that ran to the end at tt in CI, the tuning rows stay at tt, and the other corners are left to the master testbench, which makes the same trials. Once the power-down switches joined the bias tree, that deck also stopped at tt, at 6.725 us on a rising clock edge with clk_ref named, before done rose (commit 1e60c32, outside CI), so the tuning rows at tt have no figure either. The controller alone reproduces such a stop at ss_hot at the same instant, so a faster way to find a deck that carries every corner is to run the controller alone with the comparator's decisions from a source. The record of the filter's tone across a requested run (`make tune-tone`, commit 588428c, with the wire loads and 1 fF on every node) stopped the same way at 2.4 us, on a rising clock edge with the filter's input node named, and its testbench now takes the tuning run's options again.
 
 ## First checks of the drawn tuner cells
 
