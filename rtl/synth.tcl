@@ -22,12 +22,7 @@ dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
-# one net for each bit
-# Synthesis merges registers with equal logic (reset and zero). A buffer is put between two ports that
-# would share a net, because a subcircuit cannot join two of its own pins.
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-splitnets -ports
-insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
 check -assert
 stat -liberty $liberty

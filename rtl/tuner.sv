@@ -4,6 +4,7 @@ module tuner (
     input  logic       rst_n,
     input  logic       tune,
     input  logic       auto,
+    input  logic       pd,
     input  logic [3:0] trim,
     input  logic       comp,
     output logic [3:0] code,
@@ -21,8 +22,9 @@ module tuner (
     localparam int ZEROING = 16;
     localparam int WINDOW = 8;
     localparam int TRIAL = ZEROING + WINDOW + 1;
+    localparam logic [3:0] DEFAULT_CODE = 4'd6;
 
-    typedef enum logic [1:0] {IDLE, SETTLE, TRIALS, ABANDONED} state_t;
+    typedef enum logic [1:0] {IDLE, SETTLE, TRIALS} state_t;
 
     state_t     state;
     logic [7:0] count;
@@ -31,23 +33,47 @@ module tuner (
     logic [3:0] tuned;
     logic       auto_held;
 
-    // input synchronisers
+    // reset synchroniser
+    // rst_n clears every register at once and is released on a clock edge.
     logic [1:0] reset_sync;
-    logic [2:0] tune_sync;
-    logic [1:0] auto_sync;
-    logic       in_reset;
-    logic       tune_edge;
+    logic       run_n;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
-    always_ff @(posedge clk) begin
-        tune_sync <= {tune_sync[1:0], tune};
-        auto_sync <= {auto_sync[0], auto};
-    end
+    assign run_n = reset_sync[1];
 
-    assign in_reset = !reset_sync[1];
+    // power-down synchroniser
+    // pd sets it at once, because the datasheet stops clk while pd is high, and its fall is taken
+    // on clock edges.
+    logic [1:0] pd_sync;
+    logic       pd_set;
+    logic       powered_down;
+
+    assign pd_set = pd || !run_n;
+
+    always_ff @(posedge clk or posedge pd_set)
+        if (pd_set) pd_sync <= 2'b11;
+        else        pd_sync <= {pd_sync[0], 1'b0};
+
+    assign powered_down = pd_sync[1];
+
+    // tune and auto synchronisers
+    // They reset to the levels that ask for nothing, so a pin held through reset makes no edge.
+    logic [2:0] tune_sync;
+    logic [1:0] auto_sync;
+    logic       tune_edge;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            tune_sync <= 3'b111;
+            auto_sync <= 2'b11;
+        end else begin
+            tune_sync <= {tune_sync[1:0], tune};
+            auto_sync <= {auto_sync[0], auto};
+        end
+
     assign tune_edge = tune_sync[1] && !tune_sync[2];
 
     // trial decision
@@ -59,13 +85,14 @@ module tuner (
     assign kept = comp ? result | trial_bit : result;
 
     // sequence
-    // The state and the tuned code take a synchronous reset. A reset that arrives during a run moves the
-    // state to ABANDONED, which keeps the code, so the banks stay on the last code a run finished with.
-    always_ff @(posedge clk) begin
-        if (in_reset) begin
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            state <= IDLE;
             count <= '0;
             bit_index <= 2'd3;
             result <= '0;
+            tuned <= DEFAULT_CODE;
+            auto_held <= 1'b1;
             master_code <= '0;
             reset <= 1'b1;
             chop <= 1'b0;
@@ -73,41 +100,34 @@ module tuner (
             strobe <= 1'b0;
             rest <= 1'b1;
             done <= 1'b0;
-            if (state == SETTLE || state == TRIALS || state == ABANDONED) begin
-                state <= ABANDONED;
-            end else begin
-                state <= IDLE;
-                tuned <= 4'd6;
-                auto_held <= auto_sync[1];
-            end
         end else begin
             case (state)
-                ABANDONED: begin
-                    state <= IDLE;
-                end
-
                 // auto_held follows auto only between runs, so the banks never see a code change during a run
                 IDLE: begin
+                    auto_held <= auto_sync[1];
                     if (auto_sync[1] && (!done || tune_edge)) begin
                         // the first run after reset waits for the bias, a requested run starts at once
-                        if (done) state <= TRIALS;
-                        else      state <= SETTLE;
+                        if (done && !powered_down) state <= TRIALS;
+                        else                        state <= SETTLE;
                         count <= '0;
                         bit_index <= 2'd3;
                         result <= '0;
                         master_code <= 4'b1000;
-                        rest <= 1'b0;
+                        rest <= powered_down;
                         done <= 1'b0;
-                    end else begin
-                        auto_held <= auto_sync[1];
                     end
                 end
 
+                // the wait starts over while pd is high
                 SETTLE: begin
-                    count <= count + 8'd1;
-                    if (count == 8'(WAIT - 1)) begin
+                    rest <= powered_down;
+                    if (powered_down) begin
+                        count <= '0;
+                    end else if (count == 8'(WAIT - 1)) begin
                         state <= TRIALS;
                         count <= '0;
+                    end else begin
+                        count <= count + 8'd1;
                     end
                 end
 
@@ -134,14 +154,32 @@ module tuner (
                             master_code <= kept | trial_bit >> 1;
                         end
                     end
+
+                    // a run that pd interrupts starts over after the wait
+                    if (powered_down) begin
+                        state <= SETTLE;
+                        count <= '0;
+                        bit_index <= 2'd3;
+                        result <= '0;
+                        master_code <= 4'b1000;
+                        reset <= 1'b1;
+                        chop <= 1'b0;
+                        zero <= 1'b1;
+                        strobe <= 1'b0;
+                        rest <= 1'b1;
+                        done <= 1'b0;
+                    end
                 end
+
+                default: state <= IDLE;
             endcase
         end
     end
 
     // bank code
     // With auto low the trim pins reach the banks through one register, so a code change is glitch-free.
-    always_ff @(posedge clk)
-        code <= auto_held ? tuned : trim;
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) code <= DEFAULT_CODE;
+        else        code <= auto_held ? tuned : trim;
 
 endmodule
