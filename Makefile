@@ -26,17 +26,19 @@ build/model/ota.osdi: model/ota.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the controller as the kit's standard cells, for the transistor testbenches
-# Yosys may write the ports in another order, so the subcircuit's pins are given.
-TUNER_PINS := clk rst_n tune auto trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 \
-	master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done
+# the controller's gate netlist, compiled with the kit's cell models for the co-simulated testbenches
+# The wrapper comes first, so that its timescale also holds for the netlist, which has none.
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-logic: build/tuner/tuner.spice
+logic: build/tuner/tuner_cosim.vvp
 
-build/tuner/tuner.spice: rtl/tuner.sv rtl/synth.tcl secleap/gates.py
+build/tuner/tuner.v: rtl/tuner.sv rtl/synth.tcl
 	mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -l build/tuner/synth.log -c rtl/synth.tcl
-	$(PYTHON) -m secleap.gates build/tuner/tuner.v $@ --ports "$(TUNER_PINS)"
+
+build/tuner/tuner_cosim.vvp: benches/tuner_cosim.sv build/tuner/tuner.v
+	iverilog -g2012 -s tuner_cosim -o $@ $^ $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v 2> build/tuner/compile.log \
+		|| { cat build/tuner/compile.log >&2; exit 1; }
 
 check: test layout model logic
 	@echo "open items (signoff/pending):"

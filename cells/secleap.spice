@@ -36,5 +36,5 @@ xcore inp inn outp outn band code0 code1 code2 code3 iref pd vdd vss vcm vcm vcm
 xladder vr_p vr_n vr_c th_p th_n rest vcm vbp vbn vdd vss tuner_ladder
 xmaster vr_p vr_n vr_c mp mn master_code0 master_code1 master_code2 master_code3 reset chop strobe vcm vbp vbpc vbn vbnc vdd vss tuner_master
 xcomparator mp mn th_p th_n zero strobe rest comp vbp vbn vdd vss tuner_comparator
-xlogic clk rst_n tune auto trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done vdd vss tuner
+xlogic clk rst_n tune auto pd trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done vdd vss tuner
 .ends secleap

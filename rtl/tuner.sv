@@ -51,7 +51,7 @@ module tuner (
     logic       pd_set;
     logic       powered_down;
 
-    assign pd_set = pd || !run_n;
+    assign pd_set = pd || !rst_n;
 
     always_ff @(posedge clk or posedge pd_set)
         if (pd_set) pd_sync <= 2'b11;
@@ -60,15 +60,16 @@ module tuner (
     assign powered_down = pd_sync[1];
 
     // tune and auto synchronisers
-    // They reset to the levels that ask for nothing, so a pin held through reset makes no edge.
+    // rst_n releases them at once, so they hold their pins' levels by the time the reset synchroniser
+    // lets the sequence run, and tune resets high so that a pin held high through reset makes no edge.
     logic [2:0] tune_sync;
     logic [1:0] auto_sync;
     logic       tune_edge;
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             tune_sync <= 3'b111;
-            auto_sync <= 2'b11;
+            auto_sync <= 2'b00;
         end else begin
             tune_sync <= {tune_sync[1:0], tune};
             auto_sync <= {auto_sync[0], auto};
