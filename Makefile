@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test layout model logic check release tables plots crossings trim-sweep im3 im3-transistor tune-tone budget clean
+.PHONY: all deps test layout model logic check release tables plots crossings trim-sweep im3 im3-transistor tune-tone tune-sweep budget clean
 
 all: deps
 	signoff sim signoff/secleap.toml function --corner tt
@@ -109,6 +109,13 @@ tune-tone: deps logic
 	mkdir -p $(dir $(out))
 	-$(command) > $(out).log 2>&1
 	$(PYTHON) -m benches.tune_tone --record $(out) "$(command)" "$$(date -u +%F)" "$$(git rev-parse --short HEAD)" doc/tune_tone.md
+
+# the master testbench over temperature at the slow and fast processes and both supply ends, outside CI
+tune-sweep: out ?= build/records/tune_sweep
+tune-sweep: deps layout
+	rm -rf $(out)
+	mkdir -p $(out)
+	$(PYTHON) -m benches.tune_sweep $(out) "$$(git describe --always --dirty)" doc/tune_sweep.md
 
 # the tuning loop's error budget term by term, outside CI
 # The master testbench's nominal corners come from the seeds run, so the ends run takes only the other two.
