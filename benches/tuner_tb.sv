@@ -12,6 +12,10 @@ module tuner_tb;
     localparam real TUNE_MINIMUM_NS = 2500.0;
     localparam real TUNE_LIMIT_NS = 2650.0;
 
+    // bias wake after pd and the wait that covers it
+    localparam real WAKE_NS = 4300.0;
+    localparam real WAIT_NS = 6000.0;
+
     // master model
     localparam real UNIT_FARADS = 4.893e-12;
     localparam real FIXED_UNITS = 5.51;
@@ -32,6 +36,7 @@ module tuner_tb;
     logic rst_n = 1'b0;
     logic tune = 1'b0;
     logic auto = 1'b1;
+    logic pd = 1'b1;
     logic [3:0] trim = 4'd2;
     logic comp;
     wire [3:0] code;
@@ -39,7 +44,7 @@ module tuner_tb;
     wire reset, chop, zero, strobe, rest, done;
 
     tuner dut (
-        .clk(clk), .rst_n(rst_n), .tune(tune), .auto(auto), .trim(trim), .comp(comp),
+        .clk(clk), .rst_n(rst_n), .tune(tune), .auto(auto), .pd(pd), .trim(trim), .comp(comp),
         .code(code), .master_code(master_code), .reset(reset), .chop(chop), .zero(zero),
         .strobe(strobe), .rest(rest), .done(done)
     );
@@ -49,7 +54,14 @@ module tuner_tb;
 
     tuner_reset_test reset_test (.unknown_outputs(unknown_outputs), .finished(reset_test_finished));
 
-    always #(PERIOD / 2) clk = ~clk;
+    // clock, held low while stopped
+    bit clock_running = 1'b1;
+    realtime restart_time;
+
+    initial forever begin
+        #(PERIOD / 2);
+        clk = clock_running ? ~clk : 1'b0;
+    end
 
     int failures = 0;
     bit verbose = 1'b0;
@@ -111,6 +123,14 @@ module tuner_tb;
     logic [3:0] window_code;
     real window_seconds;
     real integrated_volts;
+    realtime pd_fall_time = 0.0;
+    bit decision;
+
+    always @(negedge pd) pd_fall_time = $realtime;
+
+    function automatic bit biased();
+        return pd === 1'b0 && $realtime - pd_fall_time >= WAKE_NS;
+    endfunction
 
     always @(negedge reset) begin
         window_start = $realtime;
@@ -118,12 +138,16 @@ module tuner_tb;
     end
 
     // The latch output is unknown outside the strobe, so a decision taken at the wrong time shows up as a
-    // wrong code.
+    // wrong code. Without its bias the model answers the opposite of the true decision, so a trial taken
+    // while pd is high or the bias is still waking also shows as a wrong code.
     always @(posedge strobe) begin
         window_seconds = ($realtime - window_start) * 1e-9;
         integrated_volts = REFERENCE_VOLTS * window_seconds / master_tau(window_code, factor);
-        #2 comp = integrated_volts > threshold() * REFERENCE_VOLTS + offset_volts;
+        decision = integrated_volts > threshold() * REFERENCE_VOLTS + offset_volts;
+        #2 comp = biased() ? decision : !decision;
     end
+
+    always @(posedge pd) if (strobe === 1'b1) comp = !decision;
 
     always @(negedge strobe) #1 comp = 1'bx;
 
@@ -142,6 +166,7 @@ module tuner_tb;
     int trials, strobes;
     int reset_rise_cycle, reset_fall_cycle, strobe_rise_cycle;
     int reset_request_cycle = 0;
+    int pd_cycle = 0;
     logic [3:0] trial_code;
     logic last_reset, last_chop, last_strobe, last_rest, last_done;
 
@@ -150,6 +175,60 @@ module tuner_tb;
     always @(posedge done) begin
         done_rises++;
         done_time = $realtime;
+    end
+
+    // rst_n and pd act with the clock stopped as well
+    always @(negedge rst_n) begin
+        reset_request_cycle = cycle;
+        run_active = 1'b0;
+    end
+
+    always @(posedge pd) if (run_active) abandoned = 1'b1;
+
+    // no trial while pd is high or before the wait after it
+    always @(posedge strobe) if (watching && pd !== 1'b0) fail("strobe rose while pd is high");
+
+    always @(negedge rest) if (watching && pd !== 1'b0) fail("rest fell while pd is high");
+
+    always @(negedge reset) begin
+        if (watching && pd !== 1'b0) fail("bank reset fell while pd is high");
+        else if (watching && $realtime - pd_fall_time < WAIT_NS)
+            fail($sformatf("a trial began %0.1f ns after pd fell", $realtime - pd_fall_time));
+    end
+
+    // pins that a case holds still
+    bit code_frozen = 1'b0;
+    logic [3:0] frozen_code;
+    bit done_held = 1'b0;
+    bit rest_held = 1'b0;
+
+    task automatic freeze_code();
+        frozen_code = code;
+        code_frozen = 1'b1;
+    endtask
+
+    // the code may follow the run's result once done has risen
+    always @(code) begin
+        if (code_frozen && code !== frozen_code) begin
+            fail($sformatf("code moved from %0d to %0d while it had to hold", frozen_code, code));
+            code_frozen = 1'b0;
+        end
+    end
+
+    always @(posedge done) code_frozen = 1'b0;
+
+    always @(negedge done) begin
+        if (done_held) begin
+            fail("done fell while it had to hold");
+            done_held = 1'b0;
+        end
+    end
+
+    always @(negedge rest) begin
+        if (rest_held) begin
+            fail("rest fell while it had to hold");
+            rest_held = 1'b0;
+        end
     end
 
     always @(negedge clk) begin
@@ -165,7 +244,7 @@ module tuner_tb;
                 strobes = 0;
             end
             if (rst_n !== 1'b1) reset_request_cycle = cycle;
-            if (run_active && rst_n !== 1'b1) abandoned = 1'b1;
+            if (pd !== 1'b0) pd_cycle = cycle;
             if (run_active && code !== run_code && !code_moved) begin
                 fail($sformatf("code moved from %0d to %0d during a run", run_code, code));
                 code_moved = 1'b1;
@@ -219,7 +298,9 @@ module tuner_tb;
                 if (!abandoned) fail("run ended without done");
                 run_active = 1'b0;
             end
-            if (!done && last_done && rest && cycle - reset_request_cycle > 4) fail("done fell while resting");
+
+            // done may fall while resting only at rst_n or at a tune edge while pd is high
+            if (!done && last_done && rest && cycle - reset_request_cycle > 4 && cycle - pd_cycle > 4) fail("done fell while resting");
         end
 
         last_reset = reset;
@@ -252,11 +333,56 @@ module tuner_tb;
             fail($sformatf("done %0.1f ns after %s, expected %0.0f to %0.0f ns", elapsed, cause, minimum, limit));
     endtask
 
+    task automatic stop_clock();
+        @(negedge clk);
+        clock_running = 1'b0;
+    endtask
+
+    task automatic start_clock();
+        restart_time = $realtime;
+        clock_running = 1'b1;
+    endtask
+
     task automatic pulse_reset();
         settle_input();
         rst_n = 1'b0;
         repeat (4) @(posedge clk);
         #SKEW rst_n = 1'b1;
+    endtask
+
+    // a run from a tune edge, left running
+    task automatic request_run(input real corner_factor);
+        factor = corner_factor;
+        settle_input();
+        tune = 1'b1;
+        repeat (4) @(posedge clk);
+        #SKEW tune = 1'b0;
+    endtask
+
+    task automatic power_down_running(input int periods);
+        settle_input();
+        pd = 1'b1;
+        repeat (periods) @(posedge clk);
+        #SKEW pd = 1'b0;
+    endtask
+
+    // clk held low while pd is high, as the datasheet requires
+    task automatic power_down_stopped(input real high_ns);
+        stop_clock();
+        #SKEW pd = 1'b1;
+        #(high_ns) pd = 1'b0;
+        #(3.3 * PERIOD) start_clock();
+    endtask
+
+    // The new run must end once, after the whole wait and the trials, with the code held until done.
+    task automatic await_rerun(input realtime start, input int previous_rises, input string cause);
+        await_done(previous_rises, 400);
+        if (done_rises == previous_rises) fail($sformatf("no done after %s", cause));
+        else check_run_time(start, RUN_MINIMUM_NS, RUN_LIMIT_NS, cause);
+        code_frozen = 1'b0;
+        repeat (2) @(posedge clk);
+        #SKEW;
+        if (master_code !== code) fail($sformatf("master code %0d and code %0d differ after %s", master_code, code, cause));
     endtask
 
     // one run from a tune edge, result read two periods after done
@@ -320,20 +446,23 @@ module tuner_tb;
         if (nearest_code(FACTOR_LOW) != 15 || nearest_code(FACTOR_LOW + (FACTOR_POINTS - 1) * FACTOR_STEP) != 0)
             fail("model: the sweep does not reach both ends of the code range");
 
-        // power-up with auto high
+        // power-up with pd high and the clock running
         factor = 0.9;
         repeat (4) @(posedge clk);
         #SKEW rst_n = 1'b1;
-        start = $realtime;
         watching = 1'b1;
         repeat (4) @(posedge clk);
         #SKEW;
         if (code !== 4'd6) fail($sformatf("code %0d after power-up, expected 6", code));
-        await_done(0, 400);
-        if (done_rises == 0) fail("no done after power-up");
-        else check_run_time(start, RUN_MINIMUM_NS, RUN_LIMIT_NS, "rst_n");
-        repeat (2) @(posedge clk);
+        freeze_code();
+        rest_held = 1'b1;
+        repeat (120) @(posedge clk);
         #SKEW;
+        if (done !== 1'b0) fail("done high while pd held the first run");
+        rest_held = 1'b0;
+        pd = 1'b0;
+        start = $realtime;
+        await_rerun(start, 0, "pd's fall after power-up");
         if (code !== nearest_code(0.9)) fail($sformatf("code %0d after power-up at f = 0.9, nearest %0d", code, nearest_code(0.9)));
 
         // corner sweeps
@@ -409,21 +538,15 @@ module tuner_tb;
         // rst_n during a run
         factor = 1.2;
         previous_rises = done_rises;
-        settle_input();
-        tune = 1'b1;
-        repeat (4) @(posedge clk);
-        #SKEW tune = 1'b0;
+        request_run(factor);
         repeat (60) @(posedge clk);
         pulse_reset();
         start = $realtime;
         repeat (2) @(posedge clk);
         #SKEW;
-        if (code !== last_finished) fail($sformatf("code %0d after rst_n during a run, last finished %0d", code, last_finished));
-        await_done(previous_rises, 400);
-        if (done_rises != previous_rises + 1) fail($sformatf("%0d done rises around rst_n during a run", done_rises - previous_rises));
-        else check_run_time(start, RUN_MINIMUM_NS, RUN_LIMIT_NS, "rst_n during a run");
-        repeat (2) @(posedge clk);
-        #SKEW;
+        if (code !== 4'd6) fail($sformatf("code %0d after rst_n during a run, expected 6", code));
+        freeze_code();
+        await_rerun(start, previous_rises, "rst_n during a run");
         if (code !== nearest_code(1.2)) fail($sformatf("code %0d after the run that follows rst_n, nearest %0d", code, nearest_code(1.2)));
 
         // auto low
@@ -449,10 +572,20 @@ module tuner_tb;
         // rst_n with auto low, then auto high
         trim = 4'd3;
         factor = 0.95;
-        pulse_reset();
+        settle_input();
+        rst_n = 1'b0;
+        #1;
+        if (code !== 4'd6) fail($sformatf("code %0d during rst_n with auto low, expected 6", code));
         repeat (4) @(posedge clk);
-        #SKEW;
-        if (code !== trim) fail($sformatf("code %0d after rst_n with auto low, trim %0d", code, trim));
+        #SKEW rst_n = 1'b1;
+        other_code = 1'b0;
+        repeat (5) begin
+            @(negedge clk);
+            if (code !== 4'd6 && code !== trim) other_code = 1'b1;
+        end
+        if (other_code) fail("code took a value other than 6 or trim after rst_n with auto low");
+        if (code !== trim) fail($sformatf("code %0d five periods after rst_n with auto low, trim %0d", code, trim));
+        freeze_code();
         previous_rises = done_rises;
         auto = 1'b1;
         start = $realtime;
@@ -467,13 +600,135 @@ module tuner_tb;
         factor = 1.05;
         previous_rises = done_rises;
         pulse_reset();
+        start = $realtime;
         repeat (4) @(posedge clk);
         #SKEW;
         if (code !== 4'd6) fail($sformatf("code %0d after rst_n while idle, expected 6", code));
-        await_done(previous_rises, 400);
-        repeat (2) @(posedge clk);
-        #SKEW;
+        await_rerun(start, previous_rises, "rst_n while idle");
         if (code !== nearest_code(1.05)) fail($sformatf("code %0d after the run that follows rst_n while idle, nearest %0d", code, nearest_code(1.05)));
+
+        // pd in a window, clock running
+        previous_rises = done_rises;
+        request_run(1.1);
+        freeze_code();
+        repeat (2) @(posedge strobe);
+        repeat (20) @(posedge clk);
+        power_down_running(40);
+        start = $realtime;
+        await_rerun(start, previous_rises, "pd's fall in a window");
+        if (code !== nearest_code(1.1)) fail($sformatf("code %0d after pd in a window, nearest %0d", code, nearest_code(1.1)));
+
+        // pd in the last strobe, clock running
+        previous_rises = done_rises;
+        request_run(0.8);
+        freeze_code();
+        repeat (4) @(posedge strobe);
+        #SKEW pd = 1'b1;
+        repeat (40) @(posedge clk);
+        #SKEW pd = 1'b0;
+        start = $realtime;
+        await_rerun(start, previous_rises, "pd's fall in the last strobe");
+        if (code !== nearest_code(0.8)) fail($sformatf("code %0d after pd in the last strobe, nearest %0d", code, nearest_code(0.8)));
+
+        // pd in a bank reset, clock stopped
+        previous_rises = done_rises;
+        request_run(1.25);
+        freeze_code();
+        @(posedge strobe);
+        repeat (6) @(posedge clk);
+        power_down_stopped(2000.0);
+        await_rerun(restart_time, previous_rises, "the clock's restart after pd in a bank reset");
+        if (code !== nearest_code(1.25)) fail($sformatf("code %0d after pd in a bank reset, nearest %0d", code, nearest_code(1.25)));
+
+        // pd in the last strobe, clock stopped
+        previous_rises = done_rises;
+        request_run(0.75);
+        freeze_code();
+        repeat (4) @(posedge strobe);
+        power_down_stopped(2000.0);
+        await_rerun(restart_time, previous_rises, "the clock's restart after pd in the last strobe");
+        if (code !== nearest_code(0.75)) fail($sformatf("code %0d after pd in the last strobe with the clock stopped, nearest %0d", code, nearest_code(0.75)));
+
+        // rst_n while pd is high, clock stopped
+        factor = 1.15;
+        previous_rises = done_rises;
+        stop_clock();
+        #SKEW pd = 1'b1;
+        #100 rst_n = 1'b0;
+        #100;
+        if (code !== 4'd6) fail($sformatf("code %0d during rst_n with pd high, expected 6", code));
+        if (done !== 1'b0) fail("done high during rst_n with pd high");
+        freeze_code();
+        #100 rst_n = 1'b1;
+        #2000 pd = 1'b0;
+        #(3.3 * PERIOD) start_clock();
+        await_rerun(restart_time, previous_rises, "the clock's restart after rst_n with pd high");
+        if (code !== nearest_code(1.15)) fail($sformatf("code %0d after rst_n with pd high, nearest %0d", code, nearest_code(1.15)));
+
+        // tune edge while pd is high, clock running
+        factor = 0.95;
+        previous_rises = done_rises;
+        freeze_code();
+        settle_input();
+        pd = 1'b1;
+        repeat (20) @(posedge clk);
+        #SKEW tune = 1'b1;
+        repeat (4) @(posedge clk);
+        #SKEW tune = 1'b0;
+        repeat (40) @(posedge clk);
+        #SKEW;
+        if (done !== 1'b0) fail("done high after a tune edge while pd is high");
+        if (rest !== 1'b1) fail("rest low after a tune edge while pd is high");
+        pd = 1'b0;
+        start = $realtime;
+        await_rerun(start, previous_rises, "pd's fall after a tune edge");
+        if (code !== nearest_code(0.95)) fail($sformatf("code %0d after a tune edge while pd is high, nearest %0d", code, nearest_code(0.95)));
+
+        // tune raised while pd is high, clock stopped
+        factor = 1.05;
+        previous_rises = done_rises;
+        freeze_code();
+        stop_clock();
+        #SKEW pd = 1'b1;
+        #500 tune = 1'b1;
+        #1500 pd = 1'b0;
+        #(3.3 * PERIOD) start_clock();
+        repeat (4) @(posedge clk);
+        #SKEW tune = 1'b0;
+        await_rerun(restart_time, previous_rises, "the clock's restart with tune high");
+        if (code !== nearest_code(1.05)) fail($sformatf("code %0d after tune rose with pd high, nearest %0d", code, nearest_code(1.05)));
+
+        // tune edge in the wait after pd
+        factor = 1.3;
+        previous_rises = done_rises;
+        freeze_code();
+        power_down_running(40);
+        start = $realtime;
+        repeat (40) @(posedge clk);
+        #SKEW tune = 1'b1;
+        repeat (4) @(posedge clk);
+        #SKEW tune = 1'b0;
+        await_rerun(start, previous_rises, "pd's fall with a tune edge 1 us later");
+        if (code !== nearest_code(1.3)) fail($sformatf("code %0d after a tune edge in the wait after pd, nearest %0d", code, nearest_code(1.3)));
+
+        // pd while idle, then a tune edge once the bias is up
+        starts = run_starts;
+        previous_rises = done_rises;
+        freeze_code();
+        done_held = 1'b1;
+        rest_held = 1'b1;
+        power_down_running(40);
+        repeat (300) @(posedge clk);
+        power_down_stopped(2000.0);
+        repeat (300) @(posedge clk);
+        #SKEW;
+        if (run_starts != starts || done_rises != previous_rises) fail("pd while idle started a run");
+        if (done !== 1'b1) fail("done low after pd while idle");
+        code_frozen = 1'b0;
+        done_held = 1'b0;
+        rest_held = 1'b0;
+        tuned_run(0.88, result);
+        if (result !== nearest_code(0.88)) fail($sformatf("code %0d after pd while idle, nearest %0d", result, nearest_code(0.88)));
 
         finish();
     end
@@ -505,6 +760,7 @@ module tuner_reset_test (
     logic rst_n = 1'b0;
     logic tune = 1'b0;
     logic auto = 1'b1;
+    logic pd = 1'b0;
     logic [3:0] trim = 4'd9;
     logic comp = 1'b0;
     wire [3:0] code;
@@ -512,7 +768,7 @@ module tuner_reset_test (
     wire reset, chop, zero, strobe, rest, done;
 
     tuner dut (
-        .clk(clk), .rst_n(rst_n), .tune(tune), .auto(auto), .trim(trim), .comp(comp),
+        .clk(clk), .rst_n(rst_n), .tune(tune), .auto(auto), .pd(pd), .trim(trim), .comp(comp),
         .code(code), .master_code(master_code), .reset(reset), .chop(chop), .zero(zero),
         .strobe(strobe), .rest(rest), .done(done)
     );

@@ -85,6 +85,11 @@ module tuner (
     assign trial_bit = 4'b0001 << bit_index;
     assign kept = comp ? result | trial_bit : result;
 
+    // bias up for the whole wait since pd last fell
+    logic awake;
+
+    assign awake = !powered_down && count == 8'(WAIT - 1);
+
     // sequence
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -105,17 +110,29 @@ module tuner (
             case (state)
                 // auto_held follows auto only between runs, so the banks never see a code change during a run
                 IDLE: begin
-                    auto_held <= auto_sync[1];
+                    // Between runs the counter times the bias's wake after pd falls, so that a tune edge that
+                    // comes as pd falls still waits for the bias.
+                    if (powered_down)                count <= '0;
+                    else if (count != 8'(WAIT - 1)) count <= count + 8'd1;
+
                     if (auto_sync[1] && (!done || tune_edge)) begin
-                        // the first run after reset waits for the bias, a requested run starts at once
-                        if (done && !powered_down) state <= TRIALS;
-                        else                        state <= SETTLE;
-                        count <= '0;
+                        // the first run after reset waits for the bias, a requested run starts once the bias is up
+                        if (!done) begin
+                            state <= SETTLE;
+                            count <= '0;
+                        end else if (awake) begin
+                            state <= TRIALS;
+                            count <= '0;
+                        end else begin
+                            state <= SETTLE;
+                        end
                         bit_index <= 2'd3;
                         result <= '0;
                         master_code <= 4'b1000;
                         rest <= powered_down;
                         done <= 1'b0;
+                    end else begin
+                        auto_held <= auto_sync[1];
                     end
                 end
 
@@ -133,30 +150,8 @@ module tuner (
                 end
 
                 TRIALS: begin
-                    count <= count + 8'd1;
-                    reset <= count < 8'(ZEROING - 1) || count == 8'(TRIAL - 1);
-                    zero <= count < 8'(ZEROING - 1) || count == 8'(TRIAL - 1);
-                    chop <= count >= 8'(ZEROING + WINDOW / 2 - 1) && count < 8'(TRIAL - 1);
-                    strobe <= count == 8'(ZEROING + WINDOW - 1);
-
-                    // decision at the end of the strobe period
-                    if (count == 8'(TRIAL - 1)) begin
-                        count <= '0;
-                        result <= kept;
-                        if (bit_index == 2'd0) begin
-                            state <= IDLE;
-                            tuned <= kept;
-                            master_code <= kept;
-                            auto_held <= auto_sync[1];
-                            rest <= 1'b1;
-                            done <= 1'b1;
-                        end else begin
-                            bit_index <= bit_index - 2'd1;
-                            master_code <= kept | trial_bit >> 1;
-                        end
-                    end
-
-                    // a run that pd interrupts starts over after the wait
+                    // A run that pd interrupts starts over after the wait. No decision is taken, because the
+                    // latch may have been strobed with its bias gone.
                     if (powered_down) begin
                         state <= SETTLE;
                         count <= '0;
@@ -168,7 +163,30 @@ module tuner (
                         zero <= 1'b1;
                         strobe <= 1'b0;
                         rest <= 1'b1;
-                        done <= 1'b0;
+                    end else begin
+                        count <= count + 8'd1;
+                        reset <= count < 8'(ZEROING - 1) || count == 8'(TRIAL - 1);
+                        zero <= count < 8'(ZEROING - 1) || count == 8'(TRIAL - 1);
+                        chop <= count >= 8'(ZEROING + WINDOW / 2 - 1) && count < 8'(TRIAL - 1);
+                        strobe <= count == 8'(ZEROING + WINDOW - 1);
+
+                        // decision at the end of the strobe period
+                        if (count == 8'(TRIAL - 1)) begin
+                            count <= '0;
+                            result <= kept;
+                            if (bit_index == 2'd0) begin
+                                state <= IDLE;
+                                count <= 8'(WAIT - 1);
+                                tuned <= kept;
+                                master_code <= kept;
+                                auto_held <= auto_sync[1];
+                                rest <= 1'b1;
+                                done <= 1'b1;
+                            end else begin
+                                bit_index <= bit_index - 2'd1;
+                                master_code <= kept | trial_bit >> 1;
+                            end
+                        end
                     end
                 end
 
