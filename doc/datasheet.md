@@ -13,7 +13,7 @@ secleap is a fourth-order Butterworth lowpass for the I or Q baseband of a recei
 | iref | input | 10 uA into the pin | reference current of the bias tree |
 | pd | input | static CMOS | 1 powers the filter and the tuner's analog cells down, 0 for operation |
 | clk | input | CMOS, 40 MHz | reference clock of the tuning loop |
-| rst_n | input | CMOS, sampled by clk | low resets the tuning controller, held low for at least four periods |
+| rst_n | input | CMOS, asynchronous | low resets the tuning controller at once, its rise is taken on clk |
 | tune | input | CMOS | a rising edge with auto high starts a tuning run |
 | auto | input | CMOS | 1 gives the banks the tuned code, 0 gives them trim0 to trim3 |
 | done | output | CMOS | high once a run has finished, until the next run starts |
@@ -63,19 +63,25 @@ A master-slave loop sets the trim code without a code for each part. A ninth uni
 | tuner_master | the ninth unit, node 2's bank with its band pin tied high, input switches (Vr straight, Vr crossed, both inputs on the ladder's centre), output chopper switches with break-before-make phases and the bank reset switch |
 | tuner_ladder | one rppd string of one strip width carrying 2.5 uA from each of vbp and vbn, centred on vcm, giving Vr (about 41 mV), its centre and kVr (about 89 mV at tt), with series rest switches in its own branches |
 | tuner_comparator | input capacitors that sample kVr while zero is high and move to the bank when zero falls, four auto-zeroed gain stages and a strobed latch, with series rest switches in its own branches |
-| tuner | synchronous successive-approximation controller, synthesised to the kit's standard cells (189 cells, 2,204 transistors) |
+| tuner | synchronous successive-approximation controller with synchronisers for rst_n, pd, tune and auto, synthesised to the kit's standard cells (206 cells with 43 flip-flops in the synthesis of `make logic` at commit c040f0f) |
 
 During the bank reset both master inputs sit on the ladder's centre, so the reset switch carries only the unit's offset current and the window starts from zero. The chopper swaps the unit's inputs and outputs together halfway through the window, so its offset current integrates to zero. The inputs return to the centre while the strobe is high, so the bank holds Vd while the latch decides. The master unit stays biased between runs, because its gates sit on the filter's bias lines. The ladder and the comparator rest with rest high.
 
 | step | periods of clk | reset, zero | chop | strobe |
 |---|---|---|---|---|
-| wait after rst_n rises (auto high) | 240 | high | low | low |
+| wait after rst_n rises (auto high) or pd falls | 240 | high | low | low |
 | bank reset and comparator zeroing, each trial | 16 | high | low | low |
 | integration, first half | 4 | low | low | low |
 | integration, second half | 4 | low | high | low |
 | decision | 1 | low | high | high |
 
-A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. rst_n during a run abandons it and leaves the banks on the last code that a run finished with. A reset while idle sets the tuned code to 6. With auto low the trim pins reach the banks through one register and the loop rests.
+A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. With auto low the trim pins reach the banks through one register and the loop rests, and when auto rises the banks keep the trim pins until the run that it starts has finished.
+
+rst_n low clears every register of the controller at once, and the controller leaves reset on the second rising edge of clk after rst_n rises. The tuned code and the banks' code go to 6, the middle of the trim range, and done falls, whether a run was in progress or not. With auto high a new run then starts after the 240-period wait. With auto low the banks show 6 for four periods after rst_n rises and then take the trim pins.
+
+pd high stops any run. The controller takes pd through a synchroniser that pd sets without a clock edge, so it sees pd even while clk is stopped, and no trial runs while pd is high. A run that pd interrupts starts over once pd has been low for the 240-period wait (6 us), which exceeds the bias's start-up time under Power-down. A run asked for while pd is high, by the rise of rst_n or by a tune edge, waits the same way, and so does a tune edge within 6 us of the fall of pd. Meanwhile the banks keep the last finished code, and done stays low until a run has finished with pd low throughout. pd raised and lowered between runs moves neither the code nor done and starts no run. clk must be held low while pd is high, because the controller's flip-flops draw current at every clock edge. tune is sampled on clk, so a tune request made while clk is stopped must stay high until clk runs again.
+
+The logic testbench runs these sequences on the RTL and on the gate netlist, with clk running and with clk held low while pd is high, and found no failure and no unknown output on either (`signoff sim signoff/secleap.toml logic`, commit c040f0f, Icarus with the kit's cell models). The stock flow routed the same RTL with no violation and a worst slack of 18.92 ns setup and 0.274 ns hold at the slow corner and 19.55 ns and 0.116 ns at the fast corner (`signoff sim signoff/secleap.toml flow`, commit c040f0f, Liberty timing after routing).
 
 The tuning testbench drives clk from a 200 ps pulse source through 50 Ohm and a kit clock buffer (sg13g2_buf_4) with 0.2 pF on its input, which stand in for the reference line and for the clock tree that the flow builds and the gate netlist lacks. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1), the run at tt ended with done high 8.551 us after rst_n rose and code 6, which gives 10.06 MHz in the wide band and 2.018 MHz in the narrow band. The master testbench picks code 6 at tt in the same run. The transient took 3,280 s. The tuning testbench then runs the master's 16 trials at the same corner, and the row tuning_master_agreement holds the two codes equal. With the power-down switches in the bias tree, the same transient at tt stops on a time step too small at 6.725 us, on a rising clock edge before done rises (`signoff sim signoff/secleap.toml tuning --corner tt`, outside CI, commit 1e60c32), so tuned_wide, tuned_narrow and tuning_master_agreement have no figure and stand in `signoff/pending`. It runs at tt only. Outside CI the same transient stopped on a time step too small during the supply ramp at ss_cold and ff_cold and at a clock edge at ss_hot, ff_hot was not run to its end, and no change of the deck tried so far carried it through every corner, as the design notes record.
 

@@ -174,3 +174,19 @@ The first power_down testbench took the supply current from an operating point w
 ## One code for both bands over the corners
 
 The budget gave the narrow band 0.3 % against the wide one, the movement of the bank's narrow-to-wide ratio over the corners. At the master's code the narrow cutoff lies 2.0 % higher than the wide one, relative to their targets, at ss_cold (code 3, 10.02 and 2.046 MHz) and 0.7 % lower at ff_hot (code 10, 10.09 and 2.005 MHz), against +0.3 % at tt (master testbench at 0b9f557, schematic tuner cells, filter AC with the extracted integrator 1). The cause is the unit's excess phase, which moves the wide cutoff by about 2 % per degree at 10 MHz and the narrow one by a fifth of that at 2 MHz, so the ratio of the two cutoffs follows the phase (+0.76 degrees at ss_cold, -0.57 at ff_hot) and not the bank. The master measures at DC and follows the narrow band, so this term mirrors the wide band's tracking error. Both bands stay within the cutoff limits on all 30 seeds (narrow at most 2.055 MHz, ss_cold seed 3). No change was made. The fix is the one that the tracking term already calls for, a unit whose phase at 10 MHz stays within 0.4 degrees at every corner.
+
+## Unknown outputs after reset on the gate netlist
+
+The first controller took rst_n as a synchronous reset whose branch read the state register, so that a reset during a run could keep the last code. Nothing initialised that register, so on the gate netlist the branch's test was X and the X spread into code, master_code, the analog controls and done. An RTL if-statement reads X as false and takes the idle branch, so the RTL showed nothing. The logic testbench of commit 4e4db2c, run on the gate netlist that its own synthesis script writes and compiled with the kit's cell models (Icarus, outside CI), reported all 14 outputs unknown after reset and 1,880 failures, against none on the RTL. rst_n now clears every register at once through a reset synchroniser and is released on clk. The tuned code and the banks' code reset to 6, and the state that kept a code through reset is gone, because the register that would tell power-up from a later reset is itself uninitialised at power-up. The logic testbench and its reset test run on the gate netlist as well as on the RTL, and the bench reports the sum of the two.
+
+## Bank code at auto's rise after reset
+
+In the controller of commit e38a2ac the register that selects the tuned code for the banks took auto in every idle period, including the one that starts a run. After rst_n with auto low, the rise of auto started the wait and moved the banks from the trim pins to 6 one period later, during the run (logic testbench on the RTL, "code moved from 3 to 6 during a run"). The selection again follows auto only in idle periods that start no run, so the banks keep the trim pins until done.
+
+## Decision taken as pd rose
+
+In the controller of commit e38a2ac the branch that abandons a run on pd came after the trial's decision in the same clock, and it overrode the state and done but not the tuned code. pd rising in the strobe period of the last trial therefore wrote the latch's answer into the banks' code after the bias had gone. With the comparator model answering the opposite of the true decision while unbiased, the logic testbench on that RTL ended at code 15 where 14 was nearest with the clock running, and at 14 where 15 was nearest with the clock stopped. No decision is taken now while the synchronised pd is high.
+
+## Tune edge as pd falls
+
+In the same controller a tune edge seen after the synchroniser had released pd started the trials at once, because only a run already pending went through the wait. A tune request made during pd with the clock stopped began its first trial 0.54 us after pd fell, and a tune edge 1 us after pd fell began it after 1.47 us, both inside the bias's wake, and both runs ended at code 15 (logic testbench on the RTL of e38a2ac). Between runs the wait counter now counts periods since pd fell. A tune edge starts the trials at once only when that count has reached 240, and otherwise the run waits for the rest of it.
