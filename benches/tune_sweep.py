@@ -156,11 +156,16 @@ def main():
         sys.exit(f"tune sweep: {error}")
 
     seeds = {}
+    seeded_points = {}
     for band in BANDS:
         try:
             (corner, temp, vdd, _), _ = worst(sweep, band)
         except ValueError as error:
             sys.exit(f"tune sweep: {error}")
+        if (corner, temp, vdd) in seeded_points:
+            seeds[band] = seeds[seeded_points[corner, temp, vdd]]
+            continue
+        seeded_points[corner, temp, vdd] = band
         seed_arguments = ["--corner", corner, "--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}",
                           "--samples", str(SAMPLES), "-j", "2", "--out", str(out / f"seeds_{band}")]
         commands.append(" ".join(["signoff sim", CONFIG, "master", *seed_arguments]))
