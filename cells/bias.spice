@@ -32,6 +32,13 @@ xcfc vbnc vss cap_cmim w=25u l=25u
 xmcp vbp pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u        ; no current once the mirrors are off
 xmcc vbpc pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* mirror stacks tied in power-down
+* Each stack's end node would otherwise sit between off devices only. The middle nodes of a stack
+* follow through its own channels.
+xmtr1 r1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u        ; off in operation, pA against the 10 uA branch
+xmtr2 r2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmtq1 q1 pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
 * pmos reference, both mirrors cascoded so the tree holds its ratios over corners
 xm1a r2 vbn r2b vss sg13_lv_nmos w=30u l=2u ng=6       ; 20 uA, stacked as the reference
 xm1b r2b vbn r2c vss sg13_lv_nmos w=30u l=2u ng=6
@@ -51,5 +58,8 @@ xmi u u vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3         ; input-pair replica, bod
 xrt u vcm vss rppd w=0.5u l=45u
 xrb vcm vcm_s vss rppd w=0.5u l=92.4u
 xmsv vcm_s pd_n vss vss sg13_lv_nmos w=4u l=0.13u      ; series, under 300 ohm against 53 kOhm
+* The open divider leaves vcm on the replica diode alone, so vcm is tied to vdd in power-down.
+* A tie to vss would draw about 25 uA through that diode.
+xmtv vcm pd_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u       ; 0.2 nA off at ff_hot, a few uV on the divider
 xcv vcm vss cap_cmim w=20u l=20u                       ; 0.6 pF, quiet reference for eight amplifiers
 .ends bias

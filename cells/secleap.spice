@@ -20,6 +20,20 @@ xi4 n3p n3n n4p n4n vcm4 vbp vbpc vbn vbnc band trim0 trim1 trim2 trim3 vdd vss 
 xuo n4p n4n outp outn cmco vcmo vbp vbpc vbn vbnc vdd vss ota
 xwc cmco vss cparasitic c=10f
 
+* node pairs tied to vss in power-down
+* Off in operation, each adds about 0.5 fF and 0.6 nS at ff_hot to its side, against node 1's
+* 2.4 pF and a unit's 2.7 uS.
+xtie1p inp pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtie1n inn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtie2p n2p pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtie2n n2n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtie3p n3p pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtie3n n3n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtie4p n4p pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtie4n n4n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtieop outp pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtieon outn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * bias wiring
 xwv vcmb vss cparasitic c=50f
 .ends secleap_core
@@ -37,4 +51,8 @@ xladder vr_p vr_n vr_c th_p th_n rest vcm vbp vbn vdd vss tuner_ladder
 xmaster vr_p vr_n vr_c mp mn master_code0 master_code1 master_code2 master_code3 reset chop strobe vcm vbp vbpc vbn vbnc vdd vss tuner_master
 xcomparator mp mn th_p th_n zero strobe rest comp vbp vbn vdd vss tuner_comparator
 xlogic clk rst_n tune auto pd trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 master_code0 master_code1 master_code2 master_code3 reset chop zero strobe rest done vdd vss tuner
+
+* master bank tied to vss in power-down
+xtiemp mp pd vss vss sg13_lv_nmos w=0.5u l=0.13u       ; a few uV of leakage over the 200 ns window on 33 pF
+xtiemn mn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends secleap

@@ -95,3 +95,29 @@ def test_filter_alone_ties_pd_low():
     pins = ports("secleap.spice", "secleap_core")
     assert core[-1] == "secleap_core" and len(core) == len(pins) + 2
     assert core[1 + pins.index("pd")] == "vss"
+
+
+def power_down_ties(cell, gate="pd", rail="vss", device="sg13_lv_nmos"):
+    return {fields[1] for fields in devices("secleap.spice", cell)
+            if fields[2:6] == [gate, rail, rail, device]}
+
+
+def test_every_node_pair_is_tied_in_power_down():
+    pairs = set()
+    for fields in devices("secleap.spice", "secleap_core"):
+        cell = fields[-1] if "=" not in fields[-1] else [field for field in fields if "=" not in field][-1]
+        nets = [field for field in fields[1:] if "=" not in field][:-1]
+        if cell in ("integrator", "integrator_single", "integrator1"):
+            pins = ports("integrator1.spice" if cell == "integrator1" else "integrator.spice", cell)
+            pairs |= {nets[pins.index("p")], nets[pins.index("n")]}
+        elif cell == "ota":
+            pins = ports("ota.spice", "ota")
+            pairs |= {nets[pins.index("outp")], nets[pins.index("outn")]}
+    assert len(pairs) == 10
+    assert power_down_ties("secleap_core") == pairs
+    assert power_down_ties("secleap") == {"mp", "mn"}
+
+
+def test_common_mode_reference_is_tied_to_vdd_in_power_down():
+    tree = devices("bias.spice", "bias")
+    assert ["xmtv", "vcm", "pd_n", "vdd", "vdd", "sg13_lv_pmos"] in [fields[:6] for fields in tree]
