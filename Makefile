@@ -101,7 +101,7 @@ im3-transistor: deps
 	-$(command) > $(out).log 2>&1
 	$(PYTHON) -m benches.records im3-transistor $(out) "$(command)" "$$(date -u +%F)" doc/im3.md
 
-# the filter's tone across a requested tuning run, with the whole top cell as transistors, outside CI
+# the filter's tone across a requested tuning run, analog cells as transistors and the controller co-simulated, outside CI
 tune-tone: out ?= build/records/tune_tone
 tune-tone: command = signoff sim benches/records.toml tune_tone --corner tt --samples 0 -j 1 --out $(out)
 tune-tone: deps logic

@@ -12,8 +12,10 @@ from secleap.spice import read_vectors, run
 RAMP = 1e-6
 RELEASE = 1.1e-6
 EDGE = 200e-12
-STOP = 10e-6
-WINDOW = (9e-6, 10e-6)
+# Nodes that only leakage holds settle with a time constant near 10 us after the ramp, so the current
+# is read late, within about 2 % of its value at 60 us (tt).
+STOP = 40e-6
+WINDOW = (38e-6, 40e-6)
 CLOCK = 40e6
 PERIOD = 1 / CLOCK
 CLOCK_START = 1.2e-6
@@ -66,7 +68,7 @@ cln outn 0 0.2p
 
 .control
 save vsup#branch xdut.code0 xdut.code1 xdut.code2 xdut.code3 xdut.rest
-tran 100n {stop}
+tran 200n {stop}
 let isup = -vsup#branch
 wrdata supply.dat isup v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.rest)
 rusage time

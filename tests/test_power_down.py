@@ -13,16 +13,16 @@ def near(value):
 
 
 def test_mean_current_over_the_window():
-    time = np.linspace(0, 10e-6, 101)
-    current = np.where(time < 9e-6, 5e-6, 0.1e-6)
+    time = np.linspace(0, 40e-6, 401)
+    current = np.where(time < 38e-6, 5e-6, 0.1e-6)
     assert power_down.analog_current(time, current) == near(0.1e-6)
 
 
 def test_mean_current_of_a_ramp_is_its_middle():
-    time = np.linspace(0, 10e-6, 1001)
-    current = 1e-7 * time / 10e-6
-    assert power_down.analog_current(time, current) == near(0.95e-7)
-    assert power_down.analog_current(time, -current) == near(-0.95e-7)
+    time = np.linspace(0, 40e-6, 4001)
+    current = 1e-7 * time / 40e-6
+    assert power_down.analog_current(time, current) == near(0.975e-7)
+    assert power_down.analog_current(time, -current) == near(-0.975e-7)
 
 
 def test_transient_that_stopped_early_fails():
@@ -32,14 +32,14 @@ def test_transient_that_stopped_early_fails():
 
 
 def test_window_without_points_fails():
-    time = np.array([0, 5e-6, 10e-6])
+    time = np.array([0, 20e-6, 40e-6])
     with pytest.raises(ValueError, match="fewer than two points"):
         power_down.analog_current(time, np.ones_like(time))
 
 
 def test_unequal_series_fail():
     with pytest.raises(ValueError, match="equal-length"):
-        power_down.analog_current(np.linspace(0, 10e-6, 10), np.ones(9))
+        power_down.analog_current(np.linspace(0, 40e-6, 10), np.ones(9))
 
 
 def test_code_bits_in_order():
@@ -87,4 +87,4 @@ def test_deck_holds_pd_high_and_the_clock_low_after_its_periods():
     assert "vpd pd 0 pwl(0 0 1e-06 {vdd})" in text
     assert "vclk clk 0 pulse(0 {vdd} 1.2e-06 2e-10 2e-10 1.23e-08 2.5e-08 8)" in text
     assert ".include tuner_cosim.spice" in text
-    assert "tran 100n 1e-05" in text
+    assert "tran 200n 4e-05" in text
