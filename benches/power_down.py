@@ -77,6 +77,71 @@ rusage time
 """
 
 
+# the controller alone across a power-down after a finished run
+# The comparator is held high, so the search keeps every bit and ends on code 15, which neither the
+# reset nor the trim pins give.
+HELD_STOP = 14e-6
+PD_RISE = 10.6e-6
+CLOCK_STOP = 10.8e-6
+CLOCK_RESTART = 12.2e-6
+PD_FALL = 12.4e-6
+BEFORE = 10.5e-6
+
+HOLD_DECK = """\
+* power_down_code: the controller alone, a tuning run, then pd high with the clock stopped
+.include {header}
+.include {cosim}
+
+vsup vdd 0 {{vdd}}
+vclk clk 0 pwl({clock})
+vrst rst_n 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+vpd pd 0 pwl(0 0 {pd_rise} 0 {pd_rise_end} {{vdd}} {pd_fall} {{vdd}} {pd_fall_end} 0)
+vauto auto 0 {{vdd}}
+vcomp comp 0 {{vdd}}
+xlogic clk rst_n 0 auto pd 0 0 0 0 comp code0 code1 code2 code3 m0 m1 m2 m3 reset chop zero strobe rest done vdd 0 tuner
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+cdone done 0 10f
+
+.control
+tran 5n {stop}
+wrdata code.dat v(code0) v(code1) v(code2) v(code3) v(done)
+.endc
+.end
+"""
+
+
+def clock_points(start, stop, restart, end, period=PERIOD, edge=EDGE):
+    """PWL corners of a clock that runs from start, is held low from stop and runs again from restart."""
+    points = ["0 0"]
+    for begin, finish in ((start, stop), (restart, end)):
+        k = 0
+        while begin + (k + 1) * period <= finish:
+            rise = begin + k * period
+            points += [f"{rise:.6g} 0", f"{rise + edge:.6g} {{vdd}}", f"{rise + period / 2:.6g} {{vdd}}",
+                       f"{rise + period / 2 + edge:.6g} 0"]
+            k += 1
+    return " ".join(points)
+
+
+def hold_deck(header, cosim):
+    clock = clock_points(CLOCK_START, CLOCK_STOP, CLOCK_RESTART, HELD_STOP)
+    return HOLD_DECK.format(header=header, cosim=cosim, clock=clock, release=RELEASE, release_end=RELEASE + EDGE,
+                            pd_rise=PD_RISE, pd_rise_end=PD_RISE + EDGE, pd_fall=PD_FALL, pd_fall_end=PD_FALL + EDGE,
+                            stop=HELD_STOP)
+
+
+def code_at(time, levels, moment, supply):
+    """Code on the controller's pins at a moment, from the last point at or before it."""
+    time = np.asarray(time, dtype=float)
+    index = np.searchsorted(time, moment, side="right") - 1
+    if index < 0 or moment > time[-1]:
+        raise ValueError(f"no point at {moment:.6g} s")
+    return held_code(levels[index], supply)
+
+
 def cosim_cell(root):
     """The controller's subcircuit with $ROOT written out, since nothing substitutes it in this deck."""
     path = root / COSIM_CELL
@@ -159,7 +224,23 @@ def main():
     if columns[-1, 5] < 0.9 * supply:
         sys.exit(f"rest ends at {columns[-1, 5]:.3f} V, so the tuner's analog cells are not resting")
 
+    # the tuned code across a power-down, controller alone
+    run(hold_deck(header, cosim), folder / "hold", "hold")
+    time, levels = read_vectors(folder / "hold" / "code.dat", 5)
+    try:
+        if abs(time[-1] - HELD_STOP) > 1e-12:
+            raise ValueError(f"the controller's transient ends at {time[-1]:.6g} s, not at {HELD_STOP:.6g} s")
+        tuned = code_at(time, levels[:, :4], BEFORE, supply)
+        kept = code_at(time, levels[:, :4], HELD_STOP, supply)
+    except ValueError as error:
+        sys.exit(str(error))
+
     print(f"code = {code}")
+    print(f"code_tuned = {tuned}")
+    print(f"code_after_pd = {kept}")
+    print(f"done_before_pd = {int(levels[np.searchsorted(time, BEFORE) - 1, 4] > supply / 2)}")
+    print(f"done_after_pd = {int(levels[-1, 4] > supply / 2)}")
+    print(f"code_change = {abs(kept - tuned)}")
     print(f"i_analog_ua = {analog * 1e6:.6g}")
     print(f"liberty_v = {library.voltage:.6g}")
     print(f"clocked_cells = {count}")

@@ -88,3 +88,32 @@ def test_deck_holds_pd_high_and_the_clock_low_after_its_periods():
     assert "vclk clk 0 pulse(0 {vdd} 1.2e-06 2e-10 2e-10 1.23e-08 2.5e-08 8)" in text
     assert ".include tuner_cosim.spice" in text
     assert "tran 200n 4e-05" in text
+
+
+def test_clock_runs_stops_and_runs_again():
+    points = power_down.clock_points(0.0, 50e-9, 100e-9, 125e-9, period=25e-9, edge=1e-9).split()
+    times = [float(value) for value in points[0::2]]
+    rises = [time for time, level in zip(times, points[1::2]) if level == "{vdd}"][0::2]
+    assert rises == pytest.approx([1e-9, 26e-9, 101e-9], rel=1e-9, abs=0)
+    assert times == sorted(times)
+    assert points[-1] == "0"
+
+
+def test_code_at_takes_the_last_point_before_the_moment():
+    time = np.array([0.0, 1e-6, 2e-6])
+    levels = np.array([[0, 1.2, 1.2, 0], [1.2, 1.2, 1.2, 1.2], [1.2, 0, 0, 1.2]])
+    assert power_down.code_at(time, levels, 1.5e-6, 1.2) == 15
+    assert power_down.code_at(time, levels, 0.5e-6, 1.2) == 6
+    assert power_down.code_at(time, levels, 2e-6, 1.2) == 9
+    with pytest.raises(ValueError, match="no point"):
+        power_down.code_at(time, levels, 3e-6, 1.2)
+
+
+def test_hold_deck_stops_the_clock_while_pd_is_high():
+    text = power_down.hold_deck("header.spice", "tuner_cosim.spice")
+    clock = [line for line in text.splitlines() if line.startswith("vclk")][0]
+    times = [float(value) for value in clock[len("vclk clk 0 pwl("):-1].split()[0::2]]
+    inside = [time for time in times if power_down.CLOCK_STOP < time < power_down.CLOCK_RESTART]
+    assert inside == []
+    assert power_down.CLOCK_STOP > power_down.PD_RISE and power_down.CLOCK_RESTART < power_down.PD_FALL
+    assert "vcomp comp 0 {vdd}" in text
