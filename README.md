@@ -46,7 +46,7 @@ The measured terms in the tuning loop error budget record sum to 5.35 % against 
 
 ## Power-down
 
-With pd high the bias tree's reference input is opened and clamped to vdd, every mirror gate goes to its off rail and the common-mode divider is opened, so the filter, the master unit, the ladder and the comparator carry no current. The controller keeps its registers. The power_down testbench (top cell with the controller as standard-cell transistors, supply ramp, pd high) gave 0.084 uA at tt against the 1 uA of the row power_down_current (`signoff sim signoff/secleap.toml power_down --corner tt,ss_cold`, outside CI, commit dd57c75; at ss_cold that run stopped on a time step too small and gave no figure). After pd falls, every node's common mode settles within 20 mV in 3.29 to 3.84 us over the corners, against the row startup_power_down's 20 us (`signoff sim signoff/secleap.toml startup_pd`, all five corners, commit 2e28baa, extracted integrator 1). That the tuned code survives a power-down is not yet shown by a run.
+With pd high the bias tree's reference input is opened and clamped to vdd, every mirror gate goes to its off rail and the common-mode divider is opened, so the filter, the master unit, the ladder and the comparator carry no current. Small switches tie every node pair and the master bank to vss and vcm to vdd, so no bank drifts. The controller keeps its registers, and clk must be held low while pd is high. The power_down testbench runs the top cell with the controller co-simulated, pd high and the clock held low after a supply ramp, and adds the controller's leakage from the kit's Liberty files: 0.071 uA at tt against the 1 uA of the row power_down_current, and 0.162, 0.256, 0.118 and 1.42 uA at ss_cold, ss_hot, ff_cold and ff_hot. With the clock running at 40 MHz the figure would be 45.5 uA at tt. The same testbench shows the controller keeping a finished run's code across pd (row power_down_code). After pd falls, every node's common mode settles within 20 mV in 3.29 to 3.83 us over the corners, against the row startup_power_down's 20 us (`signoff sim signoff/secleap.toml power_down` and `startup_pd`, each corner in turn, commit e48d0c6, extracted integrator 1).
 
 In `.ci/run` on a clean clone of 6a80ffc (2026-12-23, 3,801 s, 255 tests passed; schematic tuner cells, the filter's AC with the extracted integrator 1) the master testbench again picked codes 6, 3, 0, 15 and 10 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its 30 seeds gave 9.988 to 10.107 MHz wide and 1.997 to 2.050 MHz narrow, so master_wide_seeds and master_narrow_seeds were met. power_down_current gave 0.084 uA at tt and startup_power_down 3.29 to 3.84 us. The tuning transient at tt stopped at 6.725 us as it had outside CI, so the three tuning rows gave no figure. `signoff/secleap.toml`, `signoff/integrator1.toml` and `signoff/tuner_analog.toml` each ended SIGNOFF OPEN, every open item on the pending list, and the four planted faults were caught.
 

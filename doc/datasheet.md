@@ -11,7 +11,7 @@ secleap is a fourth-order Butterworth lowpass for the I or Q baseband of a recei
 | band | input | static CMOS | 0 selects the wide band (10 MHz), 1 the narrow band (2 MHz) |
 | trim0 to trim3 | input | static CMOS | binary trim code, trim3 most significant, a larger code lowers the cutoff |
 | iref | input | 10 uA into the pin | reference current of the bias tree |
-| pd | input | static CMOS | 1 powers the filter and the tuner's analog cells down, 0 for operation |
+| pd | input | static CMOS | 1 powers the filter and the tuner's analog cells down, 0 for operation; clk must be held low while pd is high |
 | clk | input | CMOS, 40 MHz | reference clock of the tuning loop |
 | rst_n | input | CMOS, sampled by clk | low resets the tuning controller, held low for at least four periods |
 | tune | input | CMOS | a rising edge with auto high starts a tuning run |
@@ -83,19 +83,26 @@ On ten fixed mismatch seeds at tt, ss_cold and ff_hot the master testbench picke
 
 ### Power-down
 
-With pd high the filter and the tuner's analog cells are turned off, and the supply current falls to leakage. The bias tree opens its reference input with a series PMOS and returns iref to vdd through a PMOS clamp, so the reference current flows back into vdd and the pin stays within a few millivolts of it. The reference node, the diode gate and the NMOS lines vbn and vbnc go to vss, the PMOS lines vbp and vbpc go to vdd, and the common-mode divider is opened at its foot. Every unit, the master unit, the ladder and the comparator then carry no current. The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. pd is a static pin.
+With pd high the filter and the tuner's analog cells are turned off, and the supply current falls to leakage. The bias tree opens its reference input with a series PMOS and returns iref to vdd through a PMOS clamp, so the reference current flows back into vdd and the pin stays within a few millivolts of it. The reference node, the diode gate and the NMOS lines vbn and vbnc go to vss, the PMOS lines vbp and vbpc go to vdd, and the common-mode divider is opened at its foot. Every unit, the master unit, the ladder and the comparator then carry no current. Minimum NMOS switches tie both sides of nodes 1 to 4, the outputs and the master bank to vss, and a PMOS ties vcm to vdd, so no bank is left to drift. They are off in operation, where each adds about 0.5 fF and under 1 nS to its node (design notes, "Nodes tied in power-down"). pd is a static pin.
 
-When pd falls the tree restarts from iref alone, as at power-up, and no other pin needs a sequence. A cutoff measurement or a tuning run should wait for the start-up time below.
+The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. clk must be held low while pd is high. Each of the controller's 43 flip-flops takes about 32 fJ of internal energy at every clock period (typical library), so a clock left running at 40 MHz draws about 45 uA, far above the power-down current.
+
+When pd falls the tree restarts from iref alone, as at power-up, and no other pin needs a sequence. The clock may start again shortly before pd falls, as in the power_down testbench. A cutoff measurement or a tuning run should wait for the start-up time below.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| supply current with pd high, uA (power_down_current at tt, power_down_current_corners) | 0.071 | no figure | 0.102 | 0.102 | 2.44 | extracted integrator 1, schematic tuner cells, controller as standard-cell transistors |
-| supply current with pd low, same testbench, uA | 2056 | no figure | 2035 | 2077 | 2086 | as above |
-| start-up from the fall of pd to 20 mV, us (startup_power_down) | 3.58 | 3.64 | 3.84 | 3.29 | 3.42 | extracted integrator 1 |
+| analog supply current with pd high and clk low, uA | 0.039 | 0.003 | 0.098 | 0.054 | 1.35 | extracted integrator 1, schematic tuner cells, controller co-simulated |
+| controller leakage, uA | 0.032 | 0.159 | 0.159 | 0.064 | 0.064 | the kit's Liberty files |
+| supply current with pd high, uA (power_down_current at tt, power_down_current_corners) | 0.071 | 0.162 | 0.256 | 0.118 | 1.42 | sum of the two above |
+| supply current with pd high and clk running at 40 MHz, uA (no row) | 45.5 | 41.0 | 41.1 | 50.2 | 51.5 | the sum above and the clock energy of the 43 flip-flops from the Liberty files |
+| code of a finished run after pd high with clk low (power_down_code) | 15 kept | 15 kept | 15 kept | 15 kept | 15 kept | controller co-simulated |
+| start-up from the fall of pd to 20 mV, us (startup_power_down) | 3.58 | 3.57 | 3.83 | 3.29 | 3.42 | extracted integrator 1 |
 
-The power_down_current row allows at most 1 uA at tt, and startup_power_down at most 20 us at every corner. The power_down testbench runs the top cell with the wide band, code 6, auto and rst_n high, and counts the reference source in the supply current. Its supply and pins ramp from zero in 1 us, the clock gives one period at 1.2 us and is then held low, and the current is averaged from 9 to 10 us. The startup_pd testbench runs secleap_core with DC supplies in the narrow band at code 15, as the start-up testbench does, holds pd high until 2 us and measures from the fall of pd. Both ran with `signoff sim signoff/secleap.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit 2e28baa on 2026-12-23, with integrator 1 extracted and the other cells as schematics.
+The power_down_current row allows at most 1 uA at tt, power_down_code no change of the code, and startup_power_down at most 20 us at every corner. Every figure of the table comes from `signoff sim signoff/secleap.toml power_down --corner CORNER --samples 0 -j 1` and the same command for startup_pd, run at each corner one at a time at commit e48d0c6 on 2026-12-23.
 
-At tt the current with pd low agrees with the power row's 2.47 mW (2.06 mA at 1.2 V). The figures in the table above come from the first form of the testbench, which started from an operating point with DC supplies. At ss_cold that operating point was still in gmin stepping after 30 minutes and gave no figure, so the testbench now starts from a supply ramp, which gave 0.084 uA at tt (`signoff sim signoff/secleap.toml power_down --corner tt,ss_cold`, outside CI, commit dd57c75). In CI on a clean clone of 6a80ffc the ramped testbench gave 0.084 uA at tt, 0.112 uA at ff_cold and 2.44 uA at ff_hot, and stopped on a time step too small at ss_cold (0.62 us, at the filter's input node) and at ss_hot (1.20 us, at iref), so the current at those two corners is not known with this form of the testbench. The filter alone (startup_pd before the fall of pd, same run) draws 0.045 uA at tt, 0.009 uA at ss_cold and 0.99 uA at ff_hot, so at ff_hot about 1.4 uA of the 2.44 uA is in the tuner's cells and the controller.
+The power_down testbench runs the top cell in the wide band with auto high and the trim pins low. Its supply, reference and pd ramp from zero in 1 us, rst_n rises at 1.1 us, the clock gives eight periods from 1.2 us and is then held low, and the analog supply current, the reference source included, is averaged from 38 to 40 us, once the nodes that only leakage holds have settled. The banks must then hold the controller's default code 6, which the trim pins cannot give. The controller's gate netlist runs in Icarus inside the transient, so its own current is not in the supply. Its leakage is the sum of cell_leakage_power over the 179 cells of the gate netlist, divided by the library's supply: the typical library (1.20 V, 25 C) at tt, the slow one (1.08 V, 125 C) at the ss corners and the fast one (1.32 V, -40 C) at the ff corners. The slow library therefore overstates the leakage at ss_cold, and the fast one understates it at ff_hot. The clocked figure adds, for every clocked cell, the rise and fall internal energy of its clock pin at the shortest transition and the lightest load of the table, times 40 MHz and divided by the supply. The charge of the clock pins themselves comes from the clock's driver and is not counted. A second deck runs the controller alone through a finished run, with the comparator held high so that the search ends on code 15 (done 8.65 us after rst_n at tt), raises pd, holds the clock low for 1.4 us, restarts it and lowers pd, and the code must be unchanged at the end.
+
+The startup_pd testbench runs secleap_core with DC supplies in the narrow band at code 15, as the start-up testbench does, holds pd high until 2 us and measures from the fall of pd. With pd high the filter alone draws 0.052 uA at tt, 0.004 uA at ss_cold and 1.30 uA at ff_hot in that testbench. At tt the current with pd low is 1.83 mA there, with the tuner's master unit absent.
 
 ## Characteristics
 
@@ -231,4 +238,4 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## What has not been run
 
-Integrator 1 and the tuner's analog cells (tuner_analog) are drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The tuning and master rows still run on the schematic tuner cells, and tuner_analog's own row is missed on its extraction until k is set from the drawn master. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, at ss_hot and ss_cold for the headroom, and at tt, ss_cold and ff_hot for the master testbench, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22 for the filter's blocks, and every row was met there, as the Crossings document records. The master, the comparator and the tuning run have not been run at the crossings. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run gives no figure at any corner: it stops on a time step too small during the supply ramp at ss_cold and ff_cold, at a clock edge at ss_hot and, with the power-down switches in the tree, at tt, and ff_hot was not run to its end. The record of the filter's tone across a requested run (`make tune-tone`) stopped the same way at 2.4 us. The comparator's own testbench (`benches/comparator.py`) runs outside CI. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate. The power-down current has no figure at ss_cold, and no run shows the tuned code across a power-down.
+Integrator 1 and the tuner's analog cells (tuner_analog) are drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The tuning and master rows still run on the schematic tuner cells, and tuner_analog's own row is missed on its extraction until k is set from the drawn master. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, at ss_hot and ss_cold for the headroom, and at tt, ss_cold and ff_hot for the master testbench, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22 for the filter's blocks, and every row was met there, as the Crossings document records. The master, the comparator and the tuning run have not been run at the crossings. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run gives no figure at any corner: it stops on a time step too small during the supply ramp at ss_cold and ff_cold, at a clock edge at ss_hot and, with the power-down switches in the tree, at tt, and ff_hot was not run to its end. The record of the filter's tone across a requested run (`make tune-tone`) stopped the same way at 2.4 us. The comparator's own testbench (`benches/comparator.py`) runs outside CI. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate. The power-down current and the code kept across a power-down come from runs with the controller co-simulated, so the controller's own current there is taken from the Liberty files and is not simulated.

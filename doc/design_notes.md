@@ -174,3 +174,45 @@ The first power_down testbench took the supply current from an operating point w
 ## One code for both bands over the corners
 
 The budget gave the narrow band 0.3 % against the wide one, the movement of the bank's narrow-to-wide ratio over the corners. At the master's code the narrow cutoff lies 2.0 % higher than the wide one, relative to their targets, at ss_cold (code 3, 10.02 and 2.046 MHz) and 0.7 % lower at ff_hot (code 10, 10.09 and 2.005 MHz), against +0.3 % at tt (master testbench at 0b9f557, schematic tuner cells, filter AC with the extracted integrator 1). The cause is the unit's excess phase, which moves the wide cutoff by about 2 % per degree at 10 MHz and the narrow one by a fifth of that at 2 MHz, so the ratio of the two cutoffs follows the phase (+0.76 degrees at ss_cold, -0.57 at ff_hot) and not the bank. The master measures at DC and follows the narrow band, so this term mirrors the wide band's tracking error. Both bands stay within the cutoff limits on all 30 seeds (narrow at most 2.055 MHz, ss_cold seed 3). No change was made. The fix is the one that the tracking term already calls for, a unit whose phase at 10 MHz stays within 0.4 degrees at every corner.
+
+## Nodes tied in power-down
+
+With pd high every mirror of the units and of the tuner's cells is off, so the node pairs and the banks on them were held by nothing but the junctions and the off channels that touch them. Each node could drift for microseconds after pd rose, and a bank of tens of picofarads on a femtoampere path is close to singular in an operating point. The check of the powered-down top cell (`benches/floating.py`, run as `signoff sim benches/records.toml floating --corner ss_cold --samples 0 -j 1`, extracted integrator 1) solves an operating point with pd high and the controller's outputs held at the levels it keeps then, and lists every node that no resistor and no conducting channel (gate at least 0.3 V beyond the nearer terminal) joins to a rail. On the cells of commit d2bcf05 it listed 242 nodes, among them both sides of nodes 1 to 4, the outputs and the master bank (mp, mn), each unit's common-mode sense node behind its averaging resistors, the master unit's outputs behind the closed chopper switches, and the tree's mirror stacks. The vcm line was held only through the replica diode of the open divider, whose source-gate voltage had fallen to 0.31 V.
+
+Small switches, off in operation, now tie these nets while pd is high:
+
+| switch | cell | tied to | nets it holds |
+|---|---|---|---|
+| xtie1p, xtie1n | secleap_core | vss, gate pd | inp, inn (node 1 and bank 1), through the averaging resistors the sense nodes of U1d and U2b |
+| xtie2p, xtie2n | secleap_core | vss, gate pd | n2p, n2n and bank 2, the sense nodes of U1f and U3b |
+| xtie3p, xtie3n | secleap_core | vss, gate pd | n3p, n3n and bank 3, the sense nodes of U2f and U4b |
+| xtie4p, xtie4n | secleap_core | vss, gate pd | n4p, n4n and bank 4, the sense node of U3f |
+| xtieop, xtieon | secleap_core | vss, gate pd | outp, outn, the sense node of U4o |
+| xtiemp, xtiemn | secleap | vss, gate pd | mp, mn and the master bank, through the chopper's straight switches (chop low) the master unit's outputs and its sense node |
+| xmtv | bias | vdd, gate pd_n | vcm with every unit's vcm pin, the replica node u and vcm_s, the ladder's string (vr_p, vr_c, vr_n, th_p, th_n), the master's inputs through the hold switches and the comparator's bottom plates through the sample switches |
+| xmtr1, xmtr2 | bias | vss, gate pd | r1 and r2, the drain ends of the two nmos mirror stacks |
+| xmtq1 | bias | vdd, gate pd_n | q1, the drain end of the pmos mirror stack |
+
+vcm goes to vdd and not to vss, because a tie to vss would draw a steady current from vdd through the replica diode and the upper divider resistor. At vdd the diode carries nothing, and every junction on the line (ladder switches, vcm_s, the master's input switches) stays at zero or reverse bias. Every nmos tie is 0.5/0.13 um and the vcm tie 0.5/0.5 um. Off, as in operation, the nmos tie leaks 0.40 nA at ff_hot with 0.55 nS and 0.47 fF seen from a 0.37 V node, against a unit's 2.7 uS a side and node 1's smallest bank of 2.4 pF a side, so it adds about 0.02 % of the conductance and 0.02 % of the capacitance (`signoff sim benches/records.toml tie_switch` at tt and ff_hot; 0.007 nS and 0.48 fF at tt). The vcm tie leaks 0.20 nA into the divider's 17 kOhm at ff_hot, a few microvolts. The master bank's leakage over the 200 ns window moves Vd by a few microvolts.
+
+After the ties the check lists 188 nodes (commit 62f4bd1, same command) and none of the tied nets. Every node left is held by the leakage of the devices around it, as the inner nodes of a stack are in operation, and none of them can take a tie without a change to a drawn cell or to the schematic that it matches:
+
+| nodes left to leakage | where | held by |
+|---|---|---|
+| fold nodes fn, fp, pair sources sp, sn, output-branch sources tn, tp, the error amplifier's tail et and its diode node ed | every unit (inside integrator1 as xua_*, xub_* and unlabelled nets), the master unit | the off sinks and cascodes towards the tied outputs, the off tails and sources towards vdd |
+| cmc of each integrator, cmco, the master's cmc | integrator, integrator1, secleap_core, tuner_master | the error amplifier's diode-connected nmos, below its threshold |
+| bottom plates of the bank bits that are off, the band section's plates, the nand stacks of the band and trim gates | every capbank, the master bank | the off switch junctions to the tied top plates and to vss |
+| r1b, r1c, r2b, r2c, q1b | bias | the channels of their own stacks, whose ends are tied |
+| top_s, bot_s | tuner_ladder | the off source and the off rest switch |
+| stage sources and tails, level_s, latch_tail, latch_source, stack_b, stack_c, and latch_p, latch_n (through the zero switches near the top of their range) | tuner_comparator | the off tails and rest switches |
+| px1, pix1 | tuner_master | the series pmos of its control gates, as in operation |
+
+The filter kept every row that was rerun at tt after the ties (schematic cells, extracted integrator 1, `signoff sim signoff/secleap.toml BENCH --corner tt --samples 0 -j 1`, before at d2bcf05 and after with the ties of 3c8042d): function -0.159 dB before and after, wide cutoff 10.0597 and 10.0592 MHz at code 6, narrow 2.0182 MHz both, passband deviation 0.2748 and 0.2749 dB, attenuation 25.641 and 25.643 dB, largest step 3.777 % both, cmfb phase margin 71.62 and 71.64 degrees, start-up 4.016 us both, start-up from pd 3.582 and 3.578 us, and headroom at ss_hot 18.6 mV both.
+
+## Power-down transient at the slow corners
+
+The power_down testbench with the controller as 2,204 standard-cell transistors stopped on a time step too small at ss_cold (0.62 us, the filter's input node named) and at ss_hot (1.20 us, iref named). With the controller co-simulated in Icarus, the same ramp runs to its end at every corner, and it also did so on the cells of d2bcf05 without the ties (ss_cold, 0.0052 uA, `signoff sim` outside CI on that commit with the new testbench copied in). The stops came from the controller's transistors and not from the floating nodes. The ties stay, because they remove the drift and the near-singular operating point.
+
+## Power-down current read while still settling
+
+The supply current with pd high still fell by about 3 % a microsecond at 10 us after the ramp (0.0489 uA at 9 us and 0.0473 uA at 10 us at tt), because the nodes that only leakage holds settle with a time constant near 10 us. A 60 us run of the same deck at tt gave 0.0411 uA at 20 us, 0.0389 uA at 40 us and 0.0384 uA at 60 us, so the testbench now averages the current from 38 to 40 us, which costs about 20 s a corner.
