@@ -145,6 +145,21 @@ def common_mode_drift_mv(time, levels, start, reference_stop):
     return drift
 
 
+def common_mode_departure_at(time, levels, start, reference_stop):
+    """For each node, the time of the largest departure that common_mode_drift_mv reports."""
+    time = np.asarray(time, dtype=float)
+    before = (time >= start) & (time < reference_stop)
+    after = time >= reference_stop
+    if not before.any() or not after.any():
+        raise ValueError("the record needs samples both before and after the reference's end")
+    moments = {}
+    for name, (positive, negative) in levels.items():
+        common = (np.asarray(positive) + np.asarray(negative)) / 2
+        departure = common[after] - np.mean(common[before])
+        moments[name] = float(time[after][np.argmax(np.abs(departure))])
+    return moments
+
+
 def main():
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -174,15 +189,20 @@ def main():
     change, reference = largest_change_pct(amplitudes, REFERENCE[1])
     levels = {name: (columns[:, 2 + 2 * k], columns[:, 3 + 2 * k]) for k, name in enumerate(NODES)}
     drift = common_mode_drift_mv(time, levels, REFERENCE[0], REFERENCE[1])
+    moments = common_mode_departure_at(time, levels, REFERENCE[0], REFERENCE[1])
 
     print(f"done_first_us = {(rises[0] - tuning.RELEASE) * 1e6:.6g}")
     print(f"done_request_us = {(rises[1] - REQUEST) * 1e6:.6g}")
+    print(f"done_first_at_us = {rises[0] * 1e6:.6g}")
+    print(f"done_request_at_us = {rises[1] * 1e6:.6g}")
     print(f"tone_ua = {reference * 1e6:.6g}")
     print(f"tone_change_pct = {change:.6g}")
     for begin, amplitude in amplitudes:
         print(f"tone_ua_{begin * 1e6:.0f}us = {amplitude * 1e6:.6g}")
     for name, value in drift.items():
         print(f"cm_drift_mv_{name.replace(' ', '')} = {value:.6g}")
+    for name, value in moments.items():
+        print(f"cm_drift_at_us_{name.replace(' ', '')} = {value * 1e6:.6g}")
 
 
 FAILED = """\
@@ -221,11 +241,18 @@ def record(out, command, date, commit, output):
         Path(output).write_text(FAILED.format(date=date, commit=commit, command=command,
                                               reason=lines[0] if lines else "the command printed nothing"))
         raise SystemExit(f"{log} lacks {', '.join(missing)}, and the record says so")
+    def moment(node):
+        value = found.get(f"cm_drift_at_us_{node}")
+        return "not recorded" if value is None else f"{value:.3g} us"
+
     periods = sorted((name, value) for name, value in found.items() if name.startswith("tone_ua_"))
     drifts = [(name, value) for name, value in found.items() if name.startswith("cm_drift_mv_")]
     rows = "\n".join(f"| {name[8:-2]} us | {value:.4g} uA |" for name, value in
                      sorted(periods, key=lambda item: float(item[0][8:-2])))
-    drift_rows = "\n".join(f"| {name[12:]} | {value:+.3g} mV |" for name, value in drifts)
+    drift_rows = "\n".join(f"| {name[12:]} | {value:+.3g} mV | {moment(name[12:])} |" for name, value in drifts)
+    ends = ""
+    if "done_first_at_us" in found and "done_request_at_us" in found:
+        ends = f" (done rose at {found['done_first_at_us']:.4g} and {found['done_request_at_us']:.4g} us)"
     text = f"""# Tone across a tuning run
 
 This page is written by benches/tune_tone.py from the output of `make tune-tone`.
@@ -243,7 +270,7 @@ Run on {date} at commit {commit} with `make tune-tone`, which executes the comma
     {command}
 
 The power-up run ended {found['done_first_us']:.3g} us after rst_n and the requested run \
-{found['done_request_us']:.3g} us after the tune edge. The tone's amplitude over the reference periods \
+{found['done_request_us']:.3g} us after the tune edge{ends}. The tone's amplitude over the reference periods \
 (4 to 7 us, before the power-up run's trials) is {found['tone_ua']:.4g} uA, and the largest change of any \
 later period against it is {found['tone_change_pct']:+.3g} %.
 
@@ -253,8 +280,8 @@ later period against it is {found['tone_change_pct']:+.3g} %.
 
 Largest departure of each node's common mode after 7 us from its mean over the reference periods:
 
-| node | departure |
-|---|---|
+| node | departure | at |
+|---|---|---|
 {drift_rows}
 """
     Path(output).write_text(text)

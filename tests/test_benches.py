@@ -390,8 +390,11 @@ def test_common_mode_drift_of_each_node():
     drift = tune_tone.common_mode_drift_mv(time, levels, 0.0, 2.0)
     assert drift["a"] == pytest.approx(-20.0)
     assert drift["b"] == pytest.approx(10.0)
+    assert tune_tone.common_mode_departure_at(time, levels, 0.0, 2.0) == {"a": 3.0, "b": 4.0}
     with pytest.raises(ValueError):
         tune_tone.common_mode_drift_mv(time, levels, 0.0, 10.0)
+    with pytest.raises(ValueError):
+        tune_tone.common_mode_departure_at(time, levels, 0.0, 10.0)
 
 
 def test_tone_record_without_figures_says_so_and_fails(tmp_path):
@@ -406,3 +409,21 @@ def test_tone_record_without_figures_says_so_and_fails(tmp_path):
     assert "Timestep too small; time = 2.4e-06" in output.read_text()
     with pytest.raises(SystemExit):
         tune_tone.record(tmp_path / "none", "make tune-tone", "2026-12-23", "abc1234", output)
+
+
+def test_tone_record_gives_each_departure_with_its_time(tmp_path):
+    from benches import tune_tone
+    folder = tmp_path / "spec" / "tune_tone" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        "done_first_us = 8.5762\ndone_request_us = 2.5512\ndone_first_at_us = 9.6762\ndone_request_at_us = 12.8012\n"
+        "tone_ua = 14.731\ntone_change_pct = -0.018141\ntone_ua_4us = 14.73\ntone_ua_10us = 14.729\n"
+        "cm_drift_mv_node1 = -25.659\ncm_drift_mv_output = 3.5\ncm_drift_at_us_node1 = 10.02\ncm_drift_at_us_output = 13.4\n")
+    output = tmp_path / "tone.md"
+    tune_tone.record(tmp_path, "make tune-tone", "2026-12-23", "abc1234", output)
+    text = output.read_text()
+    assert "| node1 | -25.7 mV | 10 us |" in text
+    assert "| output | +3.5 mV | 13.4 us |" in text
+    assert "done rose at 9.676 and 12.8 us" in text
+    assert "-0.0181 %" in text
+    assert text.index("| 4 us |") < text.index("| 10 us |")

@@ -114,7 +114,7 @@ The other targets are listed below. The last seven run outside CI, and their res
 | `make im3` | the model's two-tone IM3 record in both bands at the five corners |
 | `make im3-transistor` | one IM3 point on the transistors (wide band, tt, code 6) for comparison with the model, recorded in the IM3 record |
 | `make budget` | the tuning loop's error budget term by term from transistor runs, recorded in the tuning loop error budget record |
-| `make tune-tone` | the filter's 1 MHz tone and node common modes across the power-up run and one requested tuning run, whole top cell as transistors at tt, recorded in the tone record |
+| `make tune-tone` | the filter's 1 MHz tone and node common modes across the power-up run and one requested tuning run at tt, analog cells as transistors and the controller co-simulated, recorded in the tone record |
 
 While designing, one testbench at one corner runs with `signoff sim signoff/secleap.toml BENCH --corner tt`.
 
