@@ -238,4 +238,4 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## What has not been run
 
-Integrator 1 and the tuner's analog cells (tuner_analog) are drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The tuning and master rows still run on the schematic tuner cells, and tuner_analog's own row is missed on its extraction until k is set from the drawn master. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, at ss_hot and ss_cold for the headroom, and at tt, ss_cold and ff_hot for the master testbench, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22 for the filter's blocks, and every row was met there, as the Crossings document records. The master, the comparator and the tuning run have not been run at the crossings. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run gives no figure at any corner: it stops on a time step too small during the supply ramp at ss_cold and ff_cold, at a clock edge at ss_hot and, with the power-down switches in the tree, at tt, and ff_hot was not run to its end. The record of the filter's tone across a requested run (`make tune-tone`) stopped the same way at 2.4 us. The comparator's own testbench (`benches/comparator.py`) runs outside CI. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate. The power-down current and the code kept across a power-down come from runs with the controller co-simulated, so the controller's own current there is taken from the Liberty files and is not simulated.
+Integrator 1 and the tuner's analog cells (tuner_analog) are drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The tuning and master rows still run on the schematic tuner cells, and tuner_analog's own row is missed on its extraction until k is set from the drawn master. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, at ss_hot and ss_cold for the headroom, and at tt, ss_cold and ff_hot for the master testbench, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22 for the filter's blocks, and every row was met there, as the Crossings document records. The master, the comparator and the tuning run have not been run at the crossings. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run gives no figure at any corner: it stops on a time step too small during the supply ramp at ss_cold and ff_cold, at a clock edge at ss_hot and, with the power-down switches in the tree, at tt, and ff_hot was not run to its end. The record of the filter's tone across a requested run (`make tune-tone`, controller co-simulated, commit eefd002) ran once, at tt only. The tone's amplitude moved by at most 0.018 %, and every node's common mode fell by up to 28 mV against its level before the trials for about half a microsecond after the tune request woke the ladder and the comparator (design notes, "Common modes moved by the tuner's rest switches"). The comparator's own testbench (`benches/comparator.py`) runs outside CI. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate. The power-down current and the code kept across a power-down come from runs with the controller co-simulated, so the controller's own current there is taken from the Liberty files and is not simulated.

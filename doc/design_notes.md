@@ -216,3 +216,9 @@ The power_down testbench with the controller as 2,204 standard-cell transistors 
 ## Power-down current read while still settling
 
 The supply current with pd high still fell by about 3 % a microsecond at 10 us after the ramp (0.0489 uA at 9 us and 0.0473 uA at 10 us at tt), because the nodes that only leakage holds settle with a time constant near 10 us. A 60 us run of the same deck at tt gave 0.0411 uA at 20 us, 0.0389 uA at 40 us and 0.0384 uA at 60 us, so the testbench now averages the current from 38 to 40 us, which costs about 20 s a corner.
+
+## Common modes moved by the tuner's rest switches
+
+The tone record at tt (`make tune-tone`, controller co-simulated) shows the output tone unchanged to within 0.02 % across the power-up run and the requested run, but every node's common mode moves by up to about 25 mV around the end of each run and around the tune request. A copy of the record's deck with the bias lines saved (tt, to 11 us, outside CI, cells of commit 62f4bd1) placed the cause. The banks' code stays 6 throughout, so no bank switches. When done and rest rise at 9.676 us, vbpc steps up by 6.6 mV, vbn falls by 2.2 mV, vcm moves by 2 to 4 mV and node 1's common mode rises by 9 mV. When rest falls at the tune request (10.25 us), vbpc falls by about 6 mV and vcm by 10 mV, node 1's common mode falls by 18 mV (501.5 mV at 10.4 us against 519.5 mV before), and it is back by 10.9 us. The ladder's centre is tied to vcm through a short rppd, its taps carry 0.95 pF each, and its mirrors and the comparator's tails sit on vbp and vbn, so opening and closing their branches at rest moves the filter's common-mode reference and its cascode line. The differential signal does not move.
+
+No fix was made, because the ladder and the comparator are drawn in tuner_analog. Keeping the ladder's string current flowing while it rests (steered into a dummy branch instead of opened), or giving the ladder a vcm of its own, would remove the largest part. At ss_hot the least headroom is 18.6 mV, about the size of this dip, so a cascode may come close to triode for a few hundred nanoseconds at each tune request there; no run has checked that corner.
