@@ -11,7 +11,7 @@ secleap is a fourth-order Butterworth lowpass for the I or Q baseband of a recei
 | band | input | static CMOS | 0 selects the wide band (10 MHz), 1 the narrow band (2 MHz) |
 | trim0 to trim3 | input | static CMOS | binary trim code, trim3 most significant, a larger code lowers the cutoff |
 | iref | input | 10 uA into the pin | reference current of the bias tree |
-| pd | input | static CMOS | 1 powers the filter and the tuner's analog cells down, 0 for operation; clk must be held low while pd is high |
+| pd | input | static CMOS | 1 powers the filter and the tuner's analog cells down, 0 for operation, and clk must be held low while pd is high |
 | clk | input | CMOS, 40 MHz | reference clock of the tuning loop |
 | rst_n | input | CMOS, sampled by clk | low resets the tuning controller, held low for at least four periods |
 | tune | input | CMOS | a rising edge with auto high starts a tuning run |

@@ -193,7 +193,7 @@ Small switches, off in operation, now tie these nets while pd is high:
 | xmtr1, xmtr2 | bias | vss, gate pd | r1 and r2, the drain ends of the two nmos mirror stacks |
 | xmtq1 | bias | vdd, gate pd_n | q1, the drain end of the pmos mirror stack |
 
-vcm goes to vdd and not to vss, because a tie to vss would draw a steady current from vdd through the replica diode and the upper divider resistor. At vdd the diode carries nothing, and every junction on the line (ladder switches, vcm_s, the master's input switches) stays at zero or reverse bias. Every nmos tie is 0.5/0.13 um and the vcm tie 0.5/0.5 um. Off, as in operation, the nmos tie leaks 0.40 nA at ff_hot with 0.55 nS and 0.47 fF seen from a 0.37 V node, against a unit's 2.7 uS a side and node 1's smallest bank of 2.4 pF a side, so it adds about 0.02 % of the conductance and 0.02 % of the capacitance (`signoff sim benches/records.toml tie_switch` at tt and ff_hot; 0.007 nS and 0.48 fF at tt). The vcm tie leaks 0.20 nA into the divider's 17 kOhm at ff_hot, a few microvolts. The master bank's leakage over the 200 ns window moves Vd by a few microvolts.
+vcm goes to vdd and not to vss, because a tie to vss would draw a steady current from vdd through the replica diode and the upper divider resistor. At vdd the diode carries nothing, and every junction on the line (ladder switches, vcm_s, the master's input switches) stays at zero or reverse bias. Every nmos tie is 0.5/0.13 um and the vcm tie 0.5/0.5 um. Off, as in operation, the nmos tie leaks 0.40 nA at ff_hot with 0.55 nS and 0.47 fF seen from a 0.37 V node, against a unit's 2.7 uS a side and node 1's smallest bank of 2.4 pF a side, so it adds about 0.02 % of the conductance and 0.02 % of the capacitance (`signoff sim benches/records.toml tie_switch` at tt and ff_hot, which gives 0.007 nS and 0.48 fF at tt). The vcm tie leaks 0.20 nA into the divider's 17 kOhm at ff_hot, a few microvolts. The master bank's leakage over the 200 ns window moves Vd by a few microvolts.
 
 After the ties the check lists 188 nodes (commit 62f4bd1, same command) and none of the tied nets. Every node left is held by the leakage of the devices around it, as the inner nodes of a stack are in operation, and none of them can take a tie without a change to a drawn cell or to the schematic that it matches:
 
@@ -221,4 +221,4 @@ The supply current with pd high still fell by about 3 % a microsecond at 10 us a
 
 The tone record at tt (`make tune-tone`, controller co-simulated) shows the output tone unchanged to within 0.02 % across the power-up run and the requested run, but every node's common mode moves by up to about 25 mV around the end of each run and around the tune request. A copy of the record's deck with the bias lines saved (tt, to 11 us, outside CI, cells of commit 62f4bd1) placed the cause. The banks' code stays 6 throughout, so no bank switches. When done and rest rise at 9.676 us, vbpc steps up by 6.6 mV, vbn falls by 2.2 mV, vcm moves by 2 to 4 mV and node 1's common mode rises by 9 mV. When rest falls at the tune request (10.25 us), vbpc falls by about 6 mV and vcm by 10 mV, node 1's common mode falls by 18 mV (501.5 mV at 10.4 us against 519.5 mV before), and it is back by 10.9 us. The ladder's centre is tied to vcm through a short rppd, its taps carry 0.95 pF each, and its mirrors and the comparator's tails sit on vbp and vbn, so opening and closing their branches at rest moves the filter's common-mode reference and its cascode line. The differential signal does not move.
 
-No fix was made, because the ladder and the comparator are drawn in tuner_analog. Keeping the ladder's string current flowing while it rests (steered into a dummy branch instead of opened), or giving the ladder a vcm of its own, would remove the largest part. At ss_hot the least headroom is 18.6 mV, about the size of this dip, so a cascode may come close to triode for a few hundred nanoseconds at each tune request there; no run has checked that corner.
+No fix was made, because the ladder and the comparator are drawn in tuner_analog. Keeping the ladder's string current flowing while it rests (steered into a dummy branch instead of opened), or giving the ladder a vcm of its own, would remove the largest part. At ss_hot the least headroom is 18.6 mV, about the size of this dip, so a cascode may come close to triode for a few hundred nanoseconds at each tune request there. No run has checked that corner.
