@@ -1,5 +1,6 @@
 """The filter's output tone and node common modes across the power-up run and one requested run of the
-tuning loop, with the whole top cell as transistors, and the record written from that run."""
+tuning loop, with the top cell's analog cells as transistors and the controller co-simulated, and the
+record written from that run."""
 import argparse
 import os
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import tuning
+from benches import power_down, tuning
 from secleap.spice import read_vectors, run, values
 
 TONE = 1e6
@@ -27,10 +28,9 @@ DECK = """\
 * tune_tone: a 1 MHz tone through the filter across two runs of the tuning loop
 .include {header}
 .include {netlist}
-.include {cells}
-.include {logic}
 .include {root}/cells/integrator.spice
 .include {root}/cells/secleap.spice
+.include {cosim}
 
 * The record judges a change of about a percent, so this transient takes the tuning run's options.
 .options reltol=1e-3
@@ -49,9 +49,8 @@ csn inn 0 0.2p
 
 * reference clock and pins, as in the tuning run
 vclk clk_drive 0 pulse(0 {{vdd}} {clock_start} {edge} {edge} {high} {period})
-rclk clk_drive clk_ref {clock_ohms}
-xclkbuf clk clk_ref vdd 0 sg13g2_buf_4
-cclk clk_ref 0 0.2p
+rclk clk_drive clk {clock_ohms}
+cclk clk 0 0.2p
 vrst rst_drive 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 rrst rst_drive rst_n {logic_ohms}
 vauto auto_drive 0 pwl(0 0 {ramp} {{vdd}})
@@ -82,11 +81,11 @@ rusage time
 """
 
 
-def deck(header, netlist, cells, logic, root):
+def deck(header, netlist, cosim, root):
     pins = [pin for pair in NODES.values() for pin in pair]
     levels = " ".join(f"v({pin})" for pin in pins)
     saved = " ".join(["vlp#branch", "vln#branch", "done", *pins])
-    return DECK.format(header=header, netlist=netlist, cells=cells, logic=logic, root=root, ramp=tuning.RAMP,
+    return DECK.format(header=header, netlist=netlist, cosim=cosim, root=root, ramp=tuning.RAMP,
                        tone=TONE, tone_start=TONE_START, clock_start=tuning.CLOCK_START, edge=tuning.EDGE,
                        high=tuning.PERIOD / 2 - tuning.EDGE, period=tuning.PERIOD, clock_ohms=tuning.CLOCK_OHMS,
                        release=tuning.RELEASE, release_end=tuning.RELEASE + tuning.EDGE,
@@ -146,18 +145,34 @@ def common_mode_drift_mv(time, levels, start, reference_stop):
     return drift
 
 
+def common_mode_departure_at(time, levels, start, reference_stop):
+    """For each node, the time of the largest departure that common_mode_drift_mv reports."""
+    time = np.asarray(time, dtype=float)
+    before = (time >= start) & (time < reference_stop)
+    after = time >= reference_stop
+    if not before.any() or not after.any():
+        raise ValueError("the record needs samples both before and after the reference's end")
+    moments = {}
+    for name, (positive, negative) in levels.items():
+        common = (np.asarray(positive) + np.asarray(negative)) / 2
+        departure = common[after] - np.mean(common[before])
+        moments[name] = float(time[after][np.argmax(np.abs(departure))])
+    return moments
+
+
 def main():
     root = Path.cwd().resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / tuning.STANDARD_CELLS
-    logic = root / tuning.LOGIC_NETLIST
-    for path in (cells, logic):
-        if not path.is_file():
-            sys.exit(f"missing {path}; make logic writes the controller's netlist")
+    if not (root / power_down.COSIM_MODEL).is_file():
+        sys.exit(f"missing {root / power_down.COSIM_MODEL}; make logic writes the controller's compiled model")
 
-    run(deck(header, netlist, cells, logic, root), folder, "run")
+    # This deck is written here, where nothing substitutes $ROOT, so the subcircuit gets the real path.
+    folder.mkdir(parents=True, exist_ok=True)
+    cosim = folder / "tuner_cosim.spice"
+    cosim.write_text(power_down.cosim_cell(root))
+    run(deck(header, netlist, cosim, root), folder, "run")
     time, columns = read_vectors(folder / "tone.dat", 2 + 2 * len(NODES))
     if abs(time[-1] - STOP) > 1e-12:
         sys.exit(f"the transient ends at {time[-1]:.6g} s, not at {STOP:.6g} s")
@@ -174,15 +189,20 @@ def main():
     change, reference = largest_change_pct(amplitudes, REFERENCE[1])
     levels = {name: (columns[:, 2 + 2 * k], columns[:, 3 + 2 * k]) for k, name in enumerate(NODES)}
     drift = common_mode_drift_mv(time, levels, REFERENCE[0], REFERENCE[1])
+    moments = common_mode_departure_at(time, levels, REFERENCE[0], REFERENCE[1])
 
     print(f"done_first_us = {(rises[0] - tuning.RELEASE) * 1e6:.6g}")
     print(f"done_request_us = {(rises[1] - REQUEST) * 1e6:.6g}")
+    print(f"done_first_at_us = {rises[0] * 1e6:.6g}")
+    print(f"done_request_at_us = {rises[1] * 1e6:.6g}")
     print(f"tone_ua = {reference * 1e6:.6g}")
     print(f"tone_change_pct = {change:.6g}")
     for begin, amplitude in amplitudes:
         print(f"tone_ua_{begin * 1e6:.0f}us = {amplitude * 1e6:.6g}")
     for name, value in drift.items():
         print(f"cm_drift_mv_{name.replace(' ', '')} = {value:.6g}")
+    for name, value in moments.items():
+        print(f"cm_drift_at_us_{name.replace(' ', '')} = {value * 1e6:.6g}")
 
 
 FAILED = """\
@@ -190,8 +210,8 @@ FAILED = """\
 
 This page is written by benches/tune_tone.py from the output of `make tune-tone`.
 
-The whole top cell runs as transistors at tt, with a 1 MHz tone of 15 uA peak from 3 us, through the power-up \
-run of the tuning loop and one requested run.
+The top cell runs at tt with its analog cells as transistors and the controller's gate netlist co-simulated, \
+with a 1 MHz tone of 15 uA peak from 3 us, through the power-up run of the tuning loop and one requested run.
 
 ## Results
 
@@ -221,18 +241,25 @@ def record(out, command, date, commit, output):
         Path(output).write_text(FAILED.format(date=date, commit=commit, command=command,
                                               reason=lines[0] if lines else "the command printed nothing"))
         raise SystemExit(f"{log} lacks {', '.join(missing)}, and the record says so")
+    def moment(node):
+        value = found.get(f"cm_drift_at_us_{node}")
+        return "not recorded" if value is None else f"{value:.3g} us"
+
     periods = sorted((name, value) for name, value in found.items() if name.startswith("tone_ua_"))
     drifts = [(name, value) for name, value in found.items() if name.startswith("cm_drift_mv_")]
     rows = "\n".join(f"| {name[8:-2]} us | {value:.4g} uA |" for name, value in
                      sorted(periods, key=lambda item: float(item[0][8:-2])))
-    drift_rows = "\n".join(f"| {name[12:]} | {value:+.3g} mV |" for name, value in drifts)
+    drift_rows = "\n".join(f"| {name[12:]} | {value:+.3g} mV | {moment(name[12:])} |" for name, value in drifts)
+    ends = ""
+    if "done_first_at_us" in found and "done_request_at_us" in found:
+        ends = f" (done rose at {found['done_first_at_us']:.4g} and {found['done_request_at_us']:.4g} us)"
     text = f"""# Tone across a tuning run
 
 This page is written by benches/tune_tone.py from the output of `make tune-tone`.
 
-The whole top cell runs as transistors at tt: the filter in the wide band with the schematic cells and the \
-extracted integrator 1, the tree, the tuner's analog cells as schematics and the controller as the kit's \
-standard cells. A 1 MHz tone of 15 uA peak enters at 3 us. After the supply ramp and rst_n the power-up run \
+The top cell runs at tt with its analog cells as transistors: the filter in the wide band with the schematic \
+cells and the extracted integrator 1, the tree and the tuner's analog cells as schematics. The controller's \
+gate netlist runs in Icarus inside the transient through d_cosim, bridged to the analog cells. A 1 MHz tone of 15 uA peak enters at 3 us. After the supply ramp and rst_n the power-up run \
 sets the code, and a tune edge at {REQUEST * 1e6:.2f} us requests a second run. The output tone's amplitude is \
 fitted in every period, and the common mode of every node is read over the whole run.
 
@@ -243,7 +270,7 @@ Run on {date} at commit {commit} with `make tune-tone`, which executes the comma
     {command}
 
 The power-up run ended {found['done_first_us']:.3g} us after rst_n and the requested run \
-{found['done_request_us']:.3g} us after the tune edge. The tone's amplitude over the reference periods \
+{found['done_request_us']:.3g} us after the tune edge{ends}. The tone's amplitude over the reference periods \
 (4 to 7 us, before the power-up run's trials) is {found['tone_ua']:.4g} uA, and the largest change of any \
 later period against it is {found['tone_change_pct']:+.3g} %.
 
@@ -253,8 +280,8 @@ later period against it is {found['tone_change_pct']:+.3g} %.
 
 Largest departure of each node's common mode after 7 us from its mean over the reference periods:
 
-| node | departure |
-|---|---|
+| node | departure | at |
+|---|---|---|
 {drift_rows}
 """
     Path(output).write_text(text)
