@@ -83,8 +83,8 @@ def test_excess_time_rejects_an_inverted_unit():
 def test_conductance_and_capacitance_per_side():
     freq = 1e6
     conductance, capacitance = model.conductance_capacitance(2.7e-6 + 1j * 2 * math.pi * freq * 0.45e-12, freq)
-    assert conductance == pytest.approx(2.7e-6)
-    assert capacitance == pytest.approx(0.45e-12)
+    assert conductance == pytest.approx(2.7e-6, rel=1e-6, abs=0)
+    assert capacitance == pytest.approx(0.45e-12, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         model.conductance_capacitance(-1e-6 + 1e-6j, freq)
     with pytest.raises(ValueError):
@@ -97,19 +97,19 @@ def test_conductance_and_capacitance_per_side():
 
 def test_wire_loads_and_bank_values_of_the_netlists():
     cells = (ROOT / "cells/integrator.spice").read_text()
-    assert model.wire_load(cells, "integrator") == pytest.approx(30e-15)
-    assert model.wire_load(cells, "integrator_single") == pytest.approx(30e-15)
+    assert model.wire_load(cells, "integrator") == pytest.approx(30e-15, rel=1e-6, abs=0)
+    assert model.wire_load(cells, "integrator_single") == pytest.approx(30e-15, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         model.wire_load(cells, "integrator_double")
     banks = model.node_parameters((ROOT / "cells/secleap.spice").read_text())
     assert sorted(banks) == [2, 3, 4]
-    assert model.spice_number(banks[2][0]) == pytest.approx(4.893e-12)
+    assert model.spice_number(banks[2][0]) == pytest.approx(4.893e-12, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         model.node_parameters("xi2 a b c0=1p\n")
 
 
 def test_spice_numbers():
-    assert model.spice_number("30f") == pytest.approx(30e-15)
+    assert model.spice_number("30f") == pytest.approx(30e-15, rel=1e-6, abs=0)
     assert model.spice_number("1.5meg") == pytest.approx(1.5e6)
     assert model.spice_number("2e-3") == pytest.approx(2e-3)
     with pytest.raises(ValueError):
