@@ -112,10 +112,10 @@ def clock(runs, stop):
     """PWL text of the clock, running from each start to each end of runs and held low elsewhere."""
     points = [(0.0, 0)]
     for start, end in runs:
-        time = start
-        while time + PERIOD / 2 + EDGE <= min(end, stop):
+        count = int((min(end, stop) - start - PERIOD / 2 - EDGE) / PERIOD + 1e-6) + 1
+        for period in range(max(count, 0)):
+            time = start + period * PERIOD
             points += [(time, 0), (time + EDGE, 1), (time + PERIOD / 2, 1), (time + PERIOD / 2 + EDGE, 0)]
-            time += PERIOD
     return " ".join(f"{time:.12g} {'{vdd}' if level else '0'}" for time, level in points)
 
 
