@@ -1,5 +1,6 @@
 """The filter's output tone and node common modes across the power-up run and one requested run of the
-tuning loop, with the whole top cell as transistors, and the record written from that run."""
+tuning loop, with the top cell as transistors and its controller co-simulated, and the record written from
+that run."""
 import argparse
 import os
 import sys
@@ -27,8 +28,7 @@ DECK = """\
 * tune_tone: a 1 MHz tone through the filter across two runs of the tuning loop
 .include {header}
 .include {netlist}
-.include {cells}
-.include {logic}
+.include {controller}
 .include {root}/cells/integrator.spice
 .include {root}/cells/secleap.spice
 
@@ -48,10 +48,9 @@ csp inp 0 0.2p
 csn inn 0 0.2p
 
 * reference clock and pins, as in the tuning run
-vclk clk_drive 0 pulse(0 {{vdd}} {clock_start} {edge} {edge} {high} {period})
-rclk clk_drive clk_ref {clock_ohms}
-xclkbuf clk clk_ref vdd 0 sg13g2_buf_4
-cclk clk_ref 0 0.2p
+vclk clk_drive 0 pwl({clock})
+rclk clk_drive clk {clock_ohms}
+cclk clk 0 0.2p
 vrst rst_drive 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 rrst rst_drive rst_n {logic_ohms}
 vauto auto_drive 0 pwl(0 0 {ramp} {{vdd}})
@@ -82,13 +81,13 @@ rusage time
 """
 
 
-def deck(header, netlist, cells, logic, root):
+def deck(header, netlist, controller, root):
     pins = [pin for pair in NODES.values() for pin in pair]
     levels = " ".join(f"v({pin})" for pin in pins)
     saved = " ".join(["vlp#branch", "vln#branch", "done", *pins])
-    return DECK.format(header=header, netlist=netlist, cells=cells, logic=logic, root=root, ramp=tuning.RAMP,
-                       tone=TONE, tone_start=TONE_START, clock_start=tuning.CLOCK_START, edge=tuning.EDGE,
-                       high=tuning.PERIOD / 2 - tuning.EDGE, period=tuning.PERIOD, clock_ohms=tuning.CLOCK_OHMS,
+    return DECK.format(header=header, netlist=netlist, controller=controller, root=root, ramp=tuning.RAMP,
+                       tone=TONE, tone_start=TONE_START, clock=tuning.clock([(tuning.CLOCK_START, STOP)], STOP),
+                       clock_ohms=tuning.CLOCK_OHMS,
                        release=tuning.RELEASE, release_end=tuning.RELEASE + tuning.EDGE,
                        logic_ohms=tuning.LOGIC_OHMS, request=REQUEST, request_end=REQUEST + tuning.EDGE,
                        saved=saved, stop=STOP, levels=levels)
@@ -151,13 +150,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / tuning.STANDARD_CELLS
-    logic = root / tuning.LOGIC_NETLIST
-    for path in (cells, logic):
-        if not path.is_file():
-            sys.exit(f"missing {path}; make logic writes the controller's netlist")
+    try:
+        controller = tuning.controller(root, folder)
+    except FileNotFoundError as error:
+        sys.exit(str(error))
 
-    run(deck(header, netlist, cells, logic, root), folder, "run")
+    run(deck(header, netlist, controller, root), folder, "run")
     time, columns = read_vectors(folder / "tone.dat", 2 + 2 * len(NODES))
     if abs(time[-1] - STOP) > 1e-12:
         sys.exit(f"the transient ends at {time[-1]:.6g} s, not at {STOP:.6g} s")
@@ -190,7 +188,7 @@ FAILED = """\
 
 This page is written by benches/tune_tone.py from the output of `make tune-tone`.
 
-The whole top cell runs as transistors at tt, with a 1 MHz tone of 15 uA peak from 3 us, through the power-up \
+The top cell runs at tt, as transistors with its controller co-simulated, with a 1 MHz tone of 15 uA peak from 3 us, through the power-up \
 run of the tuning loop and one requested run.
 
 ## Results
@@ -230,9 +228,9 @@ def record(out, command, date, commit, output):
 
 This page is written by benches/tune_tone.py from the output of `make tune-tone`.
 
-The whole top cell runs as transistors at tt: the filter in the wide band with the schematic cells and the \
-extracted integrator 1, the tree, the tuner's analog cells as schematics and the controller as the kit's \
-standard cells. A 1 MHz tone of 15 uA peak enters at 3 us. After the supply ramp and rst_n the power-up run \
+The top cell runs at tt: the filter in the wide band with the schematic cells and the extracted \
+integrator 1, the tree and the tuner's analog cells as schematics, and the controller's gate netlist in Icarus \
+through ngspice's d_cosim. A 1 MHz tone of 15 uA peak enters at 3 us. After the supply ramp and rst_n the power-up run \
 sets the code, and a tune edge at {REQUEST * 1e6:.2f} us requests a second run. The output tone's amplitude is \
 fitted in every period, and the common mode of every node is read over the whole run.
 

@@ -352,6 +352,49 @@ def test_final_levels_of_a_stopped_transient_fail():
         tuning.final_levels(np.array([0.0, 10.2e-6]), np.zeros((2, 4)), 10.2e-6)
 
 
+def test_crossings_count_each_pin_after_the_start():
+    from benches import tuning
+
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    volts = np.array([[0.0, 1.2], [1.2, 1.2], [1.2, 0.0], [0.0, 0.0], [1.2, 0.0], [1.2, 1.2]])
+    # the first pin toggles at 1, 3 and 4, the second at 2 and 5
+    assert tuning.crossings(time, volts, 0.6, 0.0) == [3, 2]
+    assert tuning.crossings(time, volts, 0.6, 2.5) == [1, 1]
+    assert tuning.crossings(time, volts[:, ::-1], 0.6, 2.5) == [1, 1]
+    assert tuning.crossings(time, volts, 0.6, 4.5) == [0, 0]
+
+
+def test_crossings_of_a_garbled_series_fail():
+    from benches import tuning
+
+    with pytest.raises(ValueError):
+        tuning.crossings([0.0, 1.0], np.zeros((3, 2)), 0.6, 0.0)
+    with pytest.raises(ValueError):
+        tuning.crossings([1.0, 0.0], np.zeros((2, 2)), 0.6, 0.0)
+    with pytest.raises(ValueError, match="before"):
+        tuning.crossings([0.0, 1.0], np.zeros((2, 2)), 0.6, 2.0)
+
+
+def test_clock_stops_low_and_restarts():
+    from benches import tuning
+
+    text = tuning.clock([(1e-6, 1.1e-6), (2e-6, 2.05e-6)], 3e-6).split()
+    points = [(float(time), level) for time, level in zip(text[::2], text[1::2])]
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == "{vdd}" and before == "0"]
+    assert rises == pytest.approx([1e-6 + k * 25e-9 + 200e-12 for k in range(4)]
+                                  + [2e-6 + k * 25e-9 + 200e-12 for k in range(2)])
+    assert points[-1][1] == "0"
+
+
+def test_drive_follows_the_process():
+    from benches import tuning
+
+    assert tuning.drive("tt") == ""
+    assert "rout=3.85k" in tuning.drive("ss") and "rout=1.59k" in tuning.drive("ff")
+    with pytest.raises(ValueError, match="sf"):
+        tuning.drive("sf")
+
+
 def test_tone_amplitude_of_a_known_sine():
     from benches import tune_tone
     time = np.linspace(0, 4e-6, 4001)
