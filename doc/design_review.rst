@@ -80,8 +80,8 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 14
      - With the tuner inside the filter's top cell, every filter transient also evaluates about 1,800 idle standard-cell devices, several times the filter's own 410, and 35 tuning runs would take about 53 minutes on eight cores.
      - serious
-     - The filter's testbenches instantiate ``secleap_filter``, the filter without the tuner. Only the ``tuning`` testbench holds the controller's standard cells (189 cells, 2,204 transistors), with the tree and the three analog cells and no filter, and it runs once, at tt, because at the other corners its transient stops on a time step too small (during the supply ramp at ss_cold and ff_cold, at a clock edge at ss_hot). The mismatch seeds run the short ``master`` testbench at tt, ss_cold and ff_hot.
-     - CI wall time and the tuning run at tt (3,280 s of simulation on a clean clone of 9f32173). The row ``tuning_master_agreement`` holds the tuning run's code equal to the code of the master's trials, at tt.
+     - The filter's testbenches instantiate ``secleap_filter``, the filter without the tuner. Only the ``tuning`` testbench holds the controller, with the tree and the three analog cells and no filter. The controller's gate netlist runs in Icarus through d_cosim, so one run takes about a minute and runs at every corner and on the mismatch seeds at tt, ss_cold and ff_hot.
+     - CI wall time and the co-simulated tuning run's time (73 to 76 s of CPU over the five corners, ``signoff sim``, testbench of commit 4c5257c). The row ``tuning_master_agreement`` holds the tuning run's code equal to the code of the master's trials at every corner.
    * - 15
      - With the master's input held at Vr during the bank reset, the reset switches carry G Vr and the window starts from G Vr R_on, about a quarter of the threshold, which moves with G and the switch's overdrive over the corners.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - A second input pair that subtracts kVr decides at the pairs' transconductance ratio times kVr, which auto-zeroing cannot store, and separately mirrored tails move the threshold by 1.4 to 2.9 mV at three sigma.
      - serious
      - kVr is subtracted as charge. The comparator's input capacitors sample kVr while zero is high and move to the bank when zero falls, and its preamplifier stores its own offset at the same time.
-     - ``comparator`` testbench on the cell alone, run outside CI at tt, ss_cold and ff_hot and on ten seeds at tt (residue within 0.08 mV, sigma 0.036 mV, schematic). The ``master`` testbench on ten seeds at tt, ss_cold and ff_hot, held by the rows ``master_wide_seeds`` and ``master_narrow_seeds`` (every seed picked its corner's nominal code, 9.959 to 10.131 MHz wide, 1.995 to 2.055 MHz narrow), and the ``comparator`` testbench's held residue on ten seeds at each of those corners (-0.078 to +0.035 mV at tt, -0.022 to +0.040 mV at ss_cold, -0.235 to -0.014 mV at ff_hot, schematic) in the tuning loop error budget record.
+     - ``comparator`` testbench on the cell alone, run outside CI at tt, ss_cold and ff_hot and on ten seeds at tt (residue within 0.08 mV, sigma 0.036 mV, schematic). The ``tuning`` testbench on ten seeds at tt, ss_cold and ff_hot, held by the rows ``tuned_wide_seeds`` and ``tuned_narrow_seeds`` (code 3 on every seed at ss_cold, 9.988 to 10.040 MHz wide, 2.037 to 2.050 MHz narrow, ``signoff sim``, testbench of commit 4c5257c), the ``master`` testbench's seeds in ``make budget``, and the ``comparator`` testbench's held residue on ten seeds at each of those corners (-0.078 to +0.035 mV at tt, -0.022 to +0.040 mV at ss_cold, -0.235 to -0.014 mV at ff_hot, schematic) in the tuning loop error budget record.
    * - 18
      - Resting the master by parking its gates on the filter's bias lines would lift vbp by about 53 mV and pull vbn by about 45 mV at each wake, halving every unit's current for about 0.3 us during a tune request.
      - serious

@@ -38,15 +38,23 @@ The master testbench runs the master, ladder and comparator alone, one trial at 
 | ff_cold | 15 | 10.16 MHz | 2.029 MHz |
 | ff_hot | 10 | 10.09 MHz | 2.005 MHz |
 
-The master testbench also runs on ten fixed mismatch seeds at tt, ss_cold and ff_hot, where the tracking error has its extremes, under the project rows master_wide_seeds and master_narrow_seeds. In `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1) every seed picked the nominal code of its corner (6, 3 and 10), and the cutoffs lay between 9.959 and 10.131 MHz wide and between 1.995 and 2.055 MHz narrow, so both rows were met. `make budget` measures the loop's error budget term by term and writes it to the tuning loop error budget record.
+The tuning testbench runs the tree and the three analog cells as transistors and the controller's gate netlist in Icarus through ngspice's d_cosim, through a supply ramp, rst_n and one run, with the clock from a source with 200 ps edges through 50 Ohm. Code and done are read at the transient's end, and the filter's AC runs at that code in a deck of its own. The testbench then makes the master's 16 trials at the same corner, and the row tuning_master_agreement holds the two codes equal. Run one corner at a time with `signoff sim signoff/secleap.toml tuning` (testbench of commit 4c5257c, 2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1), every corner reached the master's code, and tuned_wide, tuned_narrow and tuning_master_agreement were met at all five.
 
-The tuning testbench runs the tree, the three analog cells and the controller as 2,204 standard-cell transistors through a supply ramp, rst_n and one run, with the clock through 50 Ohm and a kit clock buffer, then the filter's AC at the code read at the transient's end. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1) the run at tt ended with done high 8.551 us after rst_n and code 6: 10.06 MHz wide and 2.018 MHz narrow, so tuned_wide and tuned_narrow are met at tt. The transient took 3,280 s, the longest step of CI. The tuning testbench then makes the master's 16 trials at the same corner, and the row tuning_master_agreement holds the two codes equal. With the power-down switches in the bias tree, the same transient at tt stops on a time step too small at 6.725 us, on a rising clock edge before done rises (`signoff sim signoff/secleap.toml tuning --corner tt`, outside CI, commit 1e60c32), so tuned_wide, tuned_narrow and tuning_master_agreement have no figure and stand in `signoff/pending`. The other corners stand in `signoff/pending`, because outside CI the transient stopped on a time step too small during the supply ramp at ss_cold and ff_cold and at a clock edge at ss_hot, and none of the deck changes tried carried it through every corner (design notes). The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
+| corner | code | master's code | wide cutoff | narrow cutoff | done after rst_n | co-simulated transient (CPU) |
+|---|---|---|---|---|---|---|
+| tt | 6 | 6 | 10.06 MHz | 2.018 MHz | 8.565 us | 75 s |
+| ss_cold | 3 | 3 | 10.02 MHz | 2.046 MHz | 8.565 us | 75 s |
+| ss_hot | 0 | 0 | 9.90 MHz | 1.992 MHz | 8.565 us | 76 s |
+| ff_cold | 15 | 15 | 10.16 MHz | 2.029 MHz | 8.565 us | 74 s |
+| ff_hot | 10 | 10 | 10.09 MHz | 2.005 MHz | 8.565 us | 73 s |
+
+The tuning testbench also runs on ten fixed mismatch seeds at tt, ss_cold and ff_hot, where the tracking error has its extremes, under the rows tuned_wide_seeds and tuned_narrow_seeds, so the seeds run the loop itself. A seed skips the master's trials. In `signoff sim signoff/secleap.toml tuning --corner ss_cold --samples 10 -j 2` (same testbench, 11 minutes 40 s) every seed tuned to code 3, with 9.988 to 10.040 MHz wide and 2.037 to 2.050 MHz narrow. The master testbench's own seeds run in `make budget`. In `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (schematic tuner cells, filter AC with the extracted integrator 1) every seed picked the nominal code of its corner, with 9.959 to 10.131 MHz wide and 1.995 to 2.055 MHz narrow. The controller's logic testbench in Icarus passed every check (failures = 0, unknown_outputs = 0), and the stock flow routed it with no violation and a worst slack of 18.96 ns (setup) and 0.118 ns (hold) at 40 MHz with a 5 % derate.
 
 The measured terms in the tuning loop error budget record sum to 5.35 % against the 3.89 % planned, mostly because one code serves both bands (2.0 % at ss_cold against 0.3 %), while the tuned cutoffs stay within 1.6 % wide and 2.8 % narrow.
 
 ## Power-down
 
-With pd high the bias tree's reference input is opened and clamped to vdd, every mirror gate goes to its off rail and the common-mode divider is opened, so the filter, the master unit, the ladder and the comparator carry no current. The controller keeps its registers. The power_down testbench (top cell with the controller as standard-cell transistors, supply ramp, pd high) gave 0.084 uA at tt against the 1 uA of the row power_down_current (`signoff sim signoff/secleap.toml power_down --corner tt,ss_cold`, outside CI, commit dd57c75; at ss_cold that run stopped on a time step too small and gave no figure). After pd falls, every node's common mode settles within 20 mV in 3.29 to 3.84 us over the corners, against the row startup_power_down's 20 us (`signoff sim signoff/secleap.toml startup_pd`, all five corners, commit 2e28baa, extracted integrator 1). That the tuned code survives a power-down is not yet shown by a run.
+With pd high the bias tree's reference input is opened and clamped to vdd, every mirror gate goes to its off rail and the common-mode divider is opened, so the filter, the master unit, the ladder and the comparator carry no current. The controller keeps its registers. The power_down testbench (top cell with the controller as standard-cell transistors, supply ramp, pd high) gave 0.084 uA at tt against the 1 uA of the row power_down_current (`signoff sim signoff/secleap.toml power_down --corner tt,ss_cold`, outside CI, commit dd57c75; at ss_cold that run stopped on a time step too small and gave no figure). After pd falls, every node's common mode settles within 20 mV in 3.29 to 3.84 us over the corners, against the row startup_power_down's 20 us (`signoff sim signoff/secleap.toml startup_pd`, all five corners, commit 2e28baa, extracted integrator 1). The retention testbench tunes, holds clk low, raises pd for 5 us, lowers it and restarts the clock, and counts every change of a code pin or done from the end of the run. It counted none at any of the five corners (row retention_code_moves), and the pd_release testbench, with pd high from power-up until 10 us after rst_n, reached code 6 at tt as the plain run did, 8.540 us after pd fell (row pd_release_code_difference). Both ran with `signoff sim signoff/secleap.toml BENCH`, one corner at a time, on the testbenches of commit 4c5257c (schematic tuner cells, controller co-simulated).
 
 In `.ci/run` on a clean clone of 6a80ffc (2026-12-23, 3,801 s, 255 tests passed; schematic tuner cells, the filter's AC with the extracted integrator 1) the master testbench again picked codes 6, 3, 0, 15 and 10 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its 30 seeds gave 9.988 to 10.107 MHz wide and 1.997 to 2.050 MHz narrow, so master_wide_seeds and master_narrow_seeds were met. power_down_current gave 0.084 uA at tt and startup_power_down 3.29 to 3.84 us. The tuning transient at tt stopped at 6.725 us as it had outside CI, so the three tuning rows gave no figure. `signoff/secleap.toml`, `signoff/integrator1.toml` and `signoff/tuner_analog.toml` each ended SIGNOFF OPEN, every open item on the pending list, and the four planted faults were caught.
 

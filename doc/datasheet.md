@@ -77,13 +77,13 @@ During the bank reset both master inputs sit on the ladder's centre, so the rese
 
 A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. rst_n during a run abandons it and leaves the banks on the last code that a run finished with. A reset while idle sets the tuned code to 6. With auto low the trim pins reach the banks through one register and the loop rests.
 
-The tuning testbench drives clk from a 200 ps pulse source through 50 Ohm and a kit clock buffer (sg13g2_buf_4) with 0.2 pF on its input, which stand in for the reference line and for the clock tree that the flow builds and the gate netlist lacks. In `.ci/run` on a clean clone of 9f32173 (2026-12-23; schematic tuner cells, the controller as standard-cell transistors, the filter's AC with the extracted integrator 1), the run at tt ended with done high 8.551 us after rst_n rose and code 6, which gives 10.06 MHz in the wide band and 2.018 MHz in the narrow band. The master testbench picks code 6 at tt in the same run. The transient took 3,280 s. The tuning testbench then runs the master's 16 trials at the same corner, and the row tuning_master_agreement holds the two codes equal. With the power-down switches in the bias tree, the same transient at tt stops on a time step too small at 6.725 us, on a rising clock edge before done rises (`signoff sim signoff/secleap.toml tuning --corner tt`, outside CI, commit 1e60c32), so tuned_wide, tuned_narrow and tuning_master_agreement have no figure and stand in `signoff/pending`. It runs at tt only. Outside CI the same transient stopped on a time step too small during the supply ramp at ss_cold and ff_cold and at a clock edge at ss_hot, ff_hot was not run to its end, and no change of the deck tried so far carried it through every corner, as the design notes record.
+The tuning testbench runs the tree and the tuner's analog cells as transistors and the controller's gate netlist in Icarus through ngspice's d_cosim. clk comes from a source with 200 ps edges through 50 Ohm with 0.2 pF of line, and enters the controller through a bridge with one threshold at half the supply, as the comparator's output does. Each controller output drives the corner's supply through the output resistance of sg13g2_dfrbpq_1, with its liberty transition and delay at a light load from the typical, slow or fast library. Code and done are read at the transient's end, and the filter's AC runs at that code in a deck of its own. Run one corner at a time with `signoff sim signoff/secleap.toml tuning` (testbench of commit 4c5257c, 2026-12-23; schematic tuner cells, the filter's AC with the extracted integrator 1), every run ended with done high 8.565 us after rst_n rose, on codes 6, 3, 0, 15 and 10 at tt, ss_cold, ss_hot, ff_cold and ff_hot, the codes of the master's trials at the same corners. The wide cutoff lay between 9.90 and 10.16 MHz and the narrow one between 1.992 and 2.046 MHz. Each co-simulated transient took 73 to 76 s of CPU.
 
-On ten fixed mismatch seeds at tt, ss_cold and ff_hot the master testbench picked the nominal code of each corner on every seed (6, 3 and 10), in `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1). The loop's error budget, measured term by term at the corners and on the seeds, is kept in the tuning loop error budget record, which `make budget` writes. Its largest term is one code for both bands. At the master's code the narrow cutoff lies 2.0 % above the wide one, relative to their targets, at ss_cold and 0.7 % below it at ff_hot, against 0.3 % in the budget, because the wide band carries the unit's excess phase at 10 MHz and the narrow band little of it. Both bands stay within the cutoff limits on every seed.
+On ten fixed mismatch seeds at ss_cold the tuning testbench tuned to code 3 on every seed, with 9.988 to 10.040 MHz wide and 2.037 to 2.050 MHz narrow (`signoff sim signoff/secleap.toml tuning --corner ss_cold --samples 10 -j 2`, same testbench). The rows tuned_wide_seeds and tuned_narrow_seeds hold ten seeds at tt, ss_cold and ff_hot. On ten seeds at each of those corners the master testbench picked the nominal code of its corner (6, 3 and 10), in `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1). The loop's error budget, measured term by term at the corners and on the seeds, is kept in the tuning loop error budget record, which `make budget` writes. Its largest term is one code for both bands. At the master's code the narrow cutoff lies 2.0 % above the wide one, relative to their targets, at ss_cold and 0.7 % below it at ff_hot, against 0.3 % in the budget, because the wide band carries the unit's excess phase at 10 MHz and the narrow band little of it. Both bands stay within the cutoff limits on every seed.
 
 ### Power-down
 
-With pd high the filter and the tuner's analog cells are turned off, and the supply current falls to leakage. The bias tree opens its reference input with a series PMOS and returns iref to vdd through a PMOS clamp, so the reference current flows back into vdd and the pin stays within a few millivolts of it. The reference node, the diode gate and the NMOS lines vbn and vbnc go to vss, the PMOS lines vbp and vbpc go to vdd, and the common-mode divider is opened at its foot. Every unit, the master unit, the ladder and the comparator then carry no current. The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. pd is a static pin.
+With pd high the filter and the tuner's analog cells are turned off, and the supply current falls to leakage. The bias tree opens its reference input with a series PMOS and returns iref to vdd through a PMOS clamp, so the reference current flows back into vdd and the pin stays within a few millivolts of it. The reference node, the diode gate and the NMOS lines vbn and vbnc go to vss, the PMOS lines vbp and vbpc go to vdd, and the common-mode divider is opened at its foot. Every unit, the master unit, the ladder and the comparator then carry no current. The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. pd is a static pin. With clk held low through 5 us of pd high, neither a code pin nor done changed at any of the five corners, and with pd high from power-up until 10 us after rst_n the run reached code 6 at tt, as a plain run does, 8.540 us after pd fell (retention and pd_release testbenches, one corner at a time with `signoff sim`, testbenches of commit 4c5257c, schematic tuner cells, controller co-simulated).
 
 When pd falls the tree restarts from iref alone, as at power-up, and no other pin needs a sequence. A cutoff measurement or a tuning run should wait for the start-up time below.
 

@@ -174,3 +174,11 @@ The first power_down testbench took the supply current from an operating point w
 ## One code for both bands over the corners
 
 The budget gave the narrow band 0.3 % against the wide one, the movement of the bank's narrow-to-wide ratio over the corners. At the master's code the narrow cutoff lies 2.0 % higher than the wide one, relative to their targets, at ss_cold (code 3, 10.02 and 2.046 MHz) and 0.7 % lower at ff_hot (code 10, 10.09 and 2.005 MHz), against +0.3 % at tt (master testbench at 0b9f557, schematic tuner cells, filter AC with the extracted integrator 1). The cause is the unit's excess phase, which moves the wide cutoff by about 2 % per degree at 10 MHz and the narrow one by a fifth of that at 2 MHz, so the ratio of the two cutoffs follows the phase (+0.76 degrees at ss_cold, -0.57 at ff_hot) and not the bank. The master measures at DC and follows the narrow band, so this term mirrors the wide band's tracking error. Both bands stay within the cutoff limits on all 30 seeds (narrow at most 2.055 MHz, ss_cold seed 3). No change was made. The fix is the one that the tracking term already calls for, a unit whose phase at 10 MHz stays within 0.4 degrees at every corner.
+
+## Tuning run with the controller co-simulated
+
+The time steps that stopped the tuning run at the clock's edges and in the supply ramp came from the controller's 2,204 standard-cell transistors, not from the analog cells, as the runs of the controller alone had shown. The controller's gate netlist now runs in Icarus inside ngspice through d_cosim, and the tree and the tuner's three analog cells stay transistors. The clock and the comparator enter through bridges with one threshold at half the supply. The controller's outputs drive the corner's supply through the output resistance of sg13g2_dfrbpq_1 with its liberty edge times and clock-to-output delay, taken from the typical, slow or fast library by the corner's process. With this deck the run reached its end at all five corners, with the master testbench's codes (6, 3, 0, 15 and 10 at tt, ss_cold, ss_hot, ff_cold and ff_hot). The co-simulated transient took 73 to 76 s of CPU at reltol 1e-3 and 117 s at the project's 1e-4, which gave the same code and done within 0.1 ns at tt (`signoff sim signoff/secleap.toml tuning`, one corner at a time, testbench of commit 4c5257c, schematic tuner cells, extracted integrator 1).
+
+## Reset released on a clock edge
+
+In the first co-simulated runs rst_n rose at 1.1 us, on a rising clock edge, and tune_us read 8.5504 us at tt and 8.5754 us at ss_cold, one clock period apart. The bridges' and the controller's delays differ by corner, so they decided whether that edge already saw rst_n high. rst_n now rises 10 ns after a rising edge, and tune_us is 8.565 us at every corner (same runs as above).
