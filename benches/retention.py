@@ -21,7 +21,7 @@ def retention(root, folder, header, netlist, supply):
     """Code after the power-down, and the number of times a code pin or done passed half the supply from
     the code's settling until the end."""
     time, volts, seconds = tuning.transient(
-        root, folder, header, netlist, "retention: a tuning run, then a power-down with the clock held low", supply,
+        root, folder, header, netlist, "retention: a tuning run, then a power-down with the clock held low",
         stop=STOP, clock_runs=[(tuning.CLOCK_START, HOLD), (RESTART, STOP)], pd_high=[POWER_DOWN])
     code, _, done_at = tuning.outcome(time, volts, supply, STOP, tuning.RELEASE)
     watch = done_at + SETTLED
@@ -36,10 +36,10 @@ def pd_release(root, folder, header, netlist, supply):
     """Code of a plain run and of a run with pd released 10 us after rst_n, and that run's tuning time
     from the fall of pd."""
     time, volts, _ = tuning.transient(root, folder / "plain", header, netlist,
-                                      "pd_release: one run after a supply ramp and reset", supply)
+                                      "pd_release: one run after a supply ramp and reset")
     plain, *_ = tuning.outcome(time, volts, supply, tuning.STOP, tuning.RELEASE)
     time, volts, seconds = tuning.transient(
-        root, folder, header, netlist, "pd_release: pd high from power-up until 10 us after rst_n", supply,
+        root, folder, header, netlist, "pd_release: pd high from power-up until 10 us after rst_n",
         stop=PD_STOP, pd_high=[(0, PD_RELEASE)])
     code, _, done_at = tuning.outcome(time, volts, supply, PD_STOP, tuning.RELEASE)
     return plain, code, done_at - PD_RELEASE, seconds

@@ -192,12 +192,12 @@ def crossings(time, volts, level, after):
     return [int(np.count_nonzero(column[1:] != column[:-1])) for column in inside.T]
 
 
-def transient(root, folder, header, netlist, title, supply, **sequence):
+def transient(root, folder, header, netlist, title, **sequence):
     """Run one co-simulated transient and return its time, its levels (done, code0 to code3) and the
     CPU seconds that ngspice and Icarus took."""
     folder = Path(folder)
     path = controller(root, folder)
-    parameters = drive(os.environ.get("SIGNOFF_PROCESS", "tt"))
+    parameters = drive(os.environ["SIGNOFF_PROCESS"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     run(deck(title, header, netlist, path, parameters, **sequence), folder, "run")
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -229,8 +229,7 @@ def environment():
 def main():
     root, folder, header, netlist, supply = environment()
     try:
-        time, volts, seconds = transient(root, folder, header, netlist, "tuning: one run after a supply ramp and reset",
-                                         supply)
+        time, volts, seconds = transient(root, folder, header, netlist, "tuning: one run after a supply ramp and reset")
         code, done, done_at = outcome(time, volts, supply, STOP, RELEASE)
     except (FileNotFoundError, ValueError) as error:
         sys.exit(str(error))
