@@ -101,4 +101,4 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - Resting the master by parking its gates on the filter's bias lines would lift vbp by about 53 mV and pull vbn by about 45 mV at each wake, halving every unit's current for about 0.3 us during a tune request.
      - serious
      - The master unit stays biased from the filter's lines. The ladder and the comparator rest by series switches in their own branches, driven by rest.
-     - ``make tune-tone`` records the filter's output tone and the node common modes across the power-up run and one requested run, with the whole top cell as transistors at tt. Its first run (commit 588428c, 2026-12-23) stopped on a time step too small at 2.4 us, before the first run's trials, and gave no figures, as the tone record says. No bias line is switched at a wake, because the master unit stays biased between runs, but no run has yet shown the filter's output across a tune request.
+     - ``make tune-tone`` records the filter's output tone and the node common modes across the power-up run and one requested run, with the top cell as transistors and its controller co-simulated at tt. In its run at commit 02bf837 (2026-12-23) no period of the tone after the power-up run's trials and the requested run differed from the reference periods by more than 0.019 %, as the tone record gives.

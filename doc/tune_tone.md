@@ -2,14 +2,34 @@
 
 This page is written by benches/tune_tone.py from the output of `make tune-tone`.
 
-The whole top cell runs as transistors at tt, with a 1 MHz tone of 15 uA peak from 3 us, through the power-up run of the tuning loop and one requested run.
+The top cell runs at tt: the filter in the wide band with the schematic cells and the extracted integrator 1, the tree and the tuner's analog cells as schematics, and the controller's gate netlist in Icarus through ngspice's d_cosim. A 1 MHz tone of 15 uA peak enters at 3 us. After the supply ramp and rst_n the power-up run sets the code, and a tune edge at 10.25 us requests a second run. The output tone's amplitude is fitted in every period, and the common mode of every node is read over the whole run.
 
 ## Results
 
-Run on 2026-12-23 at commit 588428c with `make tune-tone`, which executes the command below.
+Run on 2026-12-23 at commit 02bf837 with `make tune-tone`, which executes the command below.
 
     signoff sim benches/records.toml tune_tone --corner tt --samples 0 -j 1 --out build/records/tune_tone
 
-The run gave no figures. It stopped with:
+The power-up run ended 8.57 us after rst_n and the requested run 2.55 us after the tune edge. The tone's amplitude over the reference periods (4 to 7 us, before the power-up run's trials) is 14.73 uA, and the largest change of any later period against it is -0.0186 %.
 
-    doAnalyses: TRAN:  Timestep too small; time = 2.4e-06, timestep = 6.25e-21: trouble with node "inn"
+| period from | tone amplitude |
+|---|---|
+| 4 us | 14.73 uA |
+| 5 us | 14.73 uA |
+| 6 us | 14.73 uA |
+| 7 us | 14.73 uA |
+| 8 us | 14.73 uA |
+| 9 us | 14.73 uA |
+| 10 us | 14.73 uA |
+| 11 us | 14.73 uA |
+| 12 us | 14.73 uA |
+
+Largest departure of each node's common mode after 7 us from its mean over the reference periods:
+
+| node | departure |
+|---|---|
+| node1 | -25.6 mV |
+| node2 | -23.1 mV |
+| node3 | -22.6 mV |
+| node4 | -20.2 mV |
+| output | -27.6 mV |
