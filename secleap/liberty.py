@@ -6,8 +6,6 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from secleap import gates
-
 TOKEN = re.compile(
     r"(?P<space>\s+|\\\s*\n)"
     r"|(?P<comment>/\*.*?\*/|//[^\n]*)"
@@ -231,18 +229,48 @@ def read(path):
     return Library(library.args[0], voltage, cells)
 
 
+# gate netlists as Yosys writes them: one statement or connection a line
+NETLIST_COMMENT = re.compile(r"/\*.*?\*/|//[^\n]*", re.DOTALL)
+INSTANCE = re.compile(r"^([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\($")
+CONNECTION = re.compile(r"^\.[A-Za-z_]\w*\([^()]*\),?$")
+DECLARATION = re.compile(r"^(input|output|inout|wire|assign)\b[^;]*;$")
+
+
 def netlist_cells(path):
-    """Count of each cell type instantiated in a gate netlist."""
+    """Count of each cell type instantiated in a gate netlist, raising on a line it cannot place."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path} does not exist")
-    try:
-        _, _, _, instances, _ = gates.parse(path.read_text())
-    except gates.NetlistError as error:
-        raise LibertyError(f"{path}: {error}") from None
-    if not instances:
+    lines = NETLIST_COMMENT.sub("", path.read_text()).splitlines()
+    counts = Counter()
+    state = "outside"
+    for number, line in enumerate(lines, 1):
+        line = line.strip()
+        if not line:
+            continue
+        if state == "header":
+            state = "body" if line.endswith(");") else "header"
+        elif state == "instance":
+            if line == ");":
+                state = "body"
+            elif not CONNECTION.match(line):
+                raise LibertyError(f"{path} line {number} does not parse: {line!r}")
+        elif line.startswith("module "):
+            state = "body" if line.endswith(");") else "header"
+        elif line == "endmodule":
+            state = "outside"
+        elif state == "body" and DECLARATION.match(line):
+            continue
+        elif state == "body" and INSTANCE.match(line):
+            counts[INSTANCE.match(line).group(1)] += 1
+            state = "instance"
+        else:
+            raise LibertyError(f"{path} line {number} does not parse: {line!r}")
+    if state != "outside":
+        raise LibertyError(f"{path} ends inside a module")
+    if not counts:
         raise LibertyError(f"{path} holds no cell")
-    return Counter(cell for cell, _, _, _ in instances)
+    return counts
 
 
 def currents(counts, library, clock):

@@ -352,6 +352,49 @@ def test_final_levels_of_a_stopped_transient_fail():
         tuning.final_levels(np.array([0.0, 10.2e-6]), np.zeros((2, 4)), 10.2e-6)
 
 
+def test_crossings_count_each_pin_after_the_start():
+    from benches import tuning
+
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    volts = np.array([[0.0, 1.2], [1.2, 1.2], [1.2, 0.0], [0.0, 0.0], [1.2, 0.0], [1.2, 1.2]])
+    # the first pin toggles at 1, 3 and 4, the second at 2 and 5
+    assert tuning.crossings(time, volts, 0.6, 0.0) == [3, 2]
+    assert tuning.crossings(time, volts, 0.6, 2.5) == [1, 1]
+    assert tuning.crossings(time, volts[:, ::-1], 0.6, 2.5) == [1, 1]
+    assert tuning.crossings(time, volts, 0.6, 4.5) == [0, 0]
+
+
+def test_crossings_of_a_garbled_series_fail():
+    from benches import tuning
+
+    with pytest.raises(ValueError):
+        tuning.crossings([0.0, 1.0], np.zeros((3, 2)), 0.6, 0.0)
+    with pytest.raises(ValueError):
+        tuning.crossings([1.0, 0.0], np.zeros((2, 2)), 0.6, 0.0)
+    with pytest.raises(ValueError, match="before"):
+        tuning.crossings([0.0, 1.0], np.zeros((2, 2)), 0.6, 2.0)
+
+
+def test_clock_stops_low_and_restarts():
+    from benches import tuning
+
+    text = tuning.clock([(1e-6, 1.1e-6), (2e-6, 2.05e-6)], 3e-6).split()
+    points = [(float(time), level) for time, level in zip(text[::2], text[1::2])]
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == "{vdd}" and before == "0"]
+    assert rises == pytest.approx([1e-6 + k * 25e-9 + 200e-12 for k in range(4)]
+                                  + [2e-6 + k * 25e-9 + 200e-12 for k in range(2)])
+    assert points[-1][1] == "0"
+
+
+def test_drive_follows_the_process():
+    from benches import tuning
+
+    assert tuning.drive("tt") == ""
+    assert "rout=3.85k" in tuning.drive("ss") and "rout=1.59k" in tuning.drive("ff")
+    with pytest.raises(ValueError, match="sf"):
+        tuning.drive("sf")
+
+
 def test_tone_amplitude_of_a_known_sine():
     from benches import tune_tone
     time = np.linspace(0, 4e-6, 4001)
@@ -387,14 +430,11 @@ def test_common_mode_drift_of_each_node():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     levels = {"a": (np.array([0.5, 0.5, 0.51, 0.48, 0.5]), np.array([0.5, 0.5, 0.51, 0.48, 0.5])),
               "b": (np.array([0.6, 0.6, 0.6, 0.6, 0.61]), np.array([0.6, 0.6, 0.6, 0.6, 0.61]))}
-    drift = tune_tone.common_mode_drift_mv(time, levels, 0.0, 2.0)
-    assert drift["a"] == pytest.approx(-20.0)
-    assert drift["b"] == pytest.approx(10.0)
-    assert tune_tone.common_mode_departure_at(time, levels, 0.0, 2.0) == {"a": 3.0, "b": 4.0}
+    drift = tune_tone.common_mode_drift(time, levels, 0.0, 2.0)
+    assert drift["a"] == (pytest.approx(-0.020), 3.0)
+    assert drift["b"] == (pytest.approx(0.010), 4.0)
     with pytest.raises(ValueError):
-        tune_tone.common_mode_drift_mv(time, levels, 0.0, 10.0)
-    with pytest.raises(ValueError):
-        tune_tone.common_mode_departure_at(time, levels, 0.0, 10.0)
+        tune_tone.common_mode_drift(time, levels, 0.0, 10.0)
 
 
 def test_tone_record_without_figures_says_so_and_fails(tmp_path):
@@ -427,3 +467,25 @@ def test_tone_record_gives_each_departure_with_its_time(tmp_path):
     assert "done rose at 9.676 and 12.8 us" in text
     assert "-0.0181 %" in text
     assert text.index("| 4 us |") < text.index("| 10 us |")
+
+
+def test_common_mode_drift_gives_the_largest_departure_and_its_time():
+    from benches import tune_tone
+    time = np.linspace(9.0e-6, 12.0e-6, 301)
+    dip = np.where((time > 10.3e-6) & (time < 10.5e-6), -0.018, 0.0)
+    rise = np.where((time > 11.0e-6) & (time < 11.2e-6), 0.005, 0.0)
+    levels = {"node 1": (0.52 + dip + rise, 0.52 + dip + rise), "node 2": (0.50 - dip, 0.50 + dip)}
+    drift = tune_tone.common_mode_drift(time, levels, 9.9e-6, 10.25e-6)
+    value, moment = drift["node 1"]
+    assert value == pytest.approx(-0.018, abs=1e-9)
+    assert 10.3e-6 < moment < 10.5e-6
+    assert drift["node 2"][0] == pytest.approx(0.0, abs=1e-12)
+    flipped = {"node 1": (0.52 - dip - rise, 0.52 - dip - rise)}
+    assert tune_tone.common_mode_drift(time, flipped, 9.9e-6, 10.25e-6)["node 1"][0] == pytest.approx(0.018, abs=1e-9)
+
+
+def test_common_mode_drift_needs_both_windows():
+    from benches import tune_tone
+    time = np.linspace(9.0e-6, 10.0e-6, 11)
+    with pytest.raises(ValueError, match="before and after"):
+        tune_tone.common_mode_drift(time, {"node 1": (time, time)}, 9.9e-6, 10.25e-6)

@@ -111,3 +111,16 @@ def test_command_prints_the_currents(capsys):
     assert "i_leakage_ua = 0.0025" in printed
     assert "i_clock_ua = 1.2" in printed
     assert liberty.main([str(TINY), str(CASES / "gates_unknown_cell.v")]) == 1
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(LibertyError, match="line 16 does not parse"):
+        liberty.netlist_cells(CASES / "gates_garbled.v")
+
+
+def test_netlist_cut_inside_its_module_fails(tmp_path):
+    text = TWO_CELLS.read_text()
+    cut = tmp_path / "cut.v"
+    cut.write_text(text[:text.index("endmodule")])
+    with pytest.raises(LibertyError, match="ends inside a module"):
+        liberty.netlist_cells(cut)

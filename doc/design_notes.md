@@ -238,3 +238,11 @@ The supply current with pd high still fell by about 3 % a microsecond at 10 us a
 The tone record at tt (`make tune-tone`, controller co-simulated) shows the output tone unchanged to within 0.02 % across the power-up run and the requested run, but every node's common mode moves by up to about 25 mV around the end of each run and around the tune request. A copy of the record's deck with the bias lines saved (tt, to 11 us, outside CI, cells of commit 62f4bd1) placed the cause. The banks' code stays 6 throughout, so no bank switches. When done and rest rise at 9.676 us, vbpc steps up by 6.6 mV, vbn falls by 2.2 mV, vcm moves by 2 to 4 mV and node 1's common mode rises by 9 mV. When rest falls at the tune request (10.25 us), vbpc falls by about 6 mV and vcm by 10 mV, node 1's common mode falls by 18 mV (501.5 mV at 10.4 us against 519.5 mV before), and it is back by 10.9 us. The ladder's centre is tied to vcm through a short rppd, its taps carry 0.95 pF each, and its mirrors and the comparator's tails sit on vbp and vbn, so opening and closing their branches at rest moves the filter's common-mode reference and its cascode line. The differential signal does not move.
 
 No fix was made, because the ladder and the comparator are drawn in tuner_analog. Keeping the ladder's string current flowing while it rests (steered into a dummy branch instead of opened), or giving the ladder a vcm of its own, would remove the largest part. At ss_hot the least headroom is 18.6 mV, about the size of this dip, so a cascode may come close to triode for a few hundred nanoseconds at each tune request there. No run has checked that corner.
+
+## Tuning run with the controller co-simulated
+
+The time steps that stopped the tuning run at the clock's edges and in the supply ramp came from the controller's 2,204 standard-cell transistors, not from the analog cells, as the runs of the controller alone had shown. The controller's gate netlist now runs in Icarus inside ngspice through d_cosim, and the tree and the tuner's three analog cells stay transistors. The clock and the comparator enter through bridges with one threshold at half the supply. The controller's outputs drive the corner's supply through the output resistance of sg13g2_dfrbpq_1 with its liberty edge times and clock-to-output delay, taken from the typical, slow or fast library by the corner's process. With this deck the run reached its end at all five corners, with the master testbench's codes (6, 3, 0, 15 and 10 at tt, ss_cold, ss_hot, ff_cold and ff_hot). The co-simulated transient took 73 to 76 s of CPU at reltol 1e-3 and 117 s at the project's 1e-4, which gave the same code and done within 0.1 ns at tt (`signoff sim signoff/secleap.toml tuning`, one corner at a time, testbench of commit 4c5257c, schematic tuner cells, extracted integrator 1).
+
+## Reset released on a clock edge
+
+In the first co-simulated runs rst_n rose at 1.1 us, on a rising clock edge, and tune_us read 8.5504 us at tt and 8.5754 us at ss_cold, one clock period apart. The bridges' and the controller's delays differ by corner, so they decided whether that edge already saw rst_n high. rst_n now rises 10 ns after a rising edge, and tune_us is 8.565 us at every corner (same runs as above).
