@@ -90,9 +90,8 @@ On ten fixed mismatch seeds at ss_cold the tuning testbench tuned to code 3 on e
 ### Power-down
 
 With pd high the filter and the tuner's analog cells are turned off, and the supply current falls to leakage. The bias tree opens its reference input with a series PMOS and returns iref to vdd through a PMOS clamp, so the reference current flows back into vdd and the pin stays within a few millivolts of it. The reference node, the diode gate and the NMOS lines vbn and vbnc go to vss, the PMOS lines vbp and vbpc go to vdd, and the common-mode divider is opened at its foot. Every unit, the master unit, the ladder and the comparator then carry no current. Minimum NMOS switches tie both sides of nodes 1 to 4, the outputs and the master bank to vss, and a PMOS ties vcm to vdd, so no bank is left to drift. They are off in operation, where each adds about 0.5 fF and under 1 nS to its node (design notes, "Nodes tied in power-down"). pd is a static pin.
-TEMP_RETENTION With clk held low through 5 us of pd high, neither a code pin nor done changed at any of the five corners, and with pd high from power-up until 10 us after rst_n the run reached code 6 at tt, as a plain run does, 8.540 us after pd fell (retention and pd_release testbenches, one corner at a time with `signoff sim`, testbenches of commit 4c5257c, schematic tuner cells, controller co-simulated).
 
-The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. clk must be held low while pd is high. Each of the controller's 43 flip-flops takes about 32 fJ of internal energy at every clock period (typical library), so a clock left running at 40 MHz draws about 45 uA, far above the power-down current.
+The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. clk must be held low while pd is high. Each of the controller's 43 flip-flops takes about 32 fJ of internal energy at every clock period (typical library), so a clock left running at 40 MHz draws about 45 uA, far above the power-down current. In a tuning run followed by 5 us of pd high with clk held low, neither a code pin nor done changed at any of the five corners, and with pd high from power-up until 10 us after rst_n the run reached code 6 at tt, as a plain run does, 8.540 us after pd fell (rows retention_code_moves and pd_release_code_difference, retention and pd_release testbenches, one corner at a time with `signoff sim`, testbenches of commit 4c5257c, schematic tuner cells, controller co-simulated).
 
 When pd falls the tree restarts from iref alone, as at power-up, and no other pin needs a sequence. The clock may start again shortly before pd falls, as in the power_down testbench. A cutoff measurement or a tuning run should wait for the start-up time below.
 
@@ -102,12 +101,11 @@ When pd falls the tree restarts from iref alone, as at power-up, and no other pi
 | controller leakage, uA | 0.032 | 0.159 | 0.159 | 0.064 | 0.064 | the kit's Liberty files |
 | supply current with pd high, uA (power_down_current at tt, power_down_current_corners) | 0.071 | 0.162 | 0.256 | 0.118 | 1.42 | sum of the two above |
 | supply current with pd high and clk running at 40 MHz, uA (no row) | 45.5 | 41.0 | 41.1 | 50.2 | 51.5 | the sum above and the clock energy of the 43 flip-flops from the Liberty files |
-| code of a finished run after pd high with clk low (power_down_code) | 15 kept | 15 kept | 15 kept | 15 kept | 15 kept | controller co-simulated |
 | start-up from the fall of pd to 20 mV, us (startup_power_down) | 3.58 | 3.57 | 3.83 | 3.29 | 3.42 | extracted integrator 1 |
 
-The power_down_current row allows at most 1 uA at tt, power_down_code no change of the code, and startup_power_down at most 20 us at every corner. Every figure of the table comes from `signoff sim signoff/secleap.toml power_down --corner CORNER --samples 0 -j 1` and the same command for startup_pd, run at each corner one at a time at commit e48d0c6 on 2026-12-23.
+The power_down_current row allows at most 1 uA at tt and startup_power_down at most 20 us at every corner. Every figure of the table comes from `signoff sim signoff/secleap.toml power_down --corner CORNER --samples 0 -j 1` and the same command for startup_pd, run at each corner one at a time at commit e48d0c6 on 2026-12-23.
 
-The power_down testbench runs the top cell in the wide band with auto high and the trim pins low. Its supply, reference and pd ramp from zero in 1 us, rst_n rises at 1.1 us, the clock gives eight periods from 1.2 us and is then held low, and the analog supply current, the reference source included, is averaged from 38 to 40 us, once the nodes that only leakage holds have settled. The banks must then hold the controller's default code 6, which the trim pins cannot give. The controller's gate netlist runs in Icarus inside the transient, so its own current is not in the supply. Its leakage is the sum of cell_leakage_power over the 179 cells of the gate netlist, divided by the library's supply: the typical library (1.20 V, 25 C) at tt, the slow one (1.08 V, 125 C) at the ss corners and the fast one (1.32 V, -40 C) at the ff corners. The slow library therefore overstates the leakage at ss_cold, and the fast one understates it at ff_hot. The clocked figure adds, for every clocked cell, the rise and fall internal energy of its clock pin at the shortest transition and the lightest load of the table, times 40 MHz and divided by the supply. The charge of the clock pins themselves comes from the clock's driver and is not counted. A second deck runs the controller alone through a finished run, with the comparator held high so that the search ends on code 15 (done 8.65 us after rst_n at tt), raises pd, holds the clock low for 1.4 us, restarts it and lowers pd, and the code must be unchanged at the end.
+The power_down testbench runs the top cell in the wide band with auto high and the trim pins low. Its supply, reference and pd ramp from zero in 1 us, rst_n rises at 1.1 us, the clock gives eight periods from 1.2 us and is then held low, and the analog supply current, the reference source included, is averaged from 38 to 40 us, once the nodes that only leakage holds have settled. The banks must then hold the controller's default code 6, which the trim pins cannot give. The controller's gate netlist runs in Icarus inside the transient, so its own current is not in the supply. Its leakage is the sum of cell_leakage_power over the 179 cells of the gate netlist, divided by the library's supply: the typical library (1.20 V, 25 C) at tt, the slow one (1.08 V, 125 C) at the ss corners and the fast one (1.32 V, -40 C) at the ff corners. The slow library therefore overstates the leakage at ss_cold, and the fast one understates it at ff_hot. The clocked figure adds, for every clocked cell, the rise and fall internal energy of its clock pin at the shortest transition and the lightest load of the table, times 40 MHz and divided by the supply. The charge of the clock pins themselves comes from the clock's driver and is not counted.
 
 The startup_pd testbench runs secleap_core with DC supplies in the narrow band at code 15, as the start-up testbench does, holds pd high until 2 us and measures from the fall of pd. With pd high the filter alone draws 0.052 uA at tt, 0.004 uA at ss_cold and 1.30 uA at ff_hot in that testbench. At tt the current with pd low is 1.83 mA there, with the tuner's master unit absent.
 
