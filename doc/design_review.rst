@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan, and who worked concrete cases through it. Row 8 came from the first cut's own testbenches, and a second review of the plan after the first cut added rows 9 to 13, and a third review of the tuning loop added rows 14 to 18. Each finding is listed with the fix that went into the design and the test or run in this repository that covers it. Where that run does not exist yet, the row says so.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan, and who worked concrete cases through it. Row 8 came from the first cut's own testbenches, and a second review of the plan after the first cut added rows 9 to 13, a third review of the tuning loop added rows 14 to 18, and a fourth review after the tuning loop's first cut added rows 19 to 25. Each finding is listed with the fix that went into the design and the test or run in this repository that covers it. Where that run does not exist yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,38 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - serious
      - The master unit stays biased from the filter's lines. The ladder and the comparator rest by series switches in their own branches, driven by rest.
      - ``make tune-tone`` records the filter's output tone and the node common modes across the power-up run and one requested run at tt, with the analog cells as transistors and the controller co-simulated. Its first run with the whole top cell as transistors (commit 588428c) stopped on a time step too small at 2.4 us. With the controller co-simulated (commit eefd002, 2026-12-23) both runs finished and the tone's amplitude moved by at most 0.018 %, but every node's common mode fell by up to 28 mV for about half a microsecond when rest fell at the tune request, because the ladder's and the comparator's branches switch on the filter's vcm and bias lines (design notes, "Common modes moved by the tuner's rest switches"). No fix is in yet.
+   * - 19
+     - The tuning testbench ran the controller as 2,204 standard-cell transistors. Its transient stopped on a time step too small at every corner (in the supply ramp at ss_cold and ff_cold, at clock edges at ss_hot and tt), one run took about an hour, and CI took 3,801 s with no tuned figure at any corner.
+     - serious
+     - The controller's gate netlist runs in Icarus inside ngspice through d_cosim, bridged to the analog cells, which stay transistors. Inputs cross one threshold at half the supply, and outputs drive the corner's supply through a flip-flop's output resistance with its liberty edge times. The tuning rows run at every corner and on ten seeds at tt, ss_cold and ff_hot with the loop itself.
+     - ``tuning`` testbench at the five corners and on the seeds (rows ``tuned_wide``, ``tuned_narrow``, ``tuning_master_agreement``, ``tuned_wide_seeds``, ``tuned_narrow_seeds``), ``tests/test_cosim.py`` (each trim pin on its own code pin, a missing compiled netlist stops the testbenches), and CI's wall time in the closing record of the run.
+   * - 20
+     - The controller's gate netlist, run in Icarus with the kit's cell models, held code, rest and done at X after rst_n rose, because its reset branch read the uninitialised state register. The RTL's reset test passed, since an if-statement reads X as false.
+     - serious
+     - rst_n clears every register through a reset synchroniser (asynchronous assertion, release on clk), and the tuned code resets to 6. The self-checks and the reset test run on the RTL and on the gate netlist.
+     - ``logic`` testbench on both (rows ``logic_bench`` and ``logic_reset`` count both runs), ``tests/test_logic.py`` (a missing netlist or cell model fails). The old controller gave 14 unknown outputs on its gate netlist (design notes, "Unknown outputs after reset on the gate netlist").
+   * - 21
+     - The controller did not see pd. With pd high from power-up, or rising during a run, the trials ran on an unbiased master and the search ended at code 0 or 15, which was then kept through the power-down.
+     - serious
+     - pd enters through a synchroniser that pd sets at once and that clk releases. No trial runs while pd is high, an interrupted or requested run starts after pd falls and the 240-period wait, done stays low until a run finishes with pd low throughout, and the banks keep the last finished code.
+     - ``logic`` testbench cases for each pd sequence, clock running and stopped, on the RTL and the gate netlist. ``pd_release`` testbench at tt (pd released 10 us after rst_n, row ``pd_release_code_difference``) and ``retention`` testbench at every corner (row ``retention_code_moves``).
+   * - 22
+     - A clocked flip-flop of the kit draws about 1.2 uA at 40 MHz with its input steady, so the controller's registers would draw about 45 uA with the clock running during pd, against the 1 uA row, and d_cosim shows no supply current of the logic.
+     - serious
+     - The datasheet requires clk held low while pd is high. The power_down testbench adds the controller's leakage from the kit's Liberty files to the co-simulated analog current, and prints the current with the clock running beside it.
+     - ``power_down`` testbench (rows ``power_down_current`` at tt, ``power_down_current_corners`` at every corner), ``tests/test_liberty.py``.
+   * - 23
+     - The elliptic variant's node voltages peak at 1.25 to 1.83 I/G on nodes 2 to 5, up to 2.10 I/G with the ss_cold excess phase, while a headroom tone at the passband edge misses two of the peaks, and node scaling costs dynamic range.
+     - serious
+     - Headroom tones at each node's peak frequency with seeds at the slow corners, node scales from the ss_cold peaks, summation units as split fingers, and a dynamic-range row of 43 dB for the variant.
+     - Not run yet. The elliptic variant is not built and stands in ``signoff/pending``.
+   * - 24
+     - The measured terms of the tuning budget total 5.3 %, and the corners pass only at the quantisation phases that their untrimmed cutoffs happen to give. A part between the corners can tune outside the cutoff limits while CI passes.
+     - serious
+     - The plan states the measured total. The excess-phase terms must fall to about 0.8 % and the unit matching to about 0.5 % before the tuned rows hold between the corners.
+     - ``make tune-sweep``, the tuning over temperature record (master testbench at ten temperatures, both processes and both supply ends, ten seeds at the worst point, commit 22a7104). It found the narrow band's tuned cutoff at 2.099 MHz at ss, 1.14 V, 35 C, outside its limit by 0.95 % of the target (2.103 MHz with the seeds), and the wide band's at 10.364 MHz there. The fix is not built yet.
+   * - 25
+     - One leaf holding the filter, the bias tree and tuner_analog would put about 650 devices in every tuning deck and the tuner's idle devices in every filter deck, about 480 core-minutes of CI for secleap.toml alone.
+     - serious
+     - secleap_core holds the four integrators and U4o only, the tree is a drawn leaf of its own, and the top cell joins the three leaves one level above.
+     - Not run yet. The core and the tree are not drawn and stand in ``signoff/pending``.
