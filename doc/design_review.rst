@@ -101,7 +101,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - Resting the master by parking its gates on the filter's bias lines would lift vbp by about 53 mV and pull vbn by about 45 mV at each wake, halving every unit's current for about 0.3 us during a tune request.
      - serious
      - The master unit stays biased from the filter's lines. The ladder and the comparator rest by series switches in their own branches, driven by rest.
-     - ``make tune-tone`` records the filter's output tone and the node common modes across the power-up run and one requested run at tt, with the analog cells as transistors and the controller co-simulated. Its first run with the whole top cell as transistors (commit 588428c) stopped on a time step too small at 2.4 us. With the controller co-simulated (commit eefd002, 2026-12-23) both runs finished and the tone's amplitude moved by at most 0.018 %, but every node's common mode fell by up to 28 mV for about half a microsecond when rest fell at the tune request, because the ladder's and the comparator's branches switch on the filter's vcm and bias lines (design notes, "Common modes moved by the tuner's rest switches"). No fix is in yet.
+     - ``make tune-tone`` records the filter's output tone and the node common modes across the power-up run and one requested run at tt, with the analog cells as transistors and the controller co-simulated. Its first run with the whole top cell as transistors (commit 588428c) stopped on a time step too small at 2.4 us. With the controller co-simulated (commit c87301b, 2026-12-23) both runs finished and the tone's amplitude moved by at most 0.019 %, but every node's common mode fell by 16 to 22 mV against its level between the two runs, about 0.1 us after the tune request, when rest fell, because the ladder's and the comparator's branches switch on the filter's vcm and bias lines (design notes, "Common modes moved by the tuner's rest switches"). No fix is in yet.
    * - 19
      - The tuning testbench ran the controller as 2,204 standard-cell transistors. Its transient stopped on a time step too small at every corner (in the supply ramp at ss_cold and ff_cold, at clock edges at ss_hot and tt), one run took about an hour, and CI took 3,801 s with no tuned figure at any corner.
      - serious
