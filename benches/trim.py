@@ -159,8 +159,11 @@ def code_sweeps():
 
 def cutoffs_at(code, folder, header, netlist, root):
     """Cutoff of the filter in each band with its trim pins on code, from checked operating points."""
+    # The operating points are solved at code 0, as for the trim sweep. On some mismatch seeds the narrow
+    # band's operating point with trim bits set fails gmin and source stepping when solved directly, while
+    # an ac at that code converges from code 0's nodes, and its gain at the lowest frequency is checked.
     folder = Path(folder)
-    guesses = starting_point(folder, header, netlist, root, code)
+    guesses = starting_point(folder, header, netlist, root)
     found = {}
     for band, index in BANDS.items():
         control = f"alter eband gain = {index}\n" + code_sweeps()

@@ -246,3 +246,7 @@ The time steps that stopped the tuning run at the clock's edges and in the suppl
 ## Reset released on a clock edge
 
 In the first co-simulated runs rst_n rose at 1.1 us, on a rising clock edge, and tune_us read 8.5504 us at tt and 8.5754 us at ss_cold, one clock period apart. The bridges' and the controller's delays differ by corner, so they decided whether that edge already saw rst_n high. rst_n now rises 10 ns after a rising edge, and tune_us is 8.565 us at every corner (same runs as above).
+
+## Filter's operating point at the tuned code on a seed
+
+In the first clean-clone CI with the co-simulated tuning testbench (commit c87301b), the tuning run on seed 2 at tt ended with code 6 and done high, but the filter's cutoff at that code gave no figure. Its operating-point deck, solved in both bands at code 6, diverged in the narrow band after three minutes of gmin stepping, with every node at nan. The trim testbench solves the same filter at code 0 and runs each code's ac from those nodes, and it passed on every seed. The tuning testbench draws other mismatch values for the filter on the same seed, because its netlist holds the tuner's cells too. The cutoff at a given code now starts from the operating points at code 0, as the trim sweep does, and each ac's gain at its lowest frequency is still checked. The same seed's deck then gave 10.09 MHz wide and 2.027 MHz narrow in 42 s (run by hand on that run folder, outside CI).
