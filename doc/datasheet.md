@@ -83,35 +83,35 @@ pd high stops any run. The controller takes pd through a synchroniser that pd se
 
 The logic testbench runs these sequences on the RTL and on the gate netlist, with clk running and with clk held low while pd is high, and found no failure and no unknown output on either (`signoff sim signoff/secleap.toml logic`, commit c040f0f, Icarus with the kit's cell models). The stock flow routed the same RTL with no violation and a worst slack of 18.92 ns setup and 0.274 ns hold at the slow corner and 19.55 ns and 0.116 ns at the fast corner (`signoff sim signoff/secleap.toml flow`, commit c040f0f, Liberty timing after routing).
 
-The tuning testbench runs the tree and the tuner's analog cells as transistors and the controller's gate netlist in Icarus through ngspice's d_cosim. clk comes from a source with 200 ps edges through 50 Ohm with 0.2 pF of line, and enters the controller through a bridge with one threshold at half the supply, as the comparator's output does. Each controller output drives the corner's supply through the output resistance of sg13g2_dfrbpq_1, with its liberty transition and delay at a light load from the typical, slow or fast library. Code and done are read at the transient's end, and the filter's AC runs at that code in a deck of its own. Run one corner at a time with `signoff sim signoff/secleap.toml tuning` (testbench of commit 4c5257c, 2026-12-23; schematic tuner cells, the filter's AC with the extracted integrator 1), every run ended with done high 8.565 us after rst_n rose, on codes 6, 3, 0, 15 and 10 at tt, ss_cold, ss_hot, ff_cold and ff_hot, the codes of the master's trials at the same corners. The wide cutoff lay between 9.90 and 10.16 MHz and the narrow one between 1.992 and 2.046 MHz. Each co-simulated transient took 73 to 76 s of CPU.
+The tuning testbench runs the tree and the tuner's analog cells as transistors and the controller's gate netlist in Icarus through ngspice's d_cosim. clk comes from a source with 200 ps edges through 50 Ohm with 0.2 pF of line, and enters the controller through a bridge with one threshold at half the supply, as the comparator's output does. Each controller output drives the corner's supply through the output resistance of sg13g2_dfrbpq_1, with its liberty transition and delay at a light load from the typical, slow or fast library. Code and done are read at the transient's end, and the filter's AC runs at that code in a deck of its own. In `.ci/run` on a clean clone of c1ae94b (2026-12-23; schematic tuner cells, the filter's AC with the extracted integrator 1) every run ended with done high 8.565 us after rst_n rose, on codes 6, 3, 0, 15 and 10 at tt, ss_cold, ss_hot, ff_cold and ff_hot, the codes of the master's trials at the same corners. The wide cutoff lay between 9.895 and 10.158 MHz and the narrow one between 1.992 and 2.045 MHz. Each co-simulated transient took 72 to 77 s of CPU.
 
-On ten fixed mismatch seeds at ss_cold the tuning testbench tuned to code 3 on every seed, with 9.988 to 10.040 MHz wide and 2.037 to 2.050 MHz narrow (`signoff sim signoff/secleap.toml tuning --corner ss_cold --samples 10 -j 2`, same testbench). The rows tuned_wide_seeds and tuned_narrow_seeds hold ten seeds at tt, ss_cold and ff_hot. On ten seeds at each of those corners the master testbench picked the nominal code of its corner (6, 3 and 10), in `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23; schematic tuner cells, filter AC with the extracted integrator 1). The loop's error budget, measured term by term at the corners and on the seeds, is kept in the tuning loop error budget record, which `make budget` writes. Its largest term is one code for both bands. At the master's code the narrow cutoff lies 2.0 % above the wide one, relative to their targets, at ss_cold and 0.7 % below it at ff_hot, against 0.3 % in the budget, because the wide band carries the unit's excess phase at 10 MHz and the narrow band little of it. Both bands stay within the cutoff limits on every seed.
+On ten fixed mismatch seeds at each of tt, ss_cold and ff_hot the tuning loop itself gave 10.009 to 10.123 MHz wide and 2.001 to 2.055 MHz narrow in the same CI run (rows tuned_wide_seeds and tuned_narrow_seeds). The master testbench's seeds run in `make budget` and `make tune-sweep`. The loop's error budget, measured term by term at the corners and on the seeds, is kept in the tuning loop error budget record, which `make budget` writes. Its largest term is one code for both bands. At the master's code the narrow cutoff lies 2.0 % above the wide one, relative to their targets, at ss_cold and 0.7 % below it at ff_hot, against 0.3 % in the budget, because the wide band carries the unit's excess phase at 10 MHz and the narrow band little of it. Both bands stay within the cutoff limits on every seed.
 
 ### Power-down
 
 With pd high the filter and the tuner's analog cells are turned off, and the supply current falls to leakage. The bias tree opens its reference input with a series PMOS and returns iref to vdd through a PMOS clamp, so the reference current flows back into vdd and the pin stays within a few millivolts of it. The reference node, the diode gate and the NMOS lines vbn and vbnc go to vss, the PMOS lines vbp and vbpc go to vdd, and the common-mode divider is opened at its foot. Every unit, the master unit, the ladder and the comparator then carry no current. Minimum NMOS switches tie both sides of nodes 1 to 4, the outputs and the master bank to vss, and a PMOS ties vcm to vdd, so no bank is left to drift. They are off in operation, where each adds about 0.5 fF and under 1 nS to its node (design notes, "Nodes tied in power-down"). pd is a static pin.
 
-The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. clk must be held low while pd is high. Each of the controller's 43 flip-flops takes about 32 fJ of internal energy at every clock period (typical library), so a clock left running at 40 MHz draws about 45 uA, far above the power-down current. In a tuning run followed by 5 us of pd high with clk held low, neither a code pin nor done changed at any of the five corners, and with pd high from power-up until 10 us after rst_n the run reached code 6 at tt, as a plain run does, 8.540 us after pd fell (rows retention_code_moves and pd_release_code_difference, retention and pd_release testbenches, one corner at a time with `signoff sim`, testbenches of commit 4c5257c, schematic tuner cells, controller co-simulated).
+The controller is neither reset nor unpowered, so it keeps its registers and the tuned code. clk must be held low while pd is high. Each of the controller's 43 flip-flops takes about 32 fJ of internal energy at every clock period (typical library), so a clock left running at 40 MHz draws about 45 uA, far above the power-down current. In a tuning run followed by 5 us of pd high with clk held low, neither a code pin nor done changed at any of the five corners, and with pd high from power-up until 10 us after rst_n the run reached code 6 at tt, as a plain run does, 8.540 us after pd fell (rows retention_code_moves and pd_release_code_difference, retention and pd_release testbenches in `.ci/run` on a clean clone of c1ae94b, schematic tuner cells, controller co-simulated).
 
 When pd falls the tree restarts from iref alone, as at power-up, and no other pin needs a sequence. The clock may start again shortly before pd falls, as in the power_down testbench. A cutoff measurement or a tuning run should wait for the start-up time below.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
 | analog supply current with pd high and clk low, uA | 0.039 | 0.003 | 0.098 | 0.054 | 1.35 | extracted integrator 1, schematic tuner cells, controller co-simulated |
-| controller leakage, uA | 0.032 | 0.159 | 0.159 | 0.064 | 0.064 | the kit's Liberty files |
-| supply current with pd high, uA (power_down_current at tt, power_down_current_corners) | 0.071 | 0.162 | 0.256 | 0.118 | 1.42 | sum of the two above |
+| controller leakage, uA | 0.034 | 0.168 | 0.168 | 0.069 | 0.069 | the kit's Liberty files |
+| supply current with pd high, uA (power_down_current at tt, power_down_current_corners) | 0.073 | 0.171 | 0.266 | 0.123 | 1.42 | sum of the two above |
 | supply current with pd high and clk running at 40 MHz, uA (no row) | 45.5 | 41.0 | 41.1 | 50.2 | 51.5 | the sum above and the clock energy of the 43 flip-flops from the Liberty files |
 | start-up from the fall of pd to 20 mV, us (startup_power_down) | 3.58 | 3.57 | 3.83 | 3.29 | 3.42 | extracted integrator 1 |
 
-The power_down_current row allows at most 1 uA at tt and startup_power_down at most 20 us at every corner. Every figure of the table comes from `signoff sim signoff/secleap.toml power_down --corner CORNER --samples 0 -j 1` and the same command for startup_pd, run at each corner one at a time at commit e48d0c6 on 2026-12-23.
+The power_down_current row allows at most 1 uA at tt and startup_power_down at most 20 us at every corner. Every figure of the table comes from `.ci/run` on a clean clone of c1ae94b (2026-12-23), where the power_down and startup_pd testbenches ran at the five corners.
 
-The power_down testbench runs the top cell in the wide band with auto high and the trim pins low. Its supply, reference and pd ramp from zero in 1 us, rst_n rises at 1.1 us, the clock gives eight periods from 1.2 us and is then held low, and the analog supply current, the reference source included, is averaged from 38 to 40 us, once the nodes that only leakage holds have settled. The banks must then hold the controller's default code 6, which the trim pins cannot give. The controller's gate netlist runs in Icarus inside the transient, so its own current is not in the supply. Its leakage is the sum of cell_leakage_power over the 179 cells of the gate netlist, divided by the library's supply: the typical library (1.20 V, 25 C) at tt, the slow one (1.08 V, 125 C) at the ss corners and the fast one (1.32 V, -40 C) at the ff corners. The slow library therefore overstates the leakage at ss_cold, and the fast one understates it at ff_hot. The clocked figure adds, for every clocked cell, the rise and fall internal energy of its clock pin at the shortest transition and the lightest load of the table, times 40 MHz and divided by the supply. The charge of the clock pins themselves comes from the clock's driver and is not counted.
+The power_down testbench runs the top cell in the wide band with auto high and the trim pins low. Its supply, reference and pd ramp from zero in 1 us, rst_n rises at 1.1 us, the clock gives eight periods from 1.2 us and is then held low, and the analog supply current, the reference source included, is averaged from 38 to 40 us, once the nodes that only leakage holds have settled. The banks must then hold the controller's default code 6, which the trim pins cannot give. The controller's gate netlist runs in Icarus inside the transient, so its own current is not in the supply. Its leakage is the sum of cell_leakage_power over the 206 cells of the gate netlist, divided by the library's supply: the typical library (1.20 V, 25 C) at tt, the slow one (1.08 V, 125 C) at the ss corners and the fast one (1.32 V, -40 C) at the ff corners. The slow library therefore overstates the leakage at ss_cold, and the fast one understates it at ff_hot. The clocked figure adds, for every clocked cell, the rise and fall internal energy of its clock pin at the shortest transition and the lightest load of the table, times 40 MHz and divided by the supply. The charge of the clock pins themselves comes from the clock's driver and is not counted.
 
 The startup_pd testbench runs secleap_core with DC supplies in the narrow band at code 15, as the start-up testbench does, holds pd high until 2 us and measures from the fall of pd. With pd high the filter alone draws 0.052 uA at tt, 0.004 uA at ss_cold and 1.30 uA at ff_hot in that testbench. At tt the current with pd low is 1.83 mA there, with the tuner's master unit absent.
 
 ## Characteristics
 
-The figures of the tables below come from `.ci/run` on a clean clone on 2026-12-22, which ran `make check` and so `signoff run --release` (now `make release`) on `signoff/integrator1.toml` and `signoff/secleap.toml`. The filter is simulated with the extracted netlist of integrator 1 (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. Figures are in the wide band unless a row says otherwise. The passives take their worst case at the slow corners and their best case at the fast ones.
+The figures of the tables below come from `.ci/run` on a clean clone of c1ae94b on 2026-12-23, which ran `make check` and so plain `signoff run` on every configuration in `signoff/`. The filter is simulated with the extracted netlist of integrator 1 (capacitance only) and the other cells as schematic netlists with estimated wire loads, which the source column calls extracted integrator 1. Figures are in the wide band unless a row says otherwise. The passives take their worst case at the slow corners and their best case at the fast ones.
 
 | corner | process | vdd (V) | temperature (C) |
 |---|---|---|---|
@@ -130,13 +130,13 @@ The figures of the tables below come from `.ci/run` on a clean clone on 2026-12-
 | cutoff at the best code, narrow, MHz (cutoff_narrow) | 1.92 to 2.08 | 2.018 (6) | 1.978 (4) | 1.992 (0) | 2.029 (15) | 2.005 (10) | ff_cold | extracted integrator 1 |
 | cutoff at code 6, MHz (cutoff_wide_untrimmed) | reported | 10.06 | 9.13 | 8.09 | 12.90 | 11.33 | | extracted integrator 1 |
 | cutoff at code 6, narrow, MHz (cutoff_narrow_untrimmed) | reported | 2.018 | 1.856 | 1.623 | 2.592 | 2.252 | | extracted integrator 1 |
-| largest trim step against the lower cutoff, both bands, % (trim_step) | at most 4 | 3.78 | 3.76 | 3.80 | 3.79 | 3.80 | ff_hot | extracted integrator 1 |
+| largest trim step against the lower cutoff, both bands, % (trim_step) | at most 4 | 3.78 | 3.76 | 3.80 | 3.79 | 3.80 | ss_hot and ff_hot | extracted integrator 1 |
 | passband deviation to 7 MHz, dB (passband) | at most 0.5 | 0.275 | 0.358 | 0.267 | 0.266 | 0.262 | ss_cold | extracted integrator 1 |
-| passband deviation on 10 mismatch seeds at tt, dB (passband_mismatch) | at most 0.5 | 0.23 to 0.35 | | | | | tt, seed 4 | extracted integrator 1 |
+| passband deviation on 10 mismatch seeds at tt, dB (passband_mismatch) | at most 0.5 | 0.21 to 0.30 | | | | | tt, seed 7 | extracted integrator 1 |
 | attenuation at 20 MHz, dB (attenuation) | at least 21 | 25.6 | 25.1 | 26.4 | 25.0 | 25.8 | ff_cold | extracted integrator 1 |
 | HD3 at 1 MHz, 15 uA peak, dBc (hd3, hd3_stretch) | at most -40 (stretch -46) | -54.8 | -55.8 | -52.7 | -57.5 | -54.6 | ss_hot | extracted integrator 1 |
 | dynamic range to 20 MHz, dB (dynamic_range, dynamic_range_stretch) | at least 46 (stretch 52) | 47.3 | 47.7 | 47.3 | 47.6 | 47.1 | ff_hot | extracted integrator 1 |
-| least headroom at the peak swing, mV (headroom) | at least 0 | 25.6 | 33.7 | 18.6 | 27.8 | 17.9 | ff_hot | extracted integrator 1 |
+| least headroom at the peak swing, mV (headroom) | at least 0 | 25.6 | 33.7 | 18.6 | 27.8 | 18.0 | ff_hot | extracted integrator 1 |
 | phase margin of the weakest common-mode loop, deg (cmfb_phase_margin) | at least 50 | 71.6 | 72.6 | 69.8 | 72.2 | 70.0 | ss_hot | extracted integrator 1 |
 | start-up to 20 mV, us (startup) | at most 20 | 4.01 | 4.06 | 4.27 | 3.71 | 3.85 | ss_hot | extracted integrator 1 |
 | supply power, mW (power) | at most 7 at tt | 2.47 | | | | | tt | extracted integrator 1, schematic tuner cells at rest |
@@ -149,19 +149,22 @@ The best code of each corner is given in parentheses. Every locked row of the tr
 | row | limit | tt | worst | source | status |
 |---|---|---|---|---|---|
 | phase margin of U4o's common-mode loop (cmfb_output_stage) | at least 50 deg | 71.6 deg | 69.8 deg, ss_hot | extracted integrator 1 | met |
-| least output-branch current at the 15 uA peak, 10 seeds at tt (branch_mismatch) | at least 3 uA | 11.5 to 13.4 uA | 11.5 uA, seed 8 | extracted integrator 1 | met |
-| least headroom, 10 seeds at ss_hot and ss_cold (headroom_mismatch) | at least 0 mV | not run | 13.5 mV, ss_hot seed 5 | extracted integrator 1 | met |
-| wide cutoff at the master's code, 10 seeds at tt, ss_cold and ff_hot (master_wide_seeds) | 9.6 to 10.4 MHz | 10.007 to 10.101 MHz | 10.131 MHz, ff_hot seed 3 | schematic tuner cells, extracted integrator 1 | met |
-| narrow cutoff at the master's code, 10 seeds at tt, ss_cold and ff_hot (master_narrow_seeds) | 1.92 to 2.08 MHz | 2.007 to 2.027 MHz | 2.055 MHz, ss_cold seed 3 | schematic tuner cells, extracted integrator 1 | met |
+| least output-branch current at the 15 uA peak, 10 seeds at tt (branch_mismatch) | at least 3 uA | 11.9 to 13.5 uA | 11.9 uA, seed 8 | extracted integrator 1 | met |
+| least headroom, 10 seeds at ss_hot and ss_cold (headroom_mismatch) | at least 0 mV | not run | 16.2 mV, ss_hot seed 7 | extracted integrator 1 | met |
+| tuned cutoffs, one run of the loop at every corner (tuned_wide, tuned_narrow) | 9.6 to 10.4 MHz, 1.92 to 2.08 MHz | 10.06 and 2.018 MHz (code 6) | 10.16 MHz ff_cold, 2.045 MHz ss_cold | schematic tuner cells, controller co-simulated, extracted integrator 1 | met |
+| tuned cutoffs, 10 seeds at tt, ss_cold and ff_hot (tuned_wide_seeds, tuned_narrow_seeds) | as above | | 10.12 MHz ff_hot seed 2, 2.055 MHz ss_cold seed 2 | as above | met |
+| tuning run's code against the master's trials (tuning_master_agreement), cutoffs at the master's code (master_wide, master_narrow) | equal codes, cutoff limits | 0, 10.06 and 2.018 MHz | 0 at every corner, 10.16 MHz ff_cold, 2.045 MHz ss_cold | schematic tuner cells | met |
+| code and done across 5 us of pd (retention_code_moves), run with pd released 10 us after rst_n (pd_release_code_difference) | no change, the plain run's code | 0 and 0 | 0 at every corner | controller co-simulated | met |
+| supply current with pd high (power_down_current at tt, power_down_current_corners), start-up from pd (startup_power_down) | at most 1 uA at tt, at most 20 us | 0.073 uA, 3.58 us | 1.42 uA ff_hot (reported), 3.83 us ss_hot | controller co-simulated, Liberty leakage | met |
 | distance of a best-code cutoff to the cutoff limits, both bands (trim_end_margin) | at least 3 % | 3.09 % | 2.42 %, ff_cold (wide, code 15) | extracted integrator 1 | out of reach |
-| phase of integrator 1 at 10 MHz against -90 deg (integrator1_phase) | -0.75 to 0.75 deg | 2.6 deg | 3.2 deg, ss_cold | extracted integrator 1 alone | out of reach |
+| phase of integrator 1 at 10 MHz against -90 deg (integrator1_phase) | -0.75 to 0.75 deg | 2.6 deg | 3.19 deg, ss_cold | extracted integrator 1 alone | out of reach |
 | model cutoff at its own best code (model_cutoff) | 9.6 to 10.4 MHz | 10.09 MHz (code 6) | 10.22 MHz, ff_cold (code 15) | model | met |
 
-The two rows of the master testbench on seeds come from `signoff sim signoff/secleap.toml master --corner tt,ss_cold,ff_hot --samples 10 -j 2` at commit 0b9f557 (2026-12-23), not from the clean-clone run, and CI has not run them yet.
+The tuning rows run the loop itself, logic included, at every corner and on the seeds. The power-down section gives the power-down rows at each corner.
 
 The two unmet rows are out of reach after three recorded attempts each. They stand in `signoff/pending`, and `signoff run` prints them as unmet with their best figures. The end margin is short because the corners spread the untrimmed cutoff by 1.59 while a linear binary trim whose largest step is near 3.8 % spans about 1.55. The phase lead of integrator 1 comes from node 1's loss, each unit's output conducting about 2.7 uS a side at tt, and adds about 1.4 % to U1d's damping in the filter. The passband figures above include it.
 
-On ten seeds at ss_hot the least headroom lies between 13.5 and 19.3 mV (sigma 2.1 mV), and at ss_cold between 30.8 and 34.9 mV (sigma 1.3 mV). The noise testbench puts 18 % of the output noise in U4o, whose noise reaches the load unfiltered, 19 % in integrator 1 (U1d and U2b) and 4 % in the load.
+On ten seeds at ss_hot and ss_cold the least headroom lies between 16.2 and 35.3 mV, the least at ss_hot. The noise testbench puts 18 % of the output noise in U4o, whose noise reaches the load unfiltered, 19 % in integrator 1 (U1d and U2b) and 4 % in the load.
 
 The unit alone was run on the schematic with `signoff sim signoff/secleap.toml ota unit_noise` at the five corners on 2026-12-22. The `ota` testbench gives a port transconductance of 200.5 uS at tt (177.6 uS at ss_hot, 231.6 uS at ff_cold), an excess phase at 10 MHz into a floating short between -0.56 and +0.76 degrees, and an output common mode 0.2 to 15.6 mV above vcm. The `unit_noise` testbench gives 4.5 pA/rtHz of output noise at 1 MHz at tt with a flicker corner of 186 kHz.
 
@@ -241,6 +244,18 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 | excess phase | the unit has no internal node (section 5.2.2) | 0.26 pF MIM across the degeneration resistor | the fold node lags by 2 degrees at 10 MHz, and a degree of phase in every unit moves the cutoff by about 3.2 % |
 | common mode | not given in section 6.5 | one loop per integrator with the units' cmc ports joined, and one for U4o | two error amplifiers on one node fight over it |
 
+## Sign-off
+
+`make check`, which `.ci/run` calls, runs plain `signoff run` on `signoff/integrator1.toml`, `signoff/secleap.toml` and `signoff/tuner_analog.toml`, and `make release` runs `signoff run --release`, under which only a row out of reach may stay open. Only SIGNOFF PASS is signed off. In `.ci/run` on a clean clone of c1ae94b (2026-12-23, 295 tests passed, 1,622 s in all, 1,514 s of them in the rows of `signoff/secleap.toml`) each configuration ended SIGNOFF OPEN with every open item in `signoff/pending`. `signoff/secleap.toml` met 37 of its 38 items, every locked row among them, and missed only the trim end margin, which is out of reach. `signoff/integrator1.toml` passed DRC, LVS and its extraction and missed only the phase of integrator 1, out of reach. `signoff/tuner_analog.toml` passed DRC, LVS and its extraction and missed the master's margin on the drawn cell, which is pending until k is set from the drawn master. The four planted faults were caught: the cmfb polarity slip fails function_tt, the half-length degeneration resistor moves the model's own cutoff out of model_cutoff, the wrong comparator sense in the controller fails logic_bench on the RTL and on the rebuilt gate netlist, and one input-quad segment with its gates crossed fails integrator 1's LVS.
+
+The secleap rows took about 180 core-minutes in that run: the tuning testbench 71 (35 runs of about two minutes), headroom 40, trim 26, master 8, retention 7, and under 5 each for the others. `make release` was last run on 2b864b9, before the power-down and the co-simulated loop, and has not been run on this design.
+
 ## What has not been run
 
-Integrator 1 and the tuner's analog cells (tuner_analog) are drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The tuning and master rows still run on the schematic tuner cells, and tuner_analog's own row is missed on its extraction until k is set from the drawn master. The model testbench runs at the five corners in CI. The model's trim sweep and its two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point, in the wide band at tt and code 6. Mismatch was run on ten fixed seeds at tt for the passband and the output-branch current, at ss_hot and ss_cold for the headroom, and at tt, ss_cold and ff_hot for the master testbench, and on no other row. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1). The one-off runs at the crossings of the specification's ranges were made outside CI with `make crossings` on 2026-12-22 for the filter's blocks, and every row was met there, as the Crossings document records. The master, the comparator and the tuning run have not been run at the crossings. The tuning loop's controller is judged by its own logic testbench and the stock flow, and the Liberty-based logic items of the check have nothing to judge. The tuning run gives no figure at any corner: it stops on a time step too small during the supply ramp at ss_cold and ff_cold, at a clock edge at ss_hot and, with the power-down switches in the tree, at tt, and ff_hot was not run to its end. The record of the filter's tone across a requested run (`make tune-tone`, controller co-simulated, commit eefd002) ran once, at tt only. The tone's amplitude moved by at most 0.018 %, and every node's common mode fell by up to 28 mV against its level before the trials for about half a microsecond after the tune request woke the ladder and the comparator (design notes, "Common modes moved by the tuner's rest switches"). The comparator's own testbench (`benches/comparator.py`) runs outside CI. The power row counts the tuner's analog cells at rest but not the controller's clocked power, which comes from the flow's Liberty estimate. The power-down current and the code kept across a power-down come from runs with the controller co-simulated, so the controller's own current there is taken from the Liberty files and is not simulated.
+Integrator 1 and the tuner's analog cells (tuner_analog) are drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The tuning and master rows still run on the schematic tuner cells, and tuner_analog's own row is missed on its extraction until k is set from the drawn master.
+
+The tuning loop meets its rows at the five locked corners and on ten seeds at tt, ss_cold and ff_hot, but not between the corners. The tuning over temperature record (`make tune-sweep`, commit 22a7104, master testbench, schematic tuner cells) puts the narrow band's tuned cutoff at 2.099 MHz at ss, 1.14 V and 35 C, 0.95 % of the target beyond its limit, and 2.103 MHz on the worst of ten seeds there, while the wide band keeps 0.36 % (10.364 MHz). The master measures G over C at DC, and the filter's cutoff also carries the units' excess phase at 10 MHz, so one code for both bands and the tracking add up at such points. The levers of the tuning budget, a unit phase within 0.4 degrees over the corners or a master at 10 MHz, are not built.
+
+The tone record (`make tune-tone`, commit c87301b) ran once, at tt. The output tone moved by at most 0.019 % across the requested run, but every node's common mode fell by 16 to 22 mV against its level between the runs, about 0.1 us after the tune request woke the ladder and the comparator (design notes, "Common modes moved by the tuner's rest switches"). At ss_hot the least headroom is 18.6 mV, and no run has checked that corner across a tune request.
+
+The controller is judged by its logic testbench on the RTL and the gate netlist and by the stock flow. In the circuit testbenches it runs in Icarus through d_cosim, so its own supply current is taken from the Liberty files and not simulated, and pd rising while clk runs, which the datasheet forbids, was not simulated at the gate level. The power row counts the tuner's analog cells at rest but not the controller's clocked power. The master, the comparator and the tuning run have not been run at the crossings, and the comparator's own testbench (`benches/comparator.py`) runs outside CI. The model's trim sweep and two-tone IM3 record run outside CI as make targets, and IM3 on the transistors is a single point. ngspice's devices are silent in transient, so the dynamic range comes from `.noise`. Switching band or trim while a signal runs was not simulated. Two project rows are unmet and out of reach (the trim end margin and the phase of integrator 1).
