@@ -115,11 +115,7 @@ def library_for(process, pdk_root):
 
 
 def main():
-    root = Path.cwd().resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    supply = float(os.environ["SIGNOFF_VDD"])
+    root, folder, header, netlist, supply = tuning.environment()
     if not (root / LOGIC_NETLIST).is_file():
         sys.exit(f"missing {root / LOGIC_NETLIST}; make logic writes the controller's netlist")
 

@@ -2,7 +2,6 @@
 tuning loop, with the top cell as transistors and its controller co-simulated, and the record written from
 that run."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -149,20 +148,16 @@ def common_mode_drift(time, levels, start, stop):
 
 
 def main():
-    root = Path.cwd().resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    root, folder, header, netlist, supply = tuning.environment()
     try:
         controller = tuning.controller(root, folder)
-    except FileNotFoundError as error:
+    except (FileNotFoundError, ValueError) as error:
         sys.exit(str(error))
 
     run(deck(header, netlist, controller, root), folder, "run")
     time, columns = read_vectors(folder / "tone.dat", 2 + 2 * len(NODES))
     if abs(time[-1] - STOP) > 1e-12:
         sys.exit(f"the transient ends at {time[-1]:.6g} s, not at {STOP:.6g} s")
-    supply = float(os.environ["SIGNOFF_VDD"])
     rises = []
     after = tuning.RELEASE
     while (rise := tuning.first_rise(time, columns[:, 1], supply / 2, after)) is not None:
