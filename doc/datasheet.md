@@ -75,7 +75,7 @@ During the bank reset both master inputs sit on the ladder's centre, so the rese
 | integration, second half | 4 | low | high | low |
 | decision | 1 | low | high | high |
 
-A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. With auto low the trim pins reach the banks through one register and the loop rests, and when auto rises the banks keep the trim pins until the run that it starts has finished.
+A run after rst_n takes about 8.6 us, of which 2.5 us is the four trials. A rising edge of tune while idle with auto high starts the trials at once. tune and auto are ignored during a run. With auto low the trim pins reach the banks through one register and the loop rests. A rise of auto before any run has finished since reset starts a run, and the banks keep the trim pins until it ends. After a finished run a rise of auto gives the banks the last tuned code within a few clock periods and starts no run, so a tune edge is needed for a new code.
 
 rst_n low clears every register of the controller at once, and the controller leaves reset on the second rising edge of clk after rst_n rises. The tuned code and the banks' code go to 6, the middle of the trim range, and done falls, whether a run was in progress or not. With auto high a new run then starts after the 240-period wait. With auto low the banks show 6 for four periods after rst_n rises and then take the trim pins.
 
@@ -246,13 +246,13 @@ The original design is the filter in section 6.5 of the MLF OTA-C filter thesis,
 
 ## Sign-off
 
-`make check`, which `.ci/run` calls, runs plain `signoff run` on `signoff/integrator1.toml`, `signoff/secleap.toml` and `signoff/tuner_analog.toml`, and `make release` runs `signoff run --release`, under which only a row out of reach may stay open. Only SIGNOFF PASS is signed off. In `.ci/run` on a clean clone of c1ae94b (2026-12-23, 295 tests passed, 1,622 s in all, 1,514 s of them in the rows of `signoff/secleap.toml`) each configuration ended SIGNOFF OPEN with every open item in `signoff/pending`. `signoff/secleap.toml` met 37 of its 38 items, every locked row among them, and missed only the trim end margin, which is out of reach. `signoff/integrator1.toml` passed DRC, LVS and its extraction and missed only the phase of integrator 1, out of reach. `signoff/tuner_analog.toml` passed DRC, LVS and its extraction and missed the master's margin on the drawn cell, which is pending until k is set from the drawn master. The four planted faults were caught: the cmfb polarity slip fails function_tt, the half-length degeneration resistor moves the model's own cutoff out of model_cutoff, the wrong comparator sense in the controller fails logic_bench on the RTL and on the rebuilt gate netlist, and one input-quad segment with its gates crossed fails integrator 1's LVS.
+`make check`, which `.ci/run` calls, runs plain `signoff run` on `signoff/integrator1.toml`, `signoff/secleap.toml` and `signoff/tuner_analog.toml`, and `make release` runs `signoff run --release`, under which only a row out of reach may stay open. Only SIGNOFF PASS is signed off. In `.ci/run` on a clean clone of c1ae94b (2026-12-23, 295 tests passed, 1,622 s in all, 1,514 s of them in the rows of `signoff/secleap.toml`) each configuration ended SIGNOFF OPEN with every open item in `signoff/pending`. `signoff/secleap.toml` met 37 of its 38 items, every locked row among them, and missed only the trim end margin, which is out of reach. `signoff/integrator1.toml` passed DRC, LVS and its extraction and missed only the phase of integrator 1, out of reach. `signoff/tuner_analog.toml` passed DRC, LVS and its extraction and missed the master's margin on the drawn cell, which stays pending. The four planted faults were caught: the cmfb polarity slip fails function_tt, the half-length degeneration resistor moves the model's own cutoff out of model_cutoff, the wrong comparator sense in the controller fails logic_bench on the RTL and on the rebuilt gate netlist, and one input-quad segment with its gates crossed fails integrator 1's LVS.
 
 The secleap rows took about 180 core-minutes in that run: the tuning testbench 71 (35 runs of about two minutes), headroom 40, trim 26, master 8, retention 7, and under 5 each for the others. `make release` was last run on 2b864b9, before the power-down and the co-simulated loop, and has not been run on this design.
 
 ## What has not been run
 
-Integrator 1 and the tuner's analog cells (tuner_analog) are drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The tuning and master rows still run on the schematic tuner cells, and tuner_analog's own row is missed on its extraction until k is set from the drawn master.
+Integrator 1 and the tuner's analog cells (tuner_analog) are drawn. The other integrators, U4o and the bias tree are simulated from their schematics with estimated wire loads, and no layout of the whole filter exists. The tuning and master rows run on the schematic tuner cells, and tuner_analog's own row, the master's margin in one trial at code 6, is missed on its extraction. A tuning run at tt with the drawn tuner_analog (extracted, capacitance only) in place of the schematic tuner cells fails the tuned-cutoff limits in both bands. That run was made outside CI, and the project holds no testbench for it yet. Setting k again from the one-trial margin testbench alone may therefore not bring the loop back, and the drawn cell's use in the loop stays pending.
 
 The tuning loop meets its rows at the five locked corners and on ten seeds at tt, ss_cold and ff_hot, but not between the corners. The tuning over temperature record (`make tune-sweep`, commit 22a7104, master testbench, schematic tuner cells) puts the narrow band's tuned cutoff at 2.099 MHz at ss, 1.14 V and 35 C, 0.95 % of the target beyond its limit, and 2.103 MHz on the worst of ten seeds there, while the wide band keeps 0.36 % (10.364 MHz). The master measures G over C at DC, and the filter's cutoff also carries the units' excess phase at 10 MHz, so one code for both bands and the tracking add up at such points. The levers of the tuning budget, a unit phase within 0.4 degrees over the corners or a master at 10 MHz, are not built.
 
